@@ -1,0 +1,108 @@
+# lock: trim, predict the locking range, then lock all four codes at both Vtune ends
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl bench.tcl]
+
+set vdd [bench::vdd]
+set fref $bench::fref
+
+# trim vcentre
+set trim [bench::trim]
+set vcentre [dict get $trim vcentre]
+set map [dict get $trim map]
+bench::figure vcentre_v $vcentre
+
+set fit [bench::predict $map $vcentre]
+set dfl [dict get $fit dfl_hz]
+
+# Vtune ends, judged against the pin range
+set ends [bench::ends $map $dfl]
+
+# each end: lock on code 11, then step the codes
+set codes {11 01 00 10}
+set first_ns 24
+set step_ns 10
+set locked_states 0
+set power {}
+set supply {}
+set phase_table {}
+set tank_table {}
+foreach name {low high} {
+    set vtune [dict get $ends $name]
+    if {$vtune eq ""} { continue }
+    set code_i {}
+    set code_q {}
+    set time 0.0
+    set stops {}
+    foreach code $codes {
+        lappend code_i $time [string index $code 0]
+        lappend code_q $time [string index $code 1]
+        set time [expr {$time + ($time == 0.0 ? $first_ns : $step_ns)}]
+        lappend stops $time
+    }
+    set body [bench::dut -vtune $vtune -code_i $code_i -code_q $code_q]
+    set data [bench::run end_$name $body $time {v(out_p) v(out_n) v(rf_source) i(vsupply) v(xdut.tank_p) v(xdut.tank_n)}]
+    set times [dict get $data time]
+    set output [dict get $data v(out_p)]
+    set reference [dict get $data v(rf_source)]
+    set current [dict get $data i(vsupply)]
+    set tank [lmap p [dict get $data v(xdut.tank_p)] n [dict get $data v(xdut.tank_n)] {expr {$p - $n}}]
+
+    foreach code $codes stop $stops {
+        set end [expr {$stop * 1e-9}]
+        lassign [bench::state $times $output $reference 0 $end] phase locked drift amplitude
+        set label ${name}_$code
+        lassign [bench::state $times $tank $reference 0 $end] tank_phase - - tank_amplitude
+        dict set tank_table $code $name $tank_phase
+        bench::figure tank_${label}_v $tank_amplitude
+        bench::figure drift_${label}_deg $drift
+        if {!$locked} {
+            puts "note: state $label is not locked (drift [format %.2f $drift] deg over 5 ns)"
+            continue
+        }
+        incr locked_states
+        dict set phase_table $code $name $phase
+        dict set power $label [measure::power_dbm $amplitude 50]
+        lassign [measure::window $times $current [expr {$end - 5e-9}] $end] window_times window_current
+        set mean [measure::mean $window_times $window_current]
+        dict set supply $label [expr {-$mean * $vdd * 1e3}]
+        bench::figure phase_${label}_deg $phase
+        bench::figure pout_${label}_dbm [dict get $power $label]
+    }
+}
+
+# figures
+bench::figure locked_states $locked_states
+if {[dict size $power] > 0} {
+    bench::figure pout_min_dbm [dict get [measure::worst_min $power] value]
+    bench::figure power_mw [dict get [measure::worst_max $supply] value]
+}
+if {[dict size $power] > 1} {
+    bench::figure pout_spread_db [measure::spread_db [dict values $power]]
+}
+
+set spans {}
+set arcs {}
+foreach code $codes {
+    if {![dict exists $phase_table $code low] || ![dict exists $phase_table $code high]} { continue }
+    set low [dict get $phase_table $code low]
+    set high [dict get $phase_table $code high]
+    dict set spans $code [expr {abs([measure::span_deg $low $high])}]
+    dict set arcs $code [list $low $high]
+}
+# The tank's own span shows how much of the output's span the chain adds or takes (AM to PM).
+if {[dict exists $tank_table 11 low] && [dict exists $tank_table 11 high]} {
+    bench::figure span_tank_deg [expr {abs([measure::span_deg [dict get $tank_table 11 low] [dict get $tank_table 11 high]])}]
+}
+if {[dict size $spans] == 4} {
+    bench::figure span_deg [dict get [measure::worst_min $spans] value]
+}
+if {$locked_states == 8} {
+    # no overlap figure when a code sits in the wrong quadrant
+    if {[catch {measure::overlap $arcs} overlap]} {
+        puts "note: no overlap figure: $overlap"
+    } else {
+        bench::figure overlap_deg [dict get $overlap overlap_deg]
+    }
+}
+puts "note: [set bench::count] ngspice runs"

@@ -1,0 +1,87 @@
+Phase shifter design
+====================
+
+The shared 5.8 GHz reference is injected into an LC oscillator. Inside its
+locking range the oscillator runs at the reference frequency, and its phase
+follows the detuning x = (f0 - finj) / dfL, where f0 is the free-running
+frequency that Vtune sets and dfL the one-sided locking range. A cascoded
+buffer takes the tank voltage, a two-stage RC polyphase filter makes I and Q,
+and the selector adds them with the signs that the two code bits choose, so
+each code puts the output in its own quadrant. This note covers the blocks
+around the tank. The level chain is in ``chain.rst``, bias and control in
+``bias_control.rst``.
+
+Oscillator and coil
+-------------------
+
+The coil is a lumped model (``spice/coil.spice``) of a centre-tapped
+differential inductor of 1.2 nH with Q = 12 at 5.8 GHz. Two coupled halves
+of 0.4 nH (k = 0.5) carry series resistors for Q = 20, and a shunt resistor
+across the ends gives Q = 30, which together make 12. It is not drawn.
+
+The tank is top fed: a PMOS source of 5.6 mA drives the centre tap, and the
+cross-coupled NMOS pair (40 um each at 0.13 um) sits at the bottom, so the
+tank's DC level is the pair's Vgs, about 0.56 V at tt. Each pair device
+gives about 15 mS, three times what the tank loss needs. The PMOS source is
+mirrored from a local diode of low overdrive, fed by four bias_n units,
+because the bias_p unit needs more headroom than the 0.4 V that is left at
+1.14 V.
+
+Tuning uses three sg13_hv_svaricap of the widest size (w = 9.74 um,
+l = 0.8 um, Nx = 10), with their gates on the tank and their wells on
+vtune. Under the tank swing each device gives 393 fF at Vtune = 0 and 233 fF
+at 1.2 V at tt, a ratio of 1.69 (``benches/blocks/varactor_cv.sp``; 1.68 at
+ss_1p14V_m40C and 1.76 at ff_1p26V_m40C). The kit's symbol for the varactor
+netlists its pins in a different order than its labels suggest, see
+``failures/varactor_symbol.rst``.
+
+Injector
+--------
+
+The reference drives a 40 um common-source NMOS on tank_p through 1 pF; an
+identical device on tank_n is a dummy with its gate at AC ground, so both
+tank sides carry the same load. Each source sits on its own 1.5 mA sink with
+2 pF of bypass, so the DC current does not move when the reference is
+applied (the sink fixes it), and the lock centre stays where the
+free-running trim put it. The gates are biased through 5 kohm from a replica
+of the injector at 1/30 scale whose source stands on 3.4 kohm, which holds
+the sinks' drains near 0.15 V, clear of the tank's trough.
+
+Locking law
+-----------
+
+The plan uses the strong-injection law x = sqrt(1 - k^2) sin(theta) /
+(1 + k cos(theta)). Our oscillator follows its weak-injection limit: fits of
+locked phases out to about 75 degrees return k at the bottom of the fitted
+range, whatever the injector's strength (``failures/injection_strength.rst``).
+Stronger injection widens the locking range, but the phase span between the
+Vtune ends, which sit at -+0.75 dfL, stays near 2 asin(0.75) = 97 degrees.
+
+Benches
+-------
+
+Every bench feeds rf_in from a 50 ohm source at -10 dBm available (0.2 V
+peak open circuit), loads out_p and out_n with 50 ohm each, drives vtune
+through 100 ohm and the logic pins through 100 ohm with 50 ps edges, and
+takes its supply from {vdd}. The command benches (``benches/*.tcl``) share
+``tcl/bench.tcl`` and the measurement library ``tcl/measure.tcl``.
+
+The trim maps f0 over a Vtune staircase in one transient (0.1 V steps over
+the pin range, then 0.03 V steps around the crossing) and interpolates
+vcentre where f0 = 5.8 GHz. The prediction locks a first staircase at
+-+0.25 of a 130 MHz guess, takes the phase slope at the centre, and aims a
+second staircase at 0.5, 0.75 and 0.95 of 1 / slope on each side, the least
+dfL that the slope allows. Locked states of both staircases are fitted with
+the law for dfL, k and the phase offset. The Vtune ends are placed where the
+mapped f0 is 5.8 GHz -+ 0.75 dfL.
+
+A state is locked when its phase against the reference drifts less than
+1 degree over the last 5 ns. A bench prints no phase or power for an
+unlocked state, and a simulation that fails, a measure that finds nothing
+or a trim that does not converge stops the bench with a non-zero exit.
+
+Free-running starts where the start itself is under test (the startup
+bench) are seeded with a differential charge on the tank of kT/C size,
+60 uV on 1.26 pF a side. Trims start from a large kick (0.3 V a side)
+instead, because they only need a running oscillator. Steps are at most
+5 ps.

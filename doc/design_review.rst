@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and again later, by reading it
+and working concrete cases through it by hand. This table keeps each fault
+that was shown with a failing case, what we did about it, and the test or run
+that covers it. "Open" means the covering run still shows the fault, or has
+not been run yet. Figures name the run that made them and come from the
+schematic.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 28 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One fixed Vtune window cannot hold the detuning window over corners:
+       with one dv, the ends detune -68/+97 MHz at ss and -120/+139 MHz at ff,
+       one end unlocked, because vcentre moves along a lopsided C-V curve.
+     - blocks vtune_span, vtune_ends_locked
+     - The lock bench trims vcentre and places the ends at -+0.75 of the
+       predicted dfL for every corner and sample. An end outside 0.05 V to
+       vdd - 0.05 V counts as unlocked (``bench::ends``).
+     - lock bench at ss_1p14V_m40C and ff_1p26V_m40C; the case
+       ``tests/cases/ends_outside.tcl`` puts an end outside the pin range and
+       must count it unlocked (``tests/bench.test``).
+   * - 2
+     - The weak-injection law at k = 0.37 misses the locked phase by up to
+       18 deg (44 against 62 deg at x = 0.7).
+     - blocks model_agreement
+     - Strong-injection law in the measurements and the model, with k a
+       parameter.
+     - ``tests/measure.test``: k = 0.37, x = 0.7 gives 62.1 deg, k near 0
+       gives asin x. The model bench is not built yet (pending).
+   * - 3
+     - Output power has no margin at the slow corners (filter input 53 ohm,
+       small DC blocks, tails that follow rppd).
+     - blocks output_power
+     - Chain budgeted from real impedances, PMOS bleeds under the selector
+       loads, DC blocks of at least 5 pF. The first chain still reached only
+       -20 dBm; see ``doc/failures/chain_level.rst`` for its cause and the
+       redesign.
+     - ``benches/blocks/chain.sp`` at tt and ss_1p14V_m40C against the chain
+       table; lock bench at both slow corners with samples. Open until the
+       lock bench meets output_power at every corner.
+   * - 4
+     - Transmission gates have a dead band at ss_1p14V_m40C.
+     - blocks output_power, output_flatness at that corner
+     - NMOS polarity switches with source and drain held near vss and gates
+       driven to vdd, AC coupled into the pair gates.
+     - ``benches/blocks/chain.sp`` at ss_1p14V_m40C prints the switch
+       overdrive over one RF cycle and the loss from filter to gate.
+   * - 5
+     - Injector DC through the centre tap moves the lock centre by a step that
+       the free-running trim never sees.
+     - costs margin on both Vtune rows
+     - Each injector source on its own sink, bypassed by cap_cmim.
+     - lock bench prints ``phase_centre_deg`` (locked phase at vcentre
+       against the fitted offset); range bench prints
+       ``centre_offset_mhz`` ((low + high)/2 - 5800). Both should be near 0.
+   * - 6
+     - Start-up from roundoff: a symmetric netlist starts from 1e-16 V, and
+       Gear at steps of 20 ps or more damps the growing mode.
+     - blocks oscillator_startup falsely, corrupts trims
+     - Every free-running start is seeded with a differential charge on the
+       tank (kT/C, about 60 uV, in the startup bench; a large kick where the
+       start is not under test), steps of at most 5 ps.
+     - startup bench prints ``started_codes`` at 5 ps and
+       ``started_codes_50ps`` at 50 ps; run at ss_1p14V_105C. The start-up
+       margin from the operating point is not printed yet (pending).
+   * - 7
+     - Range probes of 19 ns call states unlocked near the edge, so ff reads
+       182 MHz for a true 210 MHz.
+     - false failure of locking_range
+     - Edges predicted from the law, then confirmed by 30 ns runs 1% inside
+       and 1% outside, with bisection when a prediction is not confirmed.
+     - ``tests/measure.test``: the synthetic record with dfL = 105 MHz gives
+       210 +-2 MHz; range bench at ff_1p26V_m40C.
+   * - 8
+     - The varactor ratio (about 1.6) is too small for 40% of the tank.
+     - costs margin on both Vtune rows
+     - Three of the widest svaricaps, about half the tank capacitance, wells
+       on vtune.
+     - ``benches/blocks/varactor_cv.sp`` (C-V with the tank swing at tt, ss
+       and ff); lock bench at ff_1p26V_m40C.
+   * - 9
+     - The simulation-time budget counted each bench once.
+     - costs CI time margin
+     - Budget as runs x simulated time x measured rate; staircase trims in one
+       transient.
+     - CPU seconds per simulated ns and each bench's time are recorded in the
+       README from a timed whole sign-off run.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - What we did
+     - Covered by
+   * - 1
+     - The overlap figure passes when two codes give the same quadrant (Q
+       switches wired alike) or when the quadrants run backwards (Q+ and Q-
+       swapped).
+     - Before any overlap is given, each code's centre relative to code 11 is
+       held to the Control table's signed step within 20 deg; otherwise no
+       overlap_deg is printed.
+     - ``measure::overlap`` and its tests (code_q doing nothing, Q swapped).
+   * - 2
+     - LVS may compare the oscillator's varactors with the schematic's own
+       copy, so half the varactor fingers would pass.
+     - Not built yet: the oscillator layout must take the varactor's
+       terminals, size and count from the drawn shapes, and a miswired
+       varactor is the planted layout fault.
+     - pending: ``layout_oscillator``, ``fault_layout``.
+   * - 3
+     - Settling from enable measured only at the Vtune centre, where locking
+       is fastest.
+     - The settle bench enables the circuit on all four codes at both Vtune
+       ends and reports the worst time.
+     - settle bench (``time_LOW|HIGH_CODE_ns`` and ``time_ns``).
+   * - 4
+     - Locked phases at small detunings alone give dfL sqrt((1-k)/(1+k)),
+       not dfL and k.
+     - The prediction adds locked phases out to 0.95 of the least dfL on both
+       sides, and ``measure::fit_lock`` refuses a record with no point beyond
+       45 deg on each side. The range bench bisects an edge that is not
+       confirmed.
+     - ``tests/measure.test`` (small-detuning record refused); lock and range
+       benches print ``dfl_mhz``, ``k`` and ``fit_rms_deg``.

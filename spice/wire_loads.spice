@@ -1,0 +1,32 @@
+* Estimated wire loads of the schematic, before layout
+
+* tank nets run from the coil to the pair, varactors, injector and buffer
+.subckt wires_oscillator tank_p tank_n tap vss
+Xtank_p tank_p vss cparasitic C=30f
+Xtank_n tank_n vss cparasitic C=30f
+Xtap tap vss cparasitic C=20f
+.ends wires_oscillator
+
+.subckt wires_buffer buf_p buf_n vss
+Xbuf_p buf_p vss cparasitic C=20f
+Xbuf_n buf_n vss cparasitic C=20f
+.ends wires_buffer
+
+.subckt wires_polyphase i_p i_n q_p q_n vss
+Xi_p i_p vss cparasitic C=15f
+Xi_n i_n vss cparasitic C=15f
+Xq_p q_p vss cparasitic C=15f
+Xq_n q_n vss cparasitic C=15f
+.ends wires_polyphase
+
+* outputs run to the pads
+.subckt wires_selector out_p out_n vss
+Xout_p out_p vss cparasitic C=50f
+Xout_n out_n vss cparasitic C=50f
+.ends wires_selector
+
+* bias lines cross the whole core
+.subckt wires_bias bias_n bias_p vss
+Xbias_n bias_n vss cparasitic C=100f
+Xbias_p bias_p vss cparasitic C=100f
+.ends wires_bias

@@ -1,0 +1,390 @@
+# Whole-circuit transient runs for the command benches
+
+namespace eval ::bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable count 0
+    variable fref 5.8e9
+    # tank capacitance a side, for the kT/C seed
+    variable tank_farad 1.26e-12
+}
+
+proc ::bench::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "bench: $name is not set; run the bench through signoff (signoff sim signoff/phase_shifter.toml BENCH)"
+    }
+    return $::env($name)
+}
+
+proc ::bench::vdd {} { return [expr {double([env SIGNOFF_VDD])}] }
+
+# One ngspice run: the deck text goes between the includes and the control block.
+# Saves the listed vectors with wrdata and returns them as a dict.
+proc ::bench::run {tag body stop_ns vectors {options ""}} {
+    variable root
+    variable count
+    incr count
+    set folder [env SIGNOFF_DIR]
+    set deck [file join $folder "$tag.sp"]
+    set data [file join $folder "$tag.txt"]
+    set log [file join $folder "$tag.log"]
+    file delete -force $data
+
+    set lines [list "* $tag" \
+        ".include [env SIGNOFF_HEADER]" \
+        ".include [env SIGNOFF_NETLIST]" \
+        ".include $root/spice/coil.spice" \
+        ".include $root/spice/wire_loads.spice" \
+        ".include $root/spice/phase_shifter.spice" \
+        $body \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option method=gear reltol=1e-4 $options" \
+        "save [join $vectors]" \
+        "tran 1p ${stop_ns}n 0 5p" \
+        "wrdata $data [join $vectors]" \
+        ".endc" \
+        ".end"]
+    set handle [open $deck w]
+    puts $handle [join $lines \n]
+    close $handle
+
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "bench: ngspice failed on $tag: $message (log $log)"
+    }
+    set text [read_file $log]
+    foreach pattern {{Timestep too small} {simulation\(s\) aborted} {(?m)^\s*Error} {(?m)^\s*ERROR} {doAnalyses: }} {
+        if {[regexp -- $pattern $text]} {
+            error "bench: ngspice reported a failure on $tag ([string trim $pattern]); see $log"
+        }
+    }
+    return [drop_repeated_times [::measure::read_table $data]]
+}
+
+# ngspice writes a time point twice at some breakpoints; the later sample stands.
+proc ::bench::drop_repeated_times {table} {
+    set times [dict get $table time]
+    set keep {}
+    set count [llength $times]
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index + 1 < $count && [lindex $times [expr {$index + 1}]] == [lindex $times $index]} { continue }
+        lappend keep $index
+    }
+    set result {}
+    dict for {name values} $table {
+        dict set result $name [lmap index $keep {lindex $values $index}]
+    }
+    return $result
+}
+
+proc ::bench::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The device under test with its pins, 50 ohm loads and a 50 ohm reference source.
+# Every stimulus is a PWL string in seconds and volts.
+proc ::bench::dut {args} {
+    variable fref
+    array set option [list -rf 0.2 -fref $fref -vtune 0.6 -code_i 1 -code_q 1 -enable 1 -supply "" -kick_ns 0.2 -kick_volts 0]
+    array set option $args
+    set vdd [vdd]
+    set supply [expr {$option(-supply) eq "" ? "dc \{vdd\}" : "pwl($option(-supply))"}]
+
+    set lines [list \
+        "Vsupply vdd 0 $supply" \
+        "Vreference rf_source 0 sin(0 $option(-rf) $option(-fref) 0 0 0)" \
+        "Rreference rf_source rf_in 50" \
+        "Vtune_source vtune_source 0 [level $option(-vtune)]" \
+        "Rtune vtune_source vtune 100" \
+        "Vcode_i code_i_source 0 [logic $option(-code_i) $vdd]" \
+        "Rcode_i code_i_source code_i 100" \
+        "Vcode_q code_q_source 0 [logic $option(-code_q) $vdd]" \
+        "Rcode_q code_q_source code_q 100" \
+        "Venable enable_source 0 [logic $option(-enable) $vdd]" \
+        "Renable enable_source enable 100" \
+        "Xdut vdd 0 rf_in vtune code_i code_q enable out_p out_n phase_shifter" \
+        "Rload_p out_p 0 50" \
+        "Rload_n out_n 0 50"]
+    if {$option(-kick_volts) != 0} {
+        lappend lines [kick $option(-kick_ns) $option(-kick_volts)]
+    }
+    return [join $lines \n]
+}
+
+# A level is a number or a list of {time_ns volts} steps.
+proc ::bench::level {value} {
+    if {[llength $value] == 1} { return "dc $value" }
+    return "pwl([steps $value 20e-12])"
+}
+
+# A logic pin: 0/1, or a list of {time_ns bit} steps, with 50 ps edges.
+proc ::bench::logic {value vdd} {
+    if {[llength $value] == 1} { return "dc [expr {$value ? $vdd : 0}]" }
+    set points {}
+    foreach {time bit} $value { lappend points $time [expr {$bit ? $vdd : 0}] }
+    return "pwl([steps $points 50e-12])"
+}
+
+proc ::bench::steps {points edge} {
+    set out {}
+    set last ""
+    foreach {time volts} $points {
+        set seconds [expr {$time * 1e-9}]
+        if {$last ne ""} {
+            lappend out [format %.6g [expr {$seconds}]] $last
+            lappend out [format %.6g [expr {$seconds + $edge}]] $volts
+        } else {
+            lappend out 0 $volts
+        }
+        set last $volts
+    }
+    return [join $out " "]
+}
+
+# Differential charge on the tank. kT/C on 1.26 pF is about 60 uV; larger kicks stand in for a
+# running oscillator where the start itself is not under test.
+proc ::bench::kick {time_ns volts} {
+    variable tank_farad
+    set width 100e-12
+    set current [expr {$volts * $tank_farad / $width}]
+    set start [expr {$time_ns * 1e-9}]
+    return "Ikick xdut.tank_n xdut.tank_p pwl(0 0 $start 0 [expr {$start + 1e-12}] $current [expr {$start + $width}] $current [expr {$start + $width + 1e-12}] 0)"
+}
+
+proc ::bench::kt_over_c {} {
+    variable tank_farad
+    return [expr {sqrt(1.380649e-23 * (273.15 + [env SIGNOFF_TEMP]) / $tank_farad)}]
+}
+
+proc ::bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Free-running f0 over a Vtune staircase in one transient, started from a large kick.
+# Returns a list of {vtune f0_hz} pairs in rising vtune.
+proc ::bench::map_f0 {tag vtunes {step_ns 7} {settle_ns 4.5}} {
+    # the first step holds 6 ns longer, for the amplitude to settle after the kick
+    set steps {}
+    set ends {}
+    set time 0.0
+    foreach vtune $vtunes {
+        lappend steps $time $vtune
+        set time [expr {$time + $step_ns + ($time == 0.0 ? 6 : 0)}]
+        lappend ends $time
+    }
+
+    set body [dut -rf 0 -vtune $steps -kick_volts 0.3]
+    set data [run $tag $body $time {v(xdut.tank_p) v(xdut.tank_n)}]
+    set times [dict get $data time]
+    set difference [lmap p [dict get $data v(xdut.tank_p)] n [dict get $data v(xdut.tank_n)] {expr {$p - $n}}]
+
+    set map {}
+    foreach vtune $vtunes end $ends {
+        set to [expr {$end * 1e-9}]
+        set from [expr {$to - ($step_ns - $settle_ns) * 1e-9}]
+        lappend map [list $vtune [::measure::frequency $times $difference $from $to]]
+    }
+    return $map
+}
+
+# Vtune at which the mapped f0 equals target, by linear interpolation between the bracketing points.
+proc ::bench::vtune_for {map target} {
+    set previous ""
+    foreach point $map {
+        lassign $point vtune f0
+        if {$previous ne ""} {
+            lassign $previous v1 f1
+            if {($f1 - $target) * ($f0 - $target) <= 0 && $f0 != $f1} {
+                return [expr {$v1 + ($target - $f1) * ($vtune - $v1) / ($f0 - $f1)}]
+            }
+        }
+        set previous $point
+    }
+    error "bench: f0 never crosses [format %.4g [expr {$target / 1e9}]] GHz between [lindex $map 0 0] V and [lindex $map end 0] V"
+}
+
+# f0 at a Vtune, interpolated on the map.
+proc ::bench::f0_at {map vtune} {
+    set previous ""
+    foreach point $map {
+        lassign $point v f
+        if {$previous ne ""} {
+            lassign $previous v1 f1
+            if {$vtune >= $v1 && $vtune <= $v} {
+                return [expr {$f1 + ($vtune - $v1) * ($f - $f1) / ($v - $v1)}]
+            }
+        }
+        set previous $point
+    }
+    error "bench: Vtune $vtune V lies outside the f0 map"
+}
+
+proc ::bench::check_monotonic {map} {
+    set previous ""
+    foreach point $map {
+        if {$previous ne "" && [lindex $point 1] <= [lindex $previous 1]} {
+            error "bench: f0 does not rise with Vtune between [lindex $previous 0] V and [lindex $point 0] V"
+        }
+        set previous $point
+    }
+}
+
+# Coarse map over the pin range, then a fine one around the centre: dict vcentre map.
+proc ::bench::trim {} {
+    variable fref
+    set vdd [vdd]
+    set coarse {}
+    for {set v 0.05} {$v <= $vdd - 0.05 + 1e-9} {set v [expr {$v + 0.1}]} { lappend coarse [format %.3f $v] }
+    set map [map_f0 trim_coarse $coarse]
+    check_monotonic $map
+    set guess [vtune_for $map $fref]
+
+    set fine {}
+    for {set i -5} {$i <= 5} {incr i} {
+        set v [expr {$guess + 0.03 * $i}]
+        if {$v >= 0.0 && $v <= $vdd} { lappend fine [format %.4f $v] }
+    }
+    set fine_map [map_f0 trim_fine $fine]
+    check_monotonic $fine_map
+    set vcentre [vtune_for $fine_map $fref]
+
+    # merged map: the fine points replace the coarse ones in their span
+    set low [lindex $fine_map 0 0]
+    set high [lindex $fine_map end 0]
+    set merged {}
+    foreach point $map {
+        if {[lindex $point 0] < $low || [lindex $point 0] > $high} { lappend merged $point }
+    }
+    set merged [lsort -real -index 0 [concat $merged $fine_map]]
+    check_monotonic $merged
+    return [dict create vcentre $vcentre map $merged]
+}
+
+# Locked phase of the tank against the reference over a Vtune staircase of {vtune hold_ns}
+# points: list of {vtune phase_deg locked drift_deg}. The first step holds 8 ns longer, for the start.
+proc ::bench::lock_staircase {tag points} {
+    variable fref
+    set steps {}
+    set ends {}
+    set time 0.0
+    foreach point $points {
+        lassign $point vtune hold
+        lappend steps $time $vtune
+        set time [expr {$time + $hold + ($time == 0.0 ? 8 : 0)}]
+        lappend ends $time
+    }
+    set body [dut -vtune $steps -kick_volts 0.3]
+    set data [run $tag $body $time {v(xdut.tank_p) v(xdut.tank_n) v(rf_source)}]
+    set times [dict get $data time]
+    set difference [lmap p [dict get $data v(xdut.tank_p)] n [dict get $data v(xdut.tank_n)] {expr {$p - $n}}]
+    set reference [dict get $data v(rf_source)]
+
+    set result {}
+    foreach point $points end $ends {
+        lappend result [concat [list [lindex $point 0]] [state $times $difference $reference 0 [expr {$end * 1e-9}]]]
+    }
+    return $result
+}
+
+# Phase, lock and amplitude of one state whose record ends at end (seconds): list phase_deg locked drift_deg amplitude.
+proc ::bench::state {times values reference start_ns end} {
+    variable fref
+    set from [expr {$end - 6e-9}]
+    lassign [::measure::window $times $values $from $end] window_times window_values
+    lassign [::measure::window $times $reference $from $end] - window_reference
+    set judgement [::measure::locked $window_times $window_values $window_reference $fref]
+    set periods [expr {int(floor(3e-9 * $fref))}]
+    set t0 [expr {$end - ($periods + 0.5) / $fref}]
+    set phase [::measure::phase_against $times $values $times $reference $fref $t0 $periods]
+    set amplitude [dict get [::measure::phasor $times $values $fref $t0 $periods] amplitude]
+    return [list $phase [dict get $judgement locked] [dict get $judgement drift_deg] $amplitude]
+}
+
+# Vtune ends where f0 = fref -+ 0.75 dfL: dict low high, each a Vtune or "" where the end
+# falls outside the map or outside 0.05 V to vdd - 0.05 V and so counts as unlocked.
+proc ::bench::ends {map dfl} {
+    variable fref
+    set vdd [vdd]
+    set ends {}
+    foreach {name share} {low -0.75 high 0.75} {
+        set target [expr {$fref + $share * $dfl}]
+        dict set ends $name ""
+        if {[catch {vtune_for $map $target} vtune]} {
+            puts "note: the $name end ([format %.1f [expr {$target / 1e6}]] MHz) lies outside the f0 map, so it counts as unlocked"
+            continue
+        }
+        figure vtune_${name}_v $vtune
+        if {$vtune < 0.05 || $vtune > $vdd - 0.05} {
+            puts "note: the $name end at [format %.3f $vtune] V lies outside 0.05 V to vdd - 0.05 V, so it counts as unlocked"
+            continue
+        }
+        dict set ends $name $vtune
+    }
+    return $ends
+}
+
+# Fits dfL and k to locked phases at detunings out to about 60 degrees on both sides. Small
+# detunings alone fix only dfL sqrt((1 - k) / (1 + k)), so a first staircase near the centre
+# only aims the second one, whose points out to 0.95 of the least dfL separate dfL and k.
+# Prints the fit and the phase at vcentre against the fitted offset: there f0 equals the
+# reference, so any offset is a shift of the lock centre that the free-running trim never saw.
+proc ::bench::predict {map vcentre {guess 130e6}} {
+    variable fref
+    set centre [format %.4f $vcentre]
+    set detunings {}
+    set phases {}
+
+    # slope at the centre
+    set points {}
+    foreach share {-0.25 0 0.25} {
+        lappend points [list [format %.4f [vtune_for $map [expr {$fref + $share * $guess}]]] 16]
+    }
+    set slope_points {}
+    foreach point [lock_staircase predict_centre $points] {
+        lassign $point vtune phase locked
+        if {!$locked} { error "bench: the state at Vtune $vtune V near the centre did not lock" }
+        lappend slope_points [list [expr {[f0_at $map $vtune] - $fref}] $phase]
+        lappend detunings [expr {[f0_at $map $vtune] - $fref}]
+        lappend phases $phase
+    }
+    lassign [lindex $slope_points 0] d1 p1
+    lassign [lindex $slope_points end] d2 p2
+    set slope [expr {[::measure::wrap_deg [expr {$p2 - $p1}]] * acos(-1) / 180 / ($d2 - $d1)}]
+    if {$slope <= 0} { error "bench: the locked phase does not rise with f0 near the centre" }
+
+    # 1 / slope is the least dfL that the slope allows (k = 0), so these shares stay inside
+    # the range and reach past 45 degrees. Each side walks out from the centre, because a
+    # state near the edge pulls in slowly from an unlocked one, and the outer states hold
+    # longer, because the pull-in time grows as 1 / cos(theta).
+    set least [expr {1.0 / $slope}]
+    set points {}
+    foreach {share hold} {0 16 0.5 16 0.75 20 0.95 30 0 16 -0.5 16 -0.75 20 -0.95 30} {
+        if {$share == 0} {
+            lappend points [list $centre $hold]
+        } elseif {![catch {vtune_for $map [expr {$fref + $share * $least}]} vtune]} {
+            lappend points [list [format %.4f $vtune] $hold]
+        }
+    }
+    foreach point [lock_staircase predict_wide $points] {
+        lassign $point vtune phase locked
+        if {!$locked} { continue }
+        lappend detunings [expr {[f0_at $map $vtune] - $fref}]
+        lappend phases $phase
+        if {$vtune == $centre && ![info exists centre_phase]} { set centre_phase $phase }
+    }
+    if {![info exists centre_phase]} { error "bench: the state at vcentre did not lock" }
+
+    set fit [::measure::fit_lock $detunings $phases]
+    if {[dict get $fit rms_deg] > 5} {
+        error "bench: the locking law fits the locked phases only to [format %.1f [dict get $fit rms_deg]] deg rms"
+    }
+    figure dfl_mhz [expr {[dict get $fit dfl_hz] / 1e6}]
+    figure k [dict get $fit k]
+    figure fit_rms_deg [dict get $fit rms_deg]
+    figure phase_centre_deg [::measure::wrap_deg [expr {$centre_phase - [dict get $fit phi0_deg]}]]
+    return $fit
+}

@@ -1,0 +1,64 @@
+# Tests of the trim and Vtune end helpers of the benches
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl measure.tcl]
+source [file join $here .. tcl bench.tcl]
+source [file join $here cases ends_outside.tcl]
+set env(SIGNOFF_VDD) 1.2
+
+test vtune-for-point {5.8 GHz falls on the point at 0.6 V} -body {
+    format %.4f [bench::vtune_for $gentle_map 5.8e9]
+} -result 0.6000
+
+test vtune-for-between {5.75 GHz lies halfway between 0.35 and 0.6 V} -body {
+    format %.4f [bench::vtune_for $gentle_map 5.75e9]
+} -result 0.4750
+
+test vtune-for-outside {a target beyond the map fails} -body {
+    bench::vtune_for $gentle_map 6.5e9
+} -returnCodes error -match glob -result {*never crosses*}
+
+test f0-at {f0 halfway between two points} -body {
+    format %.4g [bench::f0_at $gentle_map 0.725]
+} -result 5.85e+09
+
+test f0-at-outside {a Vtune outside the map fails} -body {
+    bench::f0_at $gentle_map 1.19
+} -returnCodes error -match glob -result {*outside the f0 map*}
+
+test monotonic-falling {a map that falls somewhere fails} -body {
+    bench::check_monotonic {{0.1 5.7e9} {0.2 5.8e9} {0.3 5.79e9}}
+} -returnCodes error -match glob -result {*does not rise*}
+
+test ends-inside {both ends of the gentle map lie at -+0.75 dfL inside the pin range} -body {
+    set ends [bench::ends $gentle_map 100e6]
+    list [format %.4f [dict get $ends low]] [format %.4f [dict get $ends high]]
+} -output {*} -match glob -result {0.4125 0.7875}
+
+test ends-outside {an end below 0.05 V counts as unlocked and the other end stays} -body {
+    set ends [bench::ends $steep_map 190e6]
+    list [dict get $ends low] [format %.4f [dict get $ends high]]
+} -output {*counts as unlocked*} -match glob -result {{} 0.5850}
+
+test ends-off-map {an end beyond the map counts as unlocked} -body {
+    set ends [bench::ends $gentle_map 500e6]
+    list [dict get $ends low] [dict get $ends high]
+} -output {*outside the f0 map*} -match glob -result {{} {}}
+
+test repeats-dropped {a repeated time keeps its later sample, and other points stay} -body {
+    bench::drop_repeated_times {time {0 1 1 2} v {5 6 7 8}}
+} -result {time {0 1 2} v {5 7 8}}
+
+test repeats-none {a record without repeats is unchanged} -body {
+    bench::drop_repeated_times {time {0 1 2} v {5 6 7}}
+} -result {time {0 1 2} v {5 6 7}}
+
+test repeats-no-time {a table without a time column fails} -body {
+    bench::drop_repeated_times {v {5 6 7}}
+} -returnCodes error -match glob -result {*time*}
+
+cleanupTests

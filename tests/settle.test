@@ -1,0 +1,117 @@
+# Tests of the settling measurements
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl measure.tcl]
+
+set pi [expr {acos(-1.0)}]
+set f_ref 5.8e9
+
+proc uniform_times {stop step} {
+    set times {}
+    for {set index 0} {$index * $step <= $stop} {incr index} { lappend times [expr {$index * $step}] }
+    return $times
+}
+
+proc sine {times amplitude freq phase_deg} {
+    global pi
+    lmap time $times { expr {$amplitude * cos(2.0 * $pi * $freq * $time + $phase_deg * $pi / 180.0)} }
+}
+
+# a track of {time phase} with one phase before each switch time
+proc steps_track {stop levels} {
+    set track {}
+    for {set time 1e-9} {$time <= $stop} {set time [expr {$time + 0.5e-9}]} {
+        set phase 0.0
+        foreach {until level} $levels {
+            if {$time < $until} { set phase $level ; break }
+        }
+        lappend track [list $time $phase]
+    }
+    return $track
+}
+
+set times [uniform_times 4e-9 3e-12]
+set reference [sine $times 0.2 $f_ref 0]
+
+# phase_track
+
+test track-lead {a 30 degree lead reads +30 in every period} -body {
+    set track [measure::phase_track $times [sine $times 1.0 $f_ref 30] $reference $f_ref 0 3e-9]
+    set worst 0.0
+    foreach point $track { set worst [expr {max($worst, abs([lindex $point 1] - 30))}] }
+    expr {[llength $track] == 17 && $worst < 0.5}
+} -result 1
+
+test track-faster {an output 100 MHz above the reference gains phase, 6.2 deg a period} -body {
+    set track [measure::phase_track $times [sine $times 1.0 [expr {$f_ref + 100e6}] 0] $reference $f_ref 0 3e-9]
+    set slope [expr {([lindex $track end 1] - [lindex $track 0 1]) / ([llength $track] - 1)}]
+    expr {abs($slope - 360.0 * 100e6 / $f_ref) < 0.3}
+} -result 1
+
+test track-short {a window under two periods fails} -body {
+    measure::phase_track $times [sine $times 1.0 $f_ref 0] $reference $f_ref 0 0.2e-9
+} -returnCodes error -match glob -result {*fewer than 2 periods*}
+
+test track-garbled {a garbled sample fails} -body {
+    measure::phase_track $times [lreplace [sine $times 1.0 $f_ref 0] 5 5 x] $reference $f_ref 0 3e-9
+} -returnCodes error -match glob -result {*}
+
+# settle_time
+
+test settle-step {a 50 degree error until 12 ns settles 10 ns after a start at 2 ns} -body {
+    set time [measure::settle_time [steps_track 40e-9 {12e-9 50.0}] 2e-9 5]
+    expr {abs($time - 10e-9) < 0.6e-9}
+} -result 1
+
+test settle-late-small {a late 6 degree excursion counts after an early large one} -body {
+    set time [measure::settle_time [steps_track 40e-9 {5e-9 50.0 15e-9 0.0 16e-9 -6.0}] 2e-9 5]
+    expr {abs($time - 14e-9) < 0.6e-9}
+} -result 1
+
+test settle-early-small {an early 6 degree excursion before a late large one: the large one counts} -body {
+    set time [measure::settle_time [steps_track 40e-9 {5e-9 -6.0 15e-9 0.0 16e-9 50.0}] 2e-9 5]
+    expr {abs($time - 14e-9) < 0.6e-9}
+} -result 1
+
+test settle-within {an error of 4 degrees is inside a 5 degree limit} -body {
+    measure::settle_time [steps_track 40e-9 {12e-9 4.0}] 2e-9 5
+} -result 0.0
+
+test settle-final {the final value is the last 5 ns, not the first point} -body {
+    set time [measure::settle_time [steps_track 40e-9 {20e-9 100.0 40.1e-9 90.0}] 0 5]
+    expr {abs($time - 20e-9) < 0.6e-9}
+} -result 1
+
+test settle-never {a phase that still moves in the last 5 ns fails} -body {
+    measure::settle_time [steps_track 40e-9 {38e-9 30.0}] 0 5
+} -returnCodes error -match glob -result {*still more than*}
+
+test settle-empty {an empty track fails} -body {
+    measure::settle_time {} 0 5
+} -returnCodes error -match glob -result {*at least 2*}
+
+test settle-garbled {a garbled phase fails} -body {
+    measure::settle_time {{1e-9 0} {2e-9 abc}} 0 5
+} -returnCodes error -match glob -result {*}
+
+# mean
+
+test mean-offset {a sine on 0.3 V over whole periods averages 0.3} -body {
+    set values [lmap v [sine $times 1.0 $f_ref 10] { expr {$v + 0.3} }]
+    lassign [measure::window $times $values 0 [expr {20 / $f_ref}]] window_times window_values
+    expr {abs([measure::mean $window_times $window_values] - 0.3) < 1e-3}
+} -result 1
+
+test mean-ramp {a ramp from 0 to 2 averages 1, not 2 or 0.5} -body {
+    measure::mean {0 1 2 4} {0 0.5 1 2}
+} -result 1.0
+
+test mean-garbled {a missing value fails} -body {
+    measure::mean {0 1 2} {0 1}
+} -returnCodes error -match glob -result {*differ in length*}
+
+cleanupTests
