@@ -1,6 +1,6 @@
 * noise: added noise floor of buffer, polyphase and selector at 10 MHz offset
 .include spice/wire_loads.spice
-.param vdd=1.2 tank_dc=0.56 tank_peak=0.42 offset=10e6
+.param vdd=1.2 tank_dc=0.7 tank_peak=0.43 offset=10e6
 
 * The chain alone, so that the oscillator's own noise is left out. The tank sides are
 * noiseless sources at the locked level and DC that the lock bench shows at tt.

@@ -15,22 +15,22 @@ C {iopin.sym} -400 -260 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tank_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_n}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=pair_source}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {gm 15 mS at 1.75 mA, three times the tank loss} 40 40 0 0 0.2 0.2 {}
+T {gm about 15 mS at 1.3 mA, three times the tank loss} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=tank_n}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=tank_p}
-C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=pair_source}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
 T {matched to M1} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=0.25u w=560u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=0.25u w=1040u ng=104 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=source_gate}
 C {lab_pin.sym} 20 -270 0 0 {name=l11 lab=tap}
 C {lab_pin.sym} 20 -300 0 0 {name=l12 lab=vdd}
-T {28 x M4, 5.6 mA into the tap, 3 mA of it to the injector; short L keeps 0.4 V of headroom at 1.14 V} 40 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M4 l=0.25u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {26 x M4, 5.2 mA into the tap, 3 mA of it to the injector; wide for a small Vdsat under the raised tank} 40 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M4 l=0.25u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -220 -300 0 0 {name=l14 lab=source_gate}
 C {lab_pin.sym} -180 -270 0 0 {name=l15 lab=source_gate}
@@ -44,19 +44,24 @@ C {lab_pin.sym} -180 -150 0 0 {name=l20 lab=vss}
 T {four sink units, 200 uA} -300 -100 0 0 0.2 0.2 {}
 T {The kit symbol's pins netlist in the model's order G1 W G2 bn as left, top, right, bottom,
 so the top pin carries the well (vtune) and the bottom pin the substrate.} 380 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_svaricap.sym} 440 0 0 0 {name=C1 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
+C {sg13g2_pr/sg13_svaricap.sym} 440 0 0 0 {name=C1 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=9 spiceprefix=X}
 C {lab_pin.sym} 400 0 0 0 {name=l21 lab=tank_p}
 C {lab_pin.sym} 440 -30 0 0 {name=l22 lab=vtune}
 C {lab_pin.sym} 480 0 0 0 {name=l23 lab=tank_n}
 C {lab_pin.sym} 440 30 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_svaricap.sym} 440 150 0 0 {name=C2 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
+C {sg13g2_pr/sg13_svaricap.sym} 440 150 0 0 {name=C2 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=9 spiceprefix=X}
 C {lab_pin.sym} 400 150 0 0 {name=l25 lab=tank_p}
 C {lab_pin.sym} 440 120 0 0 {name=l26 lab=vtune}
 C {lab_pin.sym} 480 150 0 0 {name=l27 lab=tank_n}
 C {lab_pin.sym} 440 180 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_svaricap.sym} 440 300 0 0 {name=C3 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
+C {sg13g2_pr/sg13_svaricap.sym} 440 300 0 0 {name=C3 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=9 spiceprefix=X}
 C {lab_pin.sym} 400 300 0 0 {name=l29 lab=tank_p}
 C {lab_pin.sym} 440 270 0 0 {name=l30 lab=vtune}
 C {lab_pin.sym} 480 300 0 0 {name=l31 lab=tank_n}
 C {lab_pin.sym} 440 330 0 0 {name=l32 lab=vss}
-T {three widest devices, about half the tank capacitance, tune 5.45 to 6.5 GHz at tt} 500 340 0 0 0.2 0.2 {}
+T {three devices, about half the tank capacitance; Nx = 9 puts vcentre near 0.6 V at tt} 500 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 120 150 0 0 {name=R1 w=8e-6 l=1.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 120 0 0 {name=l37 lab=pair_source}
+C {lab_pin.sym} 120 180 0 0 {name=l38 lab=vss}
+T {45 ohm lifts the tank by 0.12 V so the tank trough stays above the injector's source;
+the common source is a virtual ground for the tank signal} 140 140 0 0 0.2 0.2 {}

@@ -1,0 +1,21 @@
+Varactor model aborts every transient at the hot corner
+=======================================================
+
+Every bench at ss_1p14V_105C stopped with "Timestep too small" a few
+nanoseconds in. A deck with one sg13_hv_svaricap, its gates on ideal sines
+and its well on a DC source, reproduces it without any other device: it
+runs at 27 C and 50 C and fails at 60 C, 80 C and 105 C whenever the well
+sits above about 0.2 V, and it fails even with every terminal at DC.
+
+Cause: the kit's wrapper for the varactor (sg13g2_svaricaphv_mod.lib in
+ihp-sg13g2 0.3.0, as installed here) gives its well-to-substrate diode
+dsubw a junction potential vj = 0.1 V and no tlevc, so ngspice's default
+temperature law drives that potential through zero near 52.5 C. Above it
+the depletion charge of a reverse-biased well takes the log of a negative
+number. This is the kit's own bug (its issue tracker lists it as fixed later
+by tlevc = 1 on that model card); nothing in our circuit causes it.
+
+What we do: the kit is not ours to edit and sign-off loads it as installed,
+so every transient row at ss_1p14V_105C stays open with a reason that starts
+with 'tool:'. The design is not changed to dodge it: the wells must sit on
+vtune, above the substrate.
