@@ -19,21 +19,27 @@ differential inductor of 1.2 nH with Q = 12 at 5.8 GHz. Two coupled halves
 of 0.4 nH (k = 0.5) carry series resistors for Q = 20, and a shunt resistor
 across the ends gives Q = 30, which together make 12. It is not drawn.
 
-The tank is top fed: a PMOS source of 5.6 mA drives the centre tap, and the
-cross-coupled NMOS pair (40 um each at 0.13 um) sits at the bottom, so the
-tank's DC level is the pair's Vgs, about 0.56 V at tt. Each pair device
-gives about 15 mS, three times what the tank loss needs. The PMOS source is
-mirrored from a local diode of low overdrive, fed by four bias_n units,
-because the bias_p unit needs more headroom than the 0.4 V that is left at
-1.14 V.
+The tank is top fed: a PMOS source of 5.2 mA drives the centre tap, and the
+cross-coupled NMOS pair (40 um each at 0.13 um) sits at the bottom on a
+45 ohm rppd from its common source to vss. The tank's DC level is the pair's
+Vgs plus the 0.12 V across that resistor, about 0.7 V at tt. The common
+source is a virtual ground for the differential signal, so the pair keeps
+its gm of about 15 mS a device, three times what the tank loss needs. The
+resistor is there for the injector: without it the tank trough fell below
+the injector's source and the lock lost its strong-injection character
+(``failures/injector_triode.rst``). The PMOS source is mirrored 26:1 from a
+local diode fed by four bias_n units; both are wide, so the source keeps
+its current with the 0.3 V that is left above the tank at 1.14 V.
 
-Tuning uses three sg13_hv_svaricap of the widest size (w = 9.74 um,
-l = 0.8 um, Nx = 10), with their gates on the tank and their wells on
-vtune. Under the tank swing each device gives 393 fF at Vtune = 0 and 233 fF
-at 1.2 V at tt, a ratio of 1.69 (``benches/blocks/varactor_cv.sp``; 1.68 at
-ss_1p14V_m40C and 1.76 at ff_1p26V_m40C). The kit's symbol for the varactor
-netlists its pins in a different order than its labels suggest, see
-``failures/varactor_symbol.rst``.
+Tuning uses three sg13_hv_svaricap (w = 9.74 um, l = 0.8 um, Nx = 9), with
+their gates on the tank and their wells on vtune. Under the tank swing the
+widest device (Nx = 10) gives 393 fF at Vtune = 0 and 233 fF at 1.2 V at
+tt, a ratio of 1.69 (``benches/blocks/varactor_cv.sp``; 1.68 at
+ss_1p14V_m40C and 1.76 at ff_1p26V_m40C). Nx = 9 rather than 10 puts
+vcentre near 0.6 V at tt. The kit's symbol for the varactor netlists its
+pins in a different order than its labels suggest, see
+``failures/varactor_symbol.rst``, and its model aborts transients above
+52 C, see ``failures/varactor_hot_model.rst``.
 
 Injector
 --------
@@ -50,12 +56,13 @@ the sinks' drains near 0.15 V, clear of the tank's trough.
 Locking law
 -----------
 
-The plan uses the strong-injection law x = sqrt(1 - k^2) sin(theta) /
-(1 + k cos(theta)). Our oscillator follows its weak-injection limit: fits of
-locked phases out to about 75 degrees return k at the bottom of the fitted
-range, whatever the injector's strength (``failures/injection_strength.rst``).
-Stronger injection widens the locking range, but the phase span between the
-Vtune ends, which sit at -+0.75 dfL, stays near 2 asin(0.75) = 97 degrees.
+The lock follows the strong-injection law x = sqrt(1 - k^2) sin(theta) /
+(1 + k cos(theta)), with k the injected current over the oscillator's. With
+the oscillator and injector alone (stand-ins for the rest, run by hand) the
+fit gave k = 0.23 and dfL = 141 MHz at tt and k = 0.46, dfL = 190 MHz at
+ss_1p14V_m40C, and the tank moved 119 and 147 degrees between the Vtune ends
+at -+0.75 dfL. The weak-injection limit would give only 2 asin(0.75) =
+97 degrees, which is what the first oscillator showed.
 
 Benches
 -------

@@ -39,7 +39,7 @@ T {matched to M3} 340 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 120 300 0 0 {name=C3 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 120 270 0 0 {name=l17 lab=source_p}
 C {lab_pin.sym} 120 330 0 0 {name=l18 lab=vss}
-T {2 pF, 14 ohm at 5.8 GHz against 1/gm of 125 ohm} 140 320 0 0 0.2 0.2 {}
+T {2 pF, 14 ohm at 5.8 GHz against 1/gm of 67 ohm} 140 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 300 0 0 {name=C4 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l19 lab=source_n}
 C {lab_pin.sym} 420 330 0 0 {name=l20 lab=vss}
@@ -52,27 +52,27 @@ C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=C2 model=cap_cmim w=26e-6 l=26e-6 m
 C {lab_pin.sym} 200 70 0 0 {name=l23 lab=gate_n}
 C {lab_pin.sym} 200 130 0 0 {name=l24 lab=vss}
 T {holds the dummy gate at AC ground} 220 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -150 0 0 {name=R1 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 -150 0 0 {name=R1 w=0.5e-6 l=4.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -180 0 0 {name=l25 lab=gate_bias}
 C {lab_pin.sym} -100 -120 0 0 {name=l26 lab=gate_p}
-T {5 kohm, 27 times the 50 ohm source} -80 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -150 0 0 {name=R2 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.6 kohm, 50 times the 50 ohm source, 2.6 ns with C1} -80 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -150 0 0 {name=R2 w=0.5e-6 l=4.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -180 0 0 {name=l27 lab=gate_bias}
 C {lab_pin.sym} 200 -120 0 0 {name=l28 lab=gate_n}
 T {matched to R1} 220 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M5 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 580 -300 0 0 {name=l30 lab=bias_p}
 C {lab_pin.sym} 620 -270 0 0 {name=l31 lab=gate_bias}
 C {lab_pin.sym} 620 -300 0 0 {name=l32 lab=vdd}
-T {one source unit, 50 uA} 640 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=M6 l=0.13u w=1.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {eight source units, 400 uA, to charge the 2 pF of gate coupling within 3 ns of enable} 640 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=M6 l=0.13u w=10.67u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 0 {name=l33 lab=gate_bias}
 C {lab_pin.sym} 580 -150 0 0 {name=l34 lab=gate_bias}
 C {lab_pin.sym} 620 -120 0 0 {name=l35 lab=replica_source}
 C {lab_pin.sym} 620 -150 0 0 {name=l36 lab=vss}
-T {M1 at 1/30 scale} 640 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R3 w=0.5e-6 l=6.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {M1 at 0.4 / 1.5 scale} 640 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R3 w=2e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -30 0 0 {name=l37 lab=replica_source}
 C {lab_pin.sym} 620 30 0 0 {name=l38 lab=vss}
-T {3.4 kohm, sets the sinks' drains near 0.17 V to stay clear of the tank trough} 640 -10 0 0 0.2 0.2 {}
+T {425 ohm, sets the sinks' drains near 0.17 V to stay clear of the tank trough} 640 -10 0 0 0.2 0.2 {}
