@@ -6,14 +6,9 @@ source [file join $root tcl bench.tcl]
 set vdd [bench::vdd]
 set fref $bench::fref
 
-# trim vcentre
-set trim [bench::trim]
-set vcentre [dict get $trim vcentre]
-set map [dict get $trim map]
-bench::figure vcentre_v $vcentre
-
-set fit [bench::predict $map $vcentre]
-set dfl [dict get $fit dfl_hz]
+set prepared [bench::trim_and_predict]
+set map [dict get $prepared map]
+set dfl [dict get $prepared fit dfl_hz]
 
 # Vtune ends, judged against the pin range
 set ends [bench::ends $map $dfl]
@@ -46,7 +41,7 @@ foreach name {low high} {
     set output [dict get $data v(out_p)]
     set reference [dict get $data v(rf_source)]
     set current [dict get $data i(vsupply)]
-    set tank [lmap p [dict get $data v(xdut.tank_p)] n [dict get $data v(xdut.tank_n)] {expr {$p - $n}}]
+    set tank [bench::tank_swing $data]
 
     foreach code $codes stop $stops {
         set end [expr {$stop * 1e-9}]

@@ -4,11 +4,9 @@ source [file join $root tcl measure.tcl]
 source [file join $root tcl bench.tcl]
 
 set fref $bench::fref
-set trim [bench::trim]
-set vcentre [dict get $trim vcentre]
-bench::figure vcentre_v $vcentre
-set fit [bench::predict [dict get $trim map] $vcentre]
-set dfl [dict get $fit dfl_hz]
+set prepared [bench::trim_and_predict]
+set vcentre [dict get $prepared vcentre]
+set dfl [dict get $prepared fit dfl_hz]
 
 # 30 ns from a large kick, judged on the tank against the injection at its own frequency
 proc judge {vcentre frequency} {
@@ -16,7 +14,7 @@ proc judge {vcentre frequency} {
     set body [bench::dut -vtune $vcentre -fref $frequency -kick_volts 0.3]
     set data [bench::run $tag $body 30 {v(xdut.tank_p) v(xdut.tank_n) v(rf_source)}]
     set times [dict get $data time]
-    set difference [lmap p [dict get $data v(xdut.tank_p)] n [dict get $data v(xdut.tank_n)] {expr {$p - $n}}]
+    set difference [bench::tank_swing $data]
     set judgement [measure::locked $times $difference [dict get $data v(rf_source)] $frequency]
     puts [format "note: %.2f MHz %s (drift %.2f deg)" [expr {$frequency / 1e6}] \
         [expr {[dict get $judgement locked] ? "locked" : "not locked"}] [dict get $judgement drift_deg]]

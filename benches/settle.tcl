@@ -4,11 +4,8 @@ source [file join $root tcl measure.tcl]
 source [file join $root tcl bench.tcl]
 
 set fref $bench::fref
-set trim [bench::trim]
-set map [dict get $trim map]
-bench::figure vcentre_v [dict get $trim vcentre]
-set fit [bench::predict $map [dict get $trim vcentre]]
-set ends [bench::ends $map [dict get $fit dfl_hz]]
+set prepared [bench::trim_and_predict]
+set ends [bench::ends [dict get $prepared map] [dict get $prepared fit dfl_hz]]
 
 # one run a state, from enable low at the operating point
 set enable_ns 2.0

@@ -160,6 +160,11 @@ proc ::bench::kt_over_c {} {
     return [expr {sqrt(1.380649e-23 * (273.15 + [env SIGNOFF_TEMP]) / $tank_farad)}]
 }
 
+# Differential tank voltage of a run that saved both tank sides.
+proc ::bench::tank_swing {data} {
+    return [lmap p [dict get $data v(xdut.tank_p)] n [dict get $data v(xdut.tank_n)] {expr {$p - $n}}]
+}
+
 proc ::bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -180,7 +185,7 @@ proc ::bench::map_f0 {tag vtunes {step_ns 7} {settle_ns 4.5}} {
     set body [dut -rf 0 -vtune $steps -kick_volts 0.3]
     set data [run $tag $body $time {v(xdut.tank_p) v(xdut.tank_n)}]
     set times [dict get $data time]
-    set difference [lmap p [dict get $data v(xdut.tank_p)] n [dict get $data v(xdut.tank_n)] {expr {$p - $n}}]
+    set difference [tank_swing $data]
 
     set map {}
     foreach vtune $vtunes end $ends {
@@ -191,36 +196,38 @@ proc ::bench::map_f0 {tag vtunes {step_ns 7} {settle_ns 4.5}} {
     return $map
 }
 
-# Vtune at which the mapped f0 equals target, by linear interpolation between the bracketing points.
-proc ::bench::vtune_for {map target} {
+# Linear interpolation on a list of {x y} points: the y where the bracketing segment reaches x,
+# with x taken from column "from" and y from column "to" (0 Vtune, 1 f0). Returns "" outside.
+proc ::bench::interpolate {map from to x} {
     set previous ""
     foreach point $map {
-        lassign $point vtune f0
         if {$previous ne ""} {
-            lassign $previous v1 f1
-            if {($f1 - $target) * ($f0 - $target) <= 0 && $f0 != $f1} {
-                return [expr {$v1 + ($target - $f1) * ($vtune - $v1) / ($f0 - $f1)}]
+            set x1 [lindex $previous $from]
+            set x2 [lindex $point $from]
+            if {($x1 - $x) * ($x2 - $x) <= 0 && $x1 != $x2} {
+                set y1 [lindex $previous $to]
+                return [expr {$y1 + ($x - $x1) * ([lindex $point $to] - $y1) / ($x2 - $x1)}]
             }
         }
         set previous $point
     }
-    error "bench: f0 never crosses [format %.4g [expr {$target / 1e9}]] GHz between [lindex $map 0 0] V and [lindex $map end 0] V"
+    return ""
 }
 
-# f0 at a Vtune, interpolated on the map.
-proc ::bench::f0_at {map vtune} {
-    set previous ""
-    foreach point $map {
-        lassign $point v f
-        if {$previous ne ""} {
-            lassign $previous v1 f1
-            if {$vtune >= $v1 && $vtune <= $v} {
-                return [expr {$f1 + ($vtune - $v1) * ($f - $f1) / ($v - $v1)}]
-            }
-        }
-        set previous $point
+# Vtune at which the mapped f0 equals target.
+proc ::bench::vtune_for {map target} {
+    set vtune [interpolate $map 1 0 $target]
+    if {$vtune eq ""} {
+        error "bench: f0 never crosses [format %.4g [expr {$target / 1e9}]] GHz between [lindex $map 0 0] V and [lindex $map end 0] V"
     }
-    error "bench: Vtune $vtune V lies outside the f0 map"
+    return $vtune
+}
+
+# f0 at a Vtune.
+proc ::bench::f0_at {map vtune} {
+    set f0 [interpolate $map 0 1 $vtune]
+    if {$f0 eq ""} { error "bench: Vtune $vtune V lies outside the f0 map" }
+    return $f0
 }
 
 proc ::bench::check_monotonic {map} {
@@ -280,7 +287,7 @@ proc ::bench::lock_staircase {tag points} {
     set body [dut -vtune $steps -kick_volts 0.3]
     set data [run $tag $body $time {v(xdut.tank_p) v(xdut.tank_n) v(rf_source)}]
     set times [dict get $data time]
-    set difference [lmap p [dict get $data v(xdut.tank_p)] n [dict get $data v(xdut.tank_n)] {expr {$p - $n}}]
+    set difference [tank_swing $data]
     set reference [dict get $data v(rf_source)]
 
     set result {}
@@ -387,4 +394,13 @@ proc ::bench::predict {map vcentre {guess 130e6}} {
     figure fit_rms_deg [dict get $fit rms_deg]
     figure phase_centre_deg [::measure::wrap_deg [expr {$centre_phase - [dict get $fit phi0_deg]}]]
     return $fit
+}
+
+# Trim, print vcentre and predict the locking range: dict map vcentre fit.
+proc ::bench::trim_and_predict {} {
+    set trim [trim]
+    set vcentre [dict get $trim vcentre]
+    figure vcentre_v $vcentre
+    set fit [predict [dict get $trim map] $vcentre]
+    return [dict create map [dict get $trim map] vcentre $vcentre fit $fit]
 }
