@@ -15,7 +15,7 @@ set ends [bench::ends $map $dfl]
 
 # each end: lock on code 11, then step the codes
 set codes {11 01 00 10}
-set first_ns 24
+set first_ns 32
 set step_ns 10
 set locked_states 0
 set power {}

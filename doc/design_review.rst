@@ -47,16 +47,19 @@ Findings of the first review
        loads, DC blocks of at least 5 pF. The first chain still reached only
        -20 dBm; see ``doc/failures/chain_level.rst`` for its cause and the
        redesign.
-     - ``benches/blocks/chain.sp`` at tt and ss_1p14V_m40C against the chain
-       table; lock bench at both slow corners with samples. Open until the
-       lock bench meets output_power at every corner.
+     - ``benches/blocks/chain.sp`` against the chain table: buffer output
+       0.218 V, pair gates 0.067 V, out_p -14.2 dBm at tt and 0.194 V,
+       0.060 V, -14.9 dBm at ss_1p14V_m40C (third cut). Still open: the
+       chain misses the table and the specification by 8 to 11 dB after
+       three cuts.
    * - 4
      - Transmission gates have a dead band at ss_1p14V_m40C.
      - blocks output_power, output_flatness at that corner
      - NMOS polarity switches with source and drain held near vss and gates
        driven to vdd, AC coupled into the pair gates.
      - ``benches/blocks/chain.sp`` at ss_1p14V_m40C prints the switch
-       overdrive over one RF cycle and the loss from filter to gate.
+       overdrive over one RF cycle (at least 0.55 V) and its pole with the
+       pair gate (21.8 GHz), against 0.35 V and 15 GHz. Closed.
    * - 5
      - Injector DC through the centre tap moves the lock centre by a step that
        the free-running trim never sees.
@@ -73,8 +76,12 @@ Findings of the first review
        tank (kT/C, about 60 uV, in the startup bench; a large kick where the
        start is not under test), steps of at most 5 ps.
      - startup bench prints ``started_codes`` at 5 ps and
-       ``started_codes_50ps`` at 50 ps; run at ss_1p14V_105C. The start-up
-       margin from the operating point is not printed yet (pending).
+       ``started_codes_50ps`` at 50 ps. At tt (signoff sim startup) all four
+       codes start at 5 ps and none at 50 ps, so the finding holds and every
+       bench keeps its 5 ps limit. The planned run at ss_1p14V_105C cannot be
+       made, because the kit's varactor model stops every transient above
+       52.5 C (``failures/varactor_hot_model.rst``). The start-up margin from
+       the operating point is not printed yet (pending).
    * - 7
      - Range probes of 19 ns call states unlocked near the edge, so ff reads
        182 MHz for a true 210 MHz.
@@ -88,8 +95,10 @@ Findings of the first review
      - costs margin on both Vtune rows
      - Three of the widest svaricaps, about half the tank capacitance, wells
        on vtune.
-     - ``benches/blocks/varactor_cv.sp`` (C-V with the tank swing at tt, ss
-       and ff); lock bench at ff_1p26V_m40C.
+     - ``benches/blocks/varactor_cv.sp`` with 0.4 V of tank swing: a
+       Cmax/Cmin of 1.69 at tt, 1.68 at ss_1p14V_m40C and 1.76 at
+       ff_1p26V_m40C over Vtune 0 to 1.2 V. The trims reach 5.8 GHz at every
+       corner that can be simulated; lock bench at ff_1p26V_m40C.
    * - 9
      - The simulation-time budget counted each bench once.
      - costs CI time margin
