@@ -9,7 +9,7 @@ CORNER ?= tt_1p20V_27C
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all netlists demo test check signoff pending clean
+.PHONY: all netlists demo test check signoff pending hot-corner clean
 
 all: netlists demo
 
@@ -31,6 +31,11 @@ test:
 
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# own stand-in for the hot corner, outside CI (see doc/failures/varactor_hot_model.rst)
+hot-corner: netlists
+	tclsh benches/hot_corner.tcl lock | tee build/hot_corner_lock.log
+	tclsh benches/hot_corner.tcl range | tee build/hot_corner_range.log
 
 pending:
 	@cat signoff/pending

@@ -24,7 +24,6 @@ set num_threads=1
 option method=gear reltol=1e-4
 
 * free-running amplitude, started by the probe's kick
-save v(xdut.tank_p) v(xdut.tank_n)
 tran 1p 25n 0 5p
 let swing = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran swing_pp pp swing from=20n to=25n

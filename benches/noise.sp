@@ -36,7 +36,6 @@ set num_threads=1
 option method=gear reltol=1e-4
 
 * carrier at out_p over whole periods
-save v(out_p)
 tran 1p 12n 0 5p
 let c = v(out_p) * cos(2 * pi * 5.8e9 * time)
 let s = v(out_p) * sin(2 * pi * 5.8e9 * time)
