@@ -37,7 +37,7 @@ set f0_hz = "$&f0"
 
 * Noise current into the tank, against the coil's own loss: R = Q w L
 noise v(xdut.tank_p, xdut.tank_n) Iprobe lin 1 5.8e9 5.8e9
-let current_noise = inoise_spectrum[0]
+let current_noise = inoise_spectrum
 let coil_ohm = 12 * 2 * pi * 5.8e9 * 1.2e-9
 let factor = current_noise^2 * coil_ohm / (4 * 1.380649e-23 * 300.15)
 let factor_db = 10 * log10(factor)

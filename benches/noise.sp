@@ -49,13 +49,13 @@ set carrier_dbm = "$&pout_dbm"
 
 * thermal noise of rppd
 noise v(check_out) Vcheck lin 1 5.81e9 5.81e9
-let rppd_nv = onoise_spectrum[0] * 1e9
-let rppd_ohm = onoise_spectrum[0]^2 / (4 * 1.380649e-23 * 300.15)
+let rppd_nv = onoise_spectrum * 1e9
+let rppd_ohm = onoise_spectrum^2 / (4 * 1.380649e-23 * 300.15)
 print rppd_nv rppd_ohm
 
 * output noise at the offset, from the bias point
 noise v(out_p) Vtank_p lin 1 5.81e9 5.81e9
-let density = onoise_spectrum[0]
+let density = onoise_spectrum
 let noise_dbm_hz = 10 * log10(density^2 / 50 / 1e-3)
 let floor_dbc_hz = noise_dbm_hz - $carrier_dbm - 3
 print density noise_dbm_hz floor_dbc_hz
