@@ -25,7 +25,7 @@ proc judge {vcentre frequency} {
 set predicted [measure::predict_edges $fref $dfl]
 set edges {}
 foreach side {low high} {
-    set result [measure::confirm_edge $side [dict get $predicted ${side}_hz] $dfl [list judge $vcentre] 8]
+    set result [measure::confirm_edge $side [dict get $predicted ${side}_hz] $dfl [list judge $vcentre] 14]
     dict set edges $side [dict get $result edge_hz]
     puts "note: $side edge [expr {[dict get $result confirmed] ? "confirmed" : "found by bisection"}] in [dict get $result calls] runs"
 }
