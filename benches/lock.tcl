@@ -100,4 +100,4 @@ if {$locked_states == 8} {
         bench::figure overlap_deg [dict get $overlap overlap_deg]
     }
 }
-puts "note: [set bench::count] ngspice runs"
+bench::report_time

@@ -36,4 +36,4 @@ bench::figure low_mhz $low
 bench::figure high_mhz $high
 bench::figure width_mhz [expr {$high - $low}]
 bench::figure centre_offset_mhz [expr {($low + $high) / 2 - $fref / 1e6}]
-puts "note: [set bench::count] ngspice runs"
+bench::report_time

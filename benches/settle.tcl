@@ -36,4 +36,4 @@ if {[dict size $times_ns] == 8} {
 } else {
     puts "note: [expr {8 - [dict size $times_ns]}] of 8 states have no settling time, so time_ns is not given"
 }
-puts "note: [set bench::count] ngspice runs"
+bench::report_time

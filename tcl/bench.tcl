@@ -3,6 +3,8 @@
 namespace eval ::bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable count 0
+    variable analysis_seconds 0.0
+    variable simulated_ns 0.0
     variable fref 5.8e9
     # tank capacitance a side, for the kT/C seed
     variable tank_farad 1.26e-12
@@ -22,6 +24,8 @@ proc ::bench::vdd {} { return [expr {double([env SIGNOFF_VDD])}] }
 proc ::bench::run {tag body stop_ns vectors {options ""}} {
     variable root
     variable count
+    variable analysis_seconds
+    variable simulated_ns
     incr count
     set folder [env SIGNOFF_DIR]
     set deck [file join $folder "$tag.sp"]
@@ -43,6 +47,7 @@ proc ::bench::run {tag body stop_ns vectors {options ""}} {
         "option method=gear reltol=1e-4 $options" \
         "save [join $vectors]" \
         "tran 1p ${stop_ns}n 0 5p" \
+        "rusage all" \
         "wrdata $data [join $vectors]" \
         ".endc" \
         ".end"]
@@ -59,7 +64,22 @@ proc ::bench::run {tag body stop_ns vectors {options ""}} {
             error "bench: ngspice reported a failure on $tag ([string trim $pattern]); see $log"
         }
     }
+    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $text - seconds]} {
+        error "bench: ngspice gave no analysis time for $tag; see $log"
+    }
+    set analysis_seconds [expr {$analysis_seconds + $seconds}]
+    set simulated_ns [expr {$simulated_ns + $stop_ns}]
     return [drop_repeated_times [::measure::read_table $data]]
+}
+
+# Runs, simulated time and ngspice's own analysis time of this bench, as figures.
+proc ::bench::report_time {} {
+    variable count
+    variable analysis_seconds
+    variable simulated_ns
+    puts "note: $count ngspice runs, [format %.0f $simulated_ns] ns simulated"
+    figure analysis_s $analysis_seconds
+    if {$simulated_ns > 0} { figure analysis_s_per_ns [expr {$analysis_seconds / $simulated_ns}] }
 }
 
 # ngspice writes a time point twice at some breakpoints; the later sample stands.
