@@ -319,3 +319,14 @@ capacitors will load their lower nodes more once they are extracted. The
 buffer's gate feed (5.2 kohm against 0.6 pF) and the selector's gate
 coupling (3 kohm against 1 pF) each have a time constant of about 3 ns,
 which the settling from enable must absorb.
+
+Supply trim
+-----------
+
+The first CI run of the whole circuit drew 36.95 mW at tt, over the
+specification's 36 mW, because the chain took 23.6 mA there with the real
+bias block. The selector tails were then cut from 6.6 mA to 5.5 mA each
+(M13 and M14, 122 fingers instead of 146). ``chain.sp`` at tt_1p20V_27C
+then gives -15.27 dBm for the worst code (was -14.15 dBm), a spread of
+0.05 dB, and 20.8 mA for buffer and selector together. The tables above
+are from before the trim.

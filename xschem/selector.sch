@@ -138,13 +138,13 @@ C {lab_pin.sym} 1580 780 0 1 {name=l70 lab=gq_n}
 C {lab_pin.sym} 1620 810 0 0 {name=l71 lab=tq}
 C {lab_pin.sym} 1620 780 0 0 {name=l72 lab=vss}
 T {as M9} 1580 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M13 l=0.5u w=1752u ng=146 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M13 l=0.5u w=1464u ng=122 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l73 lab=ti}
 C {lab_pin.sym} -20 1040 0 1 {name=l74 lab=ntb}
 C {lab_pin.sym} 20 1070 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l76 lab=vss}
-T {I tail, 146:1} -20 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1040 0 0 {name=M14 l=0.5u w=1752u ng=146 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {I tail, 122:1, 5.5 mA, trimmed for the 36 mW supply row} -20 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1040 0 0 {name=M14 l=0.5u w=1464u ng=122 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 0 {name=l77 lab=tq}
 C {lab_pin.sym} 300 1040 0 1 {name=l78 lab=ntb}
 C {lab_pin.sym} 340 1070 0 0 {name=l79 lab=vss}

@@ -16,10 +16,20 @@ together cover 360 degrees, and the output drives 50 ohm.
  enable --> [bias] --> bias_n, bias_p to every block
 ```
 
-The leaf blocks are xschem schematics in `xschem/`, the coil and the top
-level (`phase_shifter`) are SPICE in `spice/`. The design is explained in
-`doc/design.rst`, the review of the plan in `doc/design_review.rst`, and each
-design failure met on the way in `doc/failures/`.
+The leaf blocks are xschem schematics in `xschem/` (injector, oscillator,
+buffer, polyphase, selector, bias, control), the coil and the top level
+(`phase_shifter`) are SPICE in `spice/`, and the estimated wire loads sit
+apart in `spice/wire_loads.spice` so that a drawn block can drop its own.
+The design is explained in `doc/design.rst` (tank, injector, benches),
+`doc/chain.rst` (buffer, polyphase filter, selector) and
+`doc/bias_control.rst`, the review of the plan in `doc/design_review.rst`,
+and each design failure met on the way in `doc/failures/`.
+
+This is a first cut, simulated as schematics only. It locks on all four
+codes at the typical corner, and the oscillator's rows hold at the corners
+that can be simulated, but the output power is 8 to 10 dB short of the
+specification and the settling and supply power rows are missed as well.
+Everything open is listed, with its reason, in `signoff/pending`.
 
 ## Pins
 
