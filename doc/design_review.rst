@@ -28,9 +28,12 @@ Findings of the first review
      - The lock bench trims vcentre and places the ends at -+0.75 of the
        predicted dfL for every corner and sample. An end outside 0.05 V to
        vdd - 0.05 V counts as unlocked (``bench::ends``).
-     - lock bench at ss_1p14V_m40C and ff_1p26V_m40C; the case
+     - lock bench in the second CI run: ends at 0.439 and 0.758 V
+       (vcentre 0.628 V) at ss_1p14V_m40C and 0.618 and 0.806 V (vcentre
+       0.718 V) at ff_1p26V_m40C, 8 of 8 states locked at both; the case
        ``tests/cases/ends_outside.tcl`` puts an end outside the pin range and
-       must count it unlocked (``tests/bench.test``).
+       must count it unlocked (``tests/bench.test``). Closed at the corners
+       that can be simulated.
    * - 2
      - The weak-injection law at k = 0.37 misses the locked phase by up to
        18 deg (44 against 62 deg at x = 0.7).
@@ -66,8 +69,13 @@ Findings of the first review
      - costs margin on both Vtune rows
      - Each injector source on its own sink, bypassed by cap_cmim.
      - lock bench prints ``phase_centre_deg`` (locked phase at vcentre
-       against the fitted offset); range bench prints
-       ``centre_offset_mhz`` ((low + high)/2 - 5800). Both should be near 0.
+       against the fitted offset): -1.6 deg at tt, 0.8 deg at
+       ss_1p14V_m40C and -3.4 deg at ff_1p26V_m40C in the second CI run.
+       The range bench prints ``centre_offset_mhz`` ((low + high)/2 - 5800);
+       it timed out in the second CI run, and its probes put the edges at
+       5573.8 and 5953.6 MHz at ss_1p14V_m40C, a centre offset of
+       -36 MHz. Open: the offset is 10% of the half-range, so the locked
+       range is not centred on the free-running trim.
    * - 6
      - Start-up from roundoff: a symmetric netlist starts from 1e-16 V, and
        Gear at steps of 20 ps or more damps the growing mode.
@@ -77,8 +85,9 @@ Findings of the first review
        start is not under test), steps of at most 5 ps.
      - startup bench prints ``started_codes`` at 5 ps and
        ``started_codes_50ps`` at 50 ps. At tt (signoff sim startup) all four
-       codes start at 5 ps and none at 50 ps, so the finding holds and every
-       bench keeps its 5 ps limit. The planned run at ss_1p14V_105C cannot be
+       codes start at 5 ps and none at 50 ps, and the second CI run shows
+       the same at ss_1p14V_m40C and ff_1p26V_m40C, so the finding holds and
+       every bench keeps its 5 ps limit. The planned run at ss_1p14V_105C cannot be
        made, because the kit's varactor model stops every transient above
        52.5 C (``failures/varactor_hot_model.rst``). The start-up margin from
        the operating point is not printed yet (pending).
@@ -89,7 +98,11 @@ Findings of the first review
      - Edges predicted from the law, then confirmed by 30 ns runs 1% inside
        and 1% outside, with bisection when a prediction is not confirmed.
      - ``tests/measure.test``: the synthetic record with dfL = 105 MHz gives
-       210 +-2 MHz; range bench at ff_1p26V_m40C.
+       210 +-2 MHz; range bench at ff_1p26V_m40C. In the circuit the law's
+       edges fall about 30% inside the real ones
+       (``failures/prediction_reach.rst``), so the range bench bisects them
+       with up to 14 runs of 30 ns; in the second CI run the bench then ran
+       past its 20-minute time-out at every corner (now 45 minutes).
    * - 8
      - The varactor ratio (about 1.6) is too small for 40% of the tank.
      - costs margin on both Vtune rows
@@ -104,8 +117,11 @@ Findings of the first review
      - costs CI time margin
      - Budget as runs x simulated time x measured rate; staircase trims in one
        transient.
-     - CPU seconds per simulated ns and each bench's time are recorded in the
-       README from a timed whole sign-off run.
+     - the first CI run took 41 min on 8 cores (271 CPU minutes) and the
+       second 43 min (266 CPU minutes); the lock bench at tt reports 1.34 s of ngspice
+       analysis per simulated ns for the whole circuit, under the 2 s/ns of
+       the budget. Each bench's time is in the README. Open: CI takes longer
+       than the 30 minutes it aims at.
 
 Cases of the second review
 --------------------------

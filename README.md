@@ -52,7 +52,50 @@ Everything open is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematics (with estimated wire loads) and from
+the second CI run (`.ci/run` on commit 5cb9275, `signoff run`), unless a
+row names another run. "Mismatch" is the worst of the four fixed-seed
+samples that the row asks for.
+
+| row | limit | tt_1p20V_27C | ss_1p14V_m40C | ff_1p26V_m40C | ss_1p14V_105C | status |
+|---|---|---|---|---|---|---|
+| coverage_typical, overlap of adjacent quadrants | at least 0 deg | 23.7 | | | | met |
+| coverage, overlap | at least 0 deg | 23.7 | 48.8 | 11.1 | no run (1) | open |
+| vtune_ends_locked, states locked | 8 | 8 | 8 | 8 | no run (1) | open |
+| vtune_span, least span over codes | at least 100 deg | 113.6 | 138.6 | 101.0 | no run (1) | open |
+| locking_range, width | at least 200 MHz | at least 323 (2) | 379 (2) | unfinished (2) | no run (1) | open |
+| locking_range_low / high | at most / at least 5800 MHz | 5615.6 / above 5939 (2) | 5573.8 / 5953.6 (2) | low between 5587 and 5599 (2) | no run (1) | open |
+| settling, worst of 8 states | at most 20 ns | 28.6 | 28.9 | 28.4 | no run (1) | missed |
+| oscillator_startup, codes started | 4 | 4 | 4 | 4 | no run (1) | open |
+| output_power, least over codes and ends | at least -6 dBm | -14.9 (mismatch -15.9) | -17.3 (mismatch -18.7) | -12.2 (mismatch -13.3) | no run (1) | missed |
+| output_flatness, spread | at most 1.5 dB | 0.33 (mismatch 0.45) | 0.45 (mismatch 0.52) | 0.39 (mismatch 0.50) | no run (1) | open |
+| noise_floor at 10 MHz, estimate from .noise | at most -145 dBc/Hz | -154.1 | | | | met |
+| supply_power, worst locked state | at most 36 mW | 34.5 | | | | met |
+| phase_noise_free at 1 MHz, Leeson estimate (stretch) | at most -100 dBc/Hz | -111.9 | | | | met |
+| model_agreement, logic and flow rows | | | | | | not built |
+
+(2) The range bench hit its 20-minute time-out at every corner in that run,
+so sign-off has no range figure yet. The edges above are the last locked and
+unlocked probes of its bisection, read from the bench's notes (each probe
+is a 30 ns run judged by the 1 deg in 5 ns rule). The time-out is now
+45 minutes.
+
+(1) At ss_1p14V_105C every transient stops at its first steps, because the
+kit's varactor model has a temperature bug above 52.5 C
+(`doc/failures/varactor_hot_model.rst`). The own stand-in, `make
+hot-corner`, runs the lock bench there with a run-time copy of the model
+that carries the kit's later fix. Its run by hand before the last changes
+to the chain gave 6 of 8 states locked (the two code-11 states drifted
+1.04 and 1.07 deg in their last 5 ns; that state now holds 32 ns instead of
+24), a tank span of 110 deg and -18.5 dBm, against the same limits.
+
+The oscillator locks over the corners that can be simulated with a margin
+on every oscillator row, and the strong-injection law shows in the fits (k
+from 0.18 at tt to 0.45 at ss_1p14V_m40C). The level chain is the weak
+part: three cuts of buffer, polyphase filter and selector within the
+current budget leave the output 8 to 11 dB under the specification
+(`doc/chain.rst`), and its bias takes too long after enable for the 20 ns
+settling row.
 
 ## Tools
 
@@ -75,4 +118,31 @@ failed stands in `signoff/pending`, each with its reason.
 
 ## Simulation time
 
-SIMULATION_TIME
+Every ngspice run uses one thread, a step of at most 5 ps, and saves only
+the vectors it measures. The command benches print ngspice's own analysis
+time as `analysis_s` and `analysis_s_per_ns`; the figure for the whole
+circuit below is from the lock bench at tt in the second CI run.
+
+| corner | lock bench, ngspice analysis seconds per simulated ns |
+|---|---|
+| tt_1p20V_27C | 1.34 |
+| ss_1p14V_m40C | 1.35 |
+| ff_1p26V_m40C | 1.91 |
+
+These were taken with eight runs sharing the eight cores, so a lone run is
+faster; the plan's budget was 2 s/ns.
+
+Wall time of each bench run in the first CI run (.ci/run on commit
+fe6d5e1, 8 cores, all runs in parallel, so each run shared its core):
+
+| bench | runs | simulated time per run | wall time per run |
+|---|---|---|---|
+| lock | 20 (4 corners, each nominal and 4 mismatch samples) | about 500 ns | 9 to 17 min |
+| range | 4 | 400 ns and 30 ns a probe | 14 to 19 min |
+| settle | 4 | 400 ns and 8 x 36 ns | 15 to 19 min |
+| startup | 4 | 8 x 30 ns | 2 min |
+| noise, leeson | 1 each | 12 and 25 ns | under 1 min |
+
+The whole `.ci/run` took 41 min in that run (271 CPU minutes), against the
+30 minutes that CI aims at. The runs at ss_1p14V_105C stop within seconds
+(see below), so a run that reaches that corner will take longer.
