@@ -93,6 +93,8 @@ if {[dict size $spans] == 4} {
     bench::figure span_deg [dict get [measure::worst_min $spans] value]
 }
 if {$locked_states == 8} {
+    bench::figure step_error_deg [dict get [measure::quadrant_error $arcs] error_deg]
+
     # no overlap figure when a code sits in the wrong quadrant
     if {[catch {measure::overlap $arcs} overlap]} {
         puts "note: no overlap figure: $overlap"

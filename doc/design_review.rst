@@ -141,7 +141,11 @@ Cases of the second review
      - Before any overlap is given, each code's centre relative to code 11 is
        held to the Control table's signed step within 20 deg; otherwise no
        overlap_deg is printed.
-     - ``measure::overlap`` and its tests (code_q doing nothing, Q swapped).
+     - ``measure::quadrant_error`` and ``measure::overlap`` with their tests
+       (code_q doing nothing, Q swapped, one code 10 deg off in both
+       orders), and the project's own row quadrant_steps on the lock
+       bench's ``step_error_deg`` (at most 20 deg). The phases of the second
+       CI run give 0.84 deg at tt.
    * - 2
      - LVS may compare the oscillator's varactors with the schematic's own
        copy, so half the varactor fingers would pass.

@@ -603,8 +603,9 @@ proc ::measure::span_deg {phase_low phase_high} {
     return [wrap_deg [expr {$phase_high - $phase_low}]]
 }
 
-# Least overlap of adjacent quadrants from dict code -> {low_deg high_deg}: dict overlap_deg pair.
-proc ::measure::overlap {codes} {
+# Largest miss of a code's step from code 11 against the Control table (01 +90, 00 180, 10 -90),
+# from dict code -> {low_deg high_deg}: dict error_deg code offsets centres spans.
+proc ::measure::quadrant_error {codes} {
     if {[catch {dict size $codes} size] || $size != 4} {
         error "codes must be a dict of the four codes 11 01 00 10"
     }
@@ -624,11 +625,30 @@ proc ::measure::overlap {codes} {
 
     # Quadrant order against code 11
     set reference [dict get $centres 11]
+    set worst 0.0
+    set worst_code 01
     foreach {code step} {01 90 00 180 10 -90} {
         set offset [wrap_deg [expr {[dict get $centres $code] - $reference}]]
-        if {abs([wrap_deg [expr {$offset - $step}]]) > 20.0} {
-            error "code $code sits at [format %.1f $offset] degrees from code 11, expected $step"
+        set miss [expr {abs([wrap_deg [expr {$offset - $step}]])}]
+        dict set offsets $code $offset
+        if {$miss > $worst} {
+            set worst $miss
+            set worst_code $code
         }
+    }
+    return [dict create error_deg $worst code $worst_code offsets $offsets centres $centres spans $spans]
+}
+
+# Least overlap of adjacent quadrants from dict code -> {low_deg high_deg}: dict overlap_deg pair.
+# A code more than 20 degrees off the Control table's step from code 11 is an error.
+proc ::measure::overlap {codes} {
+    set quadrants [quadrant_error $codes]
+    set centres [dict get $quadrants centres]
+    set spans [dict get $quadrants spans]
+    if {[dict get $quadrants error_deg] > 20.0} {
+        set code [dict get $quadrants code]
+        set step [dict get {01 90 00 180 10 -90} $code]
+        error "code $code sits at [format %.1f [dict get $quadrants offsets $code]] degrees from code 11, expected $step"
     }
 
     set least {}

@@ -114,4 +114,36 @@ test mean-garbled {a missing value fails} -body {
     measure::mean {0 1 2} {0 1}
 } -returnCodes error -match glob -result {*differ in length*}
 
+# quadrant_error
+
+proc quadrants {c11 c01 c00 c10} {
+    set codes {}
+    foreach code {11 01 00 10} centre [list $c11 $c01 $c00 $c10] {
+        dict set codes $code [list [expr {$centre - 60}] [expr {$centre + 60}]]
+    }
+    return $codes
+}
+
+test quadrant-exact {the Control table's steps give no error} -body {
+    format %.3f [dict get [measure::quadrant_error [quadrants 45 135 -135 -45]] error_deg]
+} -result 0.000
+
+test quadrant-one-off {code 01 at +100 from code 11 misses by 10, code 10 at -95 by 5: the larger wins} -body {
+    set result [measure::quadrant_error [quadrants 0 100 180 -95]]
+    list [format %.3f [dict get $result error_deg]] [dict get $result code]
+} -result {10.000 01}
+
+test quadrant-other-order {the same misses on the other codes: code 10 by 10 wins over 01 by 5} -body {
+    set result [measure::quadrant_error [quadrants 0 95 180 -100]]
+    list [format %.3f [dict get $result error_deg]] [dict get $result code]
+} -result {10.000 10}
+
+test quadrant-q-dead {code_q doing nothing puts code 10 on code 11: a 90 degree miss} -body {
+    format %.1f [dict get [measure::quadrant_error [quadrants 45 135 135 45]] error_deg]
+} -result 90.0
+
+test quadrant-missing {a missing code fails} -body {
+    measure::quadrant_error {11 {0 10} 01 {90 100} 00 {180 190}}
+} -returnCodes error -match glob -result {*four codes*}
+
 cleanupTests

@@ -65,6 +65,7 @@ samples that the row asks for.
 | vtune_span, least span over codes | at least 100 deg | 113.6 | 138.6 | 101.0 | no run (1) | open |
 | locking_range, width | at least 200 MHz | at least 323 (2) | 379 (2) | unfinished (2) | no run (1) | open |
 | locking_range_low / high | at most / at least 5800 MHz | 5615.6 / above 5939 (2) | 5573.8 / 5953.6 (2) | low between 5587 and 5599 (2) | no run (1) | open |
+| quadrant_steps (the project's own row), worst step error against the Control table | at most 20 deg | 0.84 (3) | | | | new |
 | settling, worst of 8 states | at most 20 ns | 28.6 | 28.9 | 28.4 | no run (1) | missed |
 | oscillator_startup, codes started | 4 | 4 | 4 | 4 | no run (1) | open |
 | output_power, least over codes and ends | at least -6 dBm | -14.9 (mismatch -15.9) | -17.3 (mismatch -18.7) | -12.2 (mismatch -13.3) | no run (1) | missed |
@@ -79,6 +80,9 @@ so sign-off has no range figure yet. The edges above are the last locked and
 unlocked probes of its bisection, read from the bench's notes (each probe
 is a 30 ns run judged by the 1 deg in 5 ns rule). The time-out is now
 45 minutes.
+
+(3) Computed with `measure::quadrant_error` from the phases that the
+second CI run printed; the row was added after that run.
 
 (1) At ss_1p14V_105C every transient stops at its first steps, because the
 kit's varactor model has a temperature bug above 52.5 C
