@@ -26,7 +26,7 @@ The design is explained in `doc/design.rst` (tank, injector, benches),
 and each design failure met on the way in `doc/failures/`.
 
 This is a first cut, simulated as schematics only. It locks on all four
-codes at the typical corner, and the oscillator's rows hold at the corners
+codes at the typical corner, and the lock, span and start-up rows hold at the corners
 that can be simulated, but the output power is 8 to 10 dB short of the
 specification and the settling and supply power rows are missed as well.
 Everything open is listed, with its reason, in `signoff/pending`.
@@ -93,8 +93,8 @@ to the chain gave 6 of 8 states locked (the two code-11 states drifted
 1.04 and 1.07 deg in their last 5 ns; that state now holds 32 ns instead of
 24), a tank span of 110 deg and -18.5 dBm, against the same limits.
 
-The oscillator locks over the corners that can be simulated with a margin
-on every oscillator row, and the strong-injection law shows in the fits (k
+The oscillator locks at every corner that can be simulated, with a margin
+on the lock and span rows, and the strong-injection law shows in the fits (k
 from 0.18 at tt to 0.45 at ss_1p14V_m40C). The level chain is the weak
 part: three cuts of buffer, polyphase filter and selector within the
 current budget leave the output 8 to 11 dB under the specification
