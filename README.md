@@ -26,10 +26,10 @@ The design is explained in `doc/design.rst` (tank, injector, benches),
 and each design failure met on the way in `doc/failures/`.
 
 This is a first cut, simulated as schematics only. It locks on all four
-codes at the typical corner, and the lock, span and start-up rows hold at the corners
-that can be simulated, but the output power is 8 to 10 dB short of the
-specification and the settling and supply power rows are missed as well.
-Everything open is listed, with its reason, in `signoff/pending`.
+codes at the typical corner, and the lock, span and start-up rows hold at
+the corners that can be simulated, but the output power is 6 to 13 dB short
+of the specification and the settling row is missed as well. Everything
+open is listed, with its reason, in `signoff/pending`.
 
 ## Pins
 
