@@ -75,15 +75,6 @@ samples that the row asks for.
 | phase_noise_free at 1 MHz, Leeson estimate (stretch) | at most -100 dBc/Hz | -111.9 | | | | met |
 | model_agreement, logic and flow rows | | | | | | not built |
 
-(2) The range bench hit its 20-minute time-out at every corner in that run,
-so sign-off has no range figure yet. The edges above are the last locked and
-unlocked probes of its bisection, read from the bench's notes (each probe
-is a 30 ns run judged by the 1 deg in 5 ns rule). The time-out is now
-45 minutes.
-
-(3) Computed with `measure::quadrant_error` from the phases that the
-second CI run printed; the row was added after that run.
-
 (1) At ss_1p14V_105C every transient stops at its first steps, because the
 kit's varactor model has a temperature bug above 52.5 C
 (`doc/failures/varactor_hot_model.rst`). The own stand-in, `make
@@ -93,11 +84,21 @@ to the chain gave 6 of 8 states locked (the two code-11 states drifted
 1.04 and 1.07 deg in their last 5 ns; that state now holds 32 ns instead of
 24), a tank span of 110 deg and -18.5 dBm, against the same limits.
 
-The oscillator locks at every corner that can be simulated, with a margin
-on the lock and span rows, and the strong-injection law shows in the fits (k
-from 0.18 at tt to 0.45 at ss_1p14V_m40C). The level chain is the weak
+(2) The range bench hit its 20-minute time-out at every corner in that run,
+so sign-off has no range figure yet. The edges above are the last locked and
+unlocked probes of its bisection, read from the bench's notes (each probe
+is a 30 ns run judged by the 1 deg in 5 ns rule). The time-out is now
+45 minutes.
+
+(3) Computed with `measure::quadrant_error` from the phases that the
+second CI run printed; the row was added after that run.
+
+The oscillator locks at every corner that can be simulated, and the
+strong-injection law shows in the fits (k from 0.18 at tt to 0.45 at
+ss_1p14V_m40C). The span has the least margin at ff_1p26V_m40C (101 deg),
+where the injection ratio is weakest. The level chain is the weak
 part: three cuts of buffer, polyphase filter and selector within the
-current budget leave the output 8 to 11 dB under the specification
+current budget leave the output 6 to 13 dB under the specification
 (`doc/chain.rst`), and its bias takes too long after enable for the 20 ns
 settling row.
 
