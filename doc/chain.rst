@@ -330,3 +330,11 @@ bias block. The selector tails were then cut from 6.6 mA to 5.5 mA each
 then gives -15.27 dBm for the worst code (was -14.15 dBm), a spread of
 0.05 dB, and 20.8 mA for buffer and selector together. The tables above
 are from before the trim.
+
+The trim left the bleeds carrying 5.2 mA of each load's 5.5 mA, so the
+loads carried only 0.3 mA and the bleed devices sat in triode. The bleed
+diode M20 went from 1.85 um to 2.4 um (100:1), which leaves 1.5 mA in each
+load again. ``chain.sp`` then gives -14.63 dBm for the worst code at
+tt_1p20V_27C and -15.40 dBm at ss_1p14V_m40C, with a bleed margin of
+0.083 V and 0.112 V and 20.8 mA and 18.7 mA for buffer and selector.
+

@@ -188,12 +188,12 @@ C {lab_pin.sym} 620 1300 0 1 {name=l102 lab=bias_n}
 C {lab_pin.sym} 660 1330 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 660 1300 0 0 {name=l104 lab=vss}
 T {unit sink} 620 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1300 0 0 {name=M20 l=0.13u w=1.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1300 0 0 {name=M20 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1330 0 0 {name=l105 lab=pbl}
 C {lab_pin.sym} 940 1300 0 1 {name=l106 lab=pbl}
 C {lab_pin.sym} 980 1270 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 980 1300 0 0 {name=l108 lab=vdd}
-T {bleed diode, 130:1} 940 1350 0 0 0.2 0.2 {}
+T {bleed diode, 100:1, leaves 1.5 mA in each load with the 5.5 mA tails} 940 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 1300 0 0 {name=C5 model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1270 0 0 {name=l109 lab=dp}
 C {lab_pin.sym} 1280 1330 0 0 {name=l110 lab=out_p}
