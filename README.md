@@ -93,6 +93,12 @@ is a 30 ns run judged by the 1 deg in 5 ns rule). The time-out is now
 (3) Computed with `measure::quadrant_error` from the phases that the
 second CI run printed; the row was added after that run.
 
+After that run the selector's bleed diode was resized, because the tail
+trim had pushed the bleeds into triode (`doc/failures/selector_trim.rst`).
+The chain bench (`benches/blocks/chain.sp`) at tt then gives -14.63 dBm for
+the worst code, against -15.27 dBm before; the whole circuit has been run
+with it only by the lock bench at tt (below).
+
 The oscillator locks at every corner that can be simulated, and the
 strong-injection law shows in the fits (k from 0.18 at tt to 0.45 at
 ss_1p14V_m40C). The span has the least margin at ff_1p26V_m40C (101 deg),
