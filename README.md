@@ -96,8 +96,11 @@ second CI run printed; the row was added after that run.
 After that run the selector's bleed diode was resized, because the tail
 trim had pushed the bleeds into triode (`doc/failures/selector_trim.rst`).
 The chain bench (`benches/blocks/chain.sp`) at tt then gives -14.63 dBm for
-the worst code, against -15.27 dBm before; the whole circuit has been run
-with it only by the lock bench at tt (below).
+the worst code, against -15.27 dBm before. The whole circuit has been run
+with it only by the lock bench at tt (`signoff sim signoff/phase_shifter.toml
+lock --corner tt_1p20V_27C` on a clean clone of the final commit): overlap
+23.3 deg, quadrant_steps 0.90 deg, span 113.5 deg, 8 of 8 states locked,
+-14.2 dBm (-14.8 dBm with mismatch), 0.43 dB spread, 34.4 mW.
 
 The oscillator locks at every corner that can be simulated, and the
 strong-injection law shows in the fits (k from 0.18 at tt to 0.45 at
