@@ -45,9 +45,9 @@ foreach name {low high} {
 
     foreach code $codes stop $stops {
         set end [expr {$stop * 1e-9}]
-        lassign [bench::state $times $output $reference 0 $end] phase locked drift amplitude
+        lassign [bench::state $times $output $reference $end] phase locked drift amplitude
         set label ${name}_$code
-        lassign [bench::state $times $tank $reference 0 $end] tank_phase - - tank_amplitude
+        lassign [bench::state $times $tank $reference $end] tank_phase - - tank_amplitude
         dict set tank_table $code $name $tank_phase
         bench::figure tank_${label}_v $tank_amplitude
         bench::figure drift_${label}_deg $drift

@@ -21,7 +21,7 @@ proc ::bench::vdd {} { return [expr {double([env SIGNOFF_VDD])}] }
 
 # One ngspice run: the deck text goes between the includes and the control block.
 # Saves the listed vectors with wrdata and returns them as a dict.
-proc ::bench::run {tag body stop_ns vectors {options ""}} {
+proc ::bench::run {tag body stop_ns vectors} {
     variable root
     variable count
     variable analysis_seconds
@@ -44,7 +44,7 @@ proc ::bench::run {tag body stop_ns vectors {options ""}} {
         "set num_threads=1" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "option method=gear reltol=1e-4 $options" \
+        "option method=gear reltol=1e-4" \
         "save [join $vectors]" \
         "tran 1p ${stop_ns}n 0 5p" \
         "rusage all" \
@@ -109,13 +109,12 @@ proc ::bench::read_file {path} {
 # Every stimulus is a PWL string in seconds and volts.
 proc ::bench::dut {args} {
     variable fref
-    array set option [list -rf 0.2 -fref $fref -vtune 0.6 -code_i 1 -code_q 1 -enable 1 -supply "" -kick_ns 0.2 -kick_volts 0]
+    array set option [list -rf 0.2 -fref $fref -vtune 0.6 -code_i 1 -code_q 1 -enable 1 -kick_ns 0.2 -kick_volts 0]
     array set option $args
     set vdd [vdd]
-    set supply [expr {$option(-supply) eq "" ? "dc \{vdd\}" : "pwl($option(-supply))"}]
 
     set lines [list \
-        "Vsupply vdd 0 $supply" \
+        "Vsupply vdd 0 dc \{vdd\}" \
         "Vreference rf_source 0 sin(0 $option(-rf) $option(-fref) 0 0 0)" \
         "Rreference rf_source rf_in 50" \
         "Vtune_source vtune_source 0 [level $option(-vtune)]" \
@@ -173,11 +172,6 @@ proc ::bench::kick {time_ns volts} {
     set current [expr {$volts * $tank_farad / $width}]
     set start [expr {$time_ns * 1e-9}]
     return "Ikick xdut.tank_n xdut.tank_p pwl(0 0 $start 0 [expr {$start + 1e-12}] $current [expr {$start + $width}] $current [expr {$start + $width + 1e-12}] 0)"
-}
-
-proc ::bench::kt_over_c {} {
-    variable tank_farad
-    return [expr {sqrt(1.380649e-23 * (273.15 + [env SIGNOFF_TEMP]) / $tank_farad)}]
 }
 
 # Differential tank voltage of a run that saved both tank sides.
@@ -312,13 +306,13 @@ proc ::bench::lock_staircase {tag points} {
 
     set result {}
     foreach point $points end $ends {
-        lappend result [concat [list [lindex $point 0]] [state $times $difference $reference 0 [expr {$end * 1e-9}]]]
+        lappend result [concat [list [lindex $point 0]] [state $times $difference $reference [expr {$end * 1e-9}]]]
     }
     return $result
 }
 
 # Phase, lock and amplitude of one state whose record ends at end (seconds): list phase_deg locked drift_deg amplitude.
-proc ::bench::state {times values reference start_ns end} {
+proc ::bench::state {times values reference end} {
     variable fref
     set from [expr {$end - 6e-9}]
     lassign [::measure::window $times $values $from $end] window_times window_values

@@ -39,7 +39,7 @@ set reference [sine $times 0.2 $f_ref 0]
 
 # phase_track
 
-test track-lead {a 30 degree lead reads +30 in every period} -body {
+test track-ahead {an output 30 degrees ahead reads +30 in every period} -body {
     set track [measure::phase_track $times [sine $times 1.0 $f_ref 30] $reference $f_ref 0 3e-9]
     set worst 0.0
     foreach point $track { set worst [expr {max($worst, abs([lindex $point 1] - 30))}] }
