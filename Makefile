@@ -1,5 +1,8 @@
-# Phase shifter: netlists, demo and checks
-export PDK_ROOT ?= /opt/pdk
+# Phase shifter: kit overlay, netlists, demo and checks
+OVERLAY := $(CURDIR)/build/pdk
+# The installed kit: PDK_ROOT as given, unless it already names the overlay.
+KIT_ROOT ?= $(if $(filter $(OVERLAY),$(PDK_ROOT)),/opt/pdk,$(or $(PDK_ROOT),/opt/pdk))
+export PDK_ROOT := $(OVERLAY)
 export PDK := ihp-sg13g2
 
 CELLS := injector oscillator buffer polyphase selector bias control
@@ -9,14 +12,22 @@ CORNER ?= tt_1p20V_27C
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all netlists demo test check signoff pending hot-corner clean
+.PHONY: all overlay netlists demo test check signoff pending clean
 
 all: netlists demo
+
+# Every tool reads the kit through the overlay, whose varactor wrappers carry the kit's later
+# hot-corner fix (doc/failures/varactor_hot_model.rst).
+overlay: $(OVERLAY)/.built
+
+$(OVERLAY)/.built: tcl/kit_overlay.tcl
+	tclsh tcl/kit_overlay.tcl $(KIT_ROOT) $(OVERLAY)
+	@touch $@
 
 netlists: $(NETLISTS)
 
 # xschem wants a writable HOME with a .xschem folder, so it gets one of its own
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(OVERLAY)/.built
 	@mkdir -p build/netlist build/xschem_home/.xschem
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
@@ -26,16 +37,11 @@ demo: netlists
 	signoff sim signoff/phase_shifter.toml lock --corner $(CORNER) | tee build/demo.log
 	@grep -E '^(phase|pout)_(low|high)_[01]{2}_' build/demo.log
 
-test:
-	tclsh tests/all.tcl
+test: overlay
+	KIT_ROOT=$(KIT_ROOT) tclsh tests/all.tcl
 
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
-
-# own stand-in for the hot corner, outside CI (see doc/failures/varactor_hot_model.rst)
-hot-corner: netlists
-	tclsh benches/hot_corner.tcl lock | tee build/hot_corner_lock.log
-	tclsh benches/hot_corner.tcl range | tee build/hot_corner_range.log
 
 pending:
 	@cat signoff/pending

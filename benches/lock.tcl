@@ -13,37 +13,58 @@ set dfl [dict get $prepared fit dfl_hz]
 # Vtune ends, judged against the pin range
 set ends [bench::ends $map $dfl]
 
-# each end: lock on code 11, then step the codes
+# One record for both ends: start from a kick, lock on code 11 at the low end, step the codes,
+# then move to the high end on code 11 and step them again. Settling from enable is the settle
+# bench's, so here the oscillator starts at full swing. A missing end keeps its place in the record with
+# the other end's Vtune, and its states are not judged.
 set codes {11 01 00 10}
-set first_ns 32
-set step_ns 10
+set first_ns 26
+set move_ns 26
+set step_ns 7
+set vtunes {}
+foreach name {low high} {
+    set vtune [dict get $ends $name]
+    if {$vtune ne ""} { lappend vtunes $name $vtune }
+}
 set locked_states 0
 set power {}
 set supply {}
 set phase_table {}
 set tank_table {}
-foreach name {low high} {
-    set vtune [dict get $ends $name]
-    if {$vtune eq ""} { continue }
+set harmonic {}
+if {[dict size $vtunes] > 0} {
+    set vtune_steps {}
     set code_i {}
     set code_q {}
-    set time 0.0
     set stops {}
-    foreach code $codes {
-        lappend code_i $time [string index $code 0]
-        lappend code_q $time [string index $code 1]
-        set time [expr {$time + ($time == 0.0 ? $first_ns : $step_ns)}]
-        lappend stops $time
+    set time 0.0
+    foreach name {low high} {
+        set vtune [expr {[dict exists $vtunes $name] ? [dict get $vtunes $name] : [lindex [dict values $vtunes] 0]}]
+        lappend vtune_steps $time $vtune
+        foreach code $codes {
+            lappend code_i $time [string index $code 0]
+            lappend code_q $time [string index $code 1]
+            if {$time == 0.0} {
+                set hold $first_ns
+            } elseif {$code eq "11"} {
+                set hold $move_ns
+            } else {
+                set hold $step_ns
+            }
+            set time [expr {$time + $hold}]
+            lappend stops $name $code $time
+        }
     }
-    set body [bench::dut -vtune $vtune -code_i $code_i -code_q $code_q]
-    set data [bench::run end_$name $body $time {v(out_p) v(out_n) v(rf_source) i(vsupply) v(xdut.tank_p) v(xdut.tank_n)}]
+    set body [bench::dut -vtune $vtune_steps -code_i $code_i -code_q $code_q -kick_volts 0.3]
+    set data [bench::run ends $body $time {v(out_p) v(out_n) v(rf_source) i(vsupply) v(xdut.tank_p) v(xdut.tank_n)}]
     set times [dict get $data time]
     set output [dict get $data v(out_p)]
     set reference [dict get $data v(rf_source)]
     set current [dict get $data i(vsupply)]
     set tank [bench::tank_swing $data]
 
-    foreach code $codes stop $stops {
+    foreach {name code stop} $stops {
+        if {![dict exists $vtunes $name]} { continue }
         set end [expr {$stop * 1e-9}]
         lassign [bench::state $times $output $reference $end] phase locked drift amplitude
         set label ${name}_$code
@@ -58,6 +79,9 @@ foreach name {low high} {
         incr locked_states
         dict set phase_table $code $name $phase
         dict set power $label [measure::power_dbm $amplitude 50]
+        lassign [bench::harmonics $times $output $end] second third
+        dict set harmonic second $label $second
+        dict set harmonic third $label $third
         lassign [measure::window $times $current [expr {$end - 5e-9}] $end] window_times window_current
         set mean [measure::mean $window_times $window_current]
         dict set supply $label [expr {-$mean * $vdd * 1e3}]
@@ -74,6 +98,12 @@ if {[dict size $power] > 0} {
 }
 if {[dict size $power] > 1} {
     bench::figure pout_spread_db [measure::spread_db [dict values $power]]
+}
+# harmonics of out_p against its fundamental, the worst state of each
+foreach order {second third} {
+    if {[dict exists $harmonic $order]} {
+        bench::figure harmonic_${order}_dbc [dict get [measure::worst_max [dict get $harmonic $order]] value]
+    }
 }
 
 set spans {}

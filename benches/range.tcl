@@ -1,16 +1,15 @@
-# range: locking range at vcentre, edges predicted from the locking law and confirmed by short runs
+# range: locking range at vcentre, each edge bisected inside a fixed bracket
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl bench.tcl]
 
 set fref $bench::fref
-set prepared [bench::trim_and_predict]
-set vcentre [dict get $prepared vcentre]
-set dfl [dict get $prepared fit dfl_hz]
+set vcentre [dict get [bench::trim] vcentre]
+bench::figure vcentre_v $vcentre
 
 # 30 ns from a large kick, judged on the tank against the injection at its own frequency
 proc judge {vcentre frequency} {
-    set tag [format "confirm_%.0f" [expr {$frequency / 1e3}]]
+    set tag [format "probe_%.0f" [expr {$frequency / 1e3}]]
     set body [bench::dut -vtune $vcentre -fref $frequency -kick_volts 0.3]
     set data [bench::run $tag $body 30 {v(xdut.tank_p) v(xdut.tank_n) v(rf_source)}]
     set times [dict get $data time]
@@ -21,13 +20,16 @@ proc judge {vcentre frequency} {
     return [dict get $judgement locked]
 }
 
-# f0 at vcentre is the reference by the trim
-set predicted [measure::predict_edges $fref $dfl]
+# The bracket runs from 40 MHz to 296 MHz off the reference on each side, 256 MHz, so seven
+# probes bring it to 2 MHz and an eighth is left to confirm an end that no probe has judged.
+# A side of the range under 40 MHz or over 296 MHz then fails the bench instead of misleading it.
 set edges {}
-foreach side {low high} {
-    set result [measure::confirm_edge $side [dict get $predicted ${side}_hz] $dfl [list judge $vcentre] 14]
+foreach {side direction} {low -1 high 1} {
+    set inner [expr {$fref + $direction * 40e6}]
+    set outer [expr {$fref + $direction * 296e6}]
+    set result [measure::bisect_edge $side $inner $outer [list judge $vcentre] 2e6 8]
     dict set edges $side [dict get $result edge_hz]
-    puts "note: $side edge [expr {[dict get $result confirmed] ? "confirmed" : "found by bisection"}] in [dict get $result calls] runs"
+    puts "note: $side edge between [format %.1f [expr {[dict get $result locked_hz] / 1e6}]] MHz (locked) and [format %.1f [expr {[dict get $result unlocked_hz] / 1e6}]] MHz, [dict get $result calls] runs"
 }
 
 set low [expr {[dict get $edges low] / 1e6}]

@@ -7,9 +7,10 @@ set fref $bench::fref
 set prepared [bench::trim_and_predict]
 set ends [bench::ends [dict get $prepared map] [dict get $prepared fit dfl_hz]]
 
-# one run a state, from enable low at the operating point
+# One run a state, from enable low at the operating point. The final phase is taken only from
+# a state that is locked by the end of its record (under 1 deg of drift in its last 5 ns).
 set enable_ns 2.0
-set stop_ns 36.0
+set stop_ns 34.0
 set times_ns {}
 foreach name {low high} {
     set vtune [dict get $ends $name]
@@ -24,7 +25,7 @@ foreach name {low high} {
         set track [measure::phase_track [dict get $data time] [dict get $data v(out_p)] [dict get $data v(rf_source)] \
             $fref [expr {($enable_ns + 0.5) * 1e-9}] [expr {$stop_ns * 1e-9}]]
         if {[catch {measure::settle_time $track [expr {$enable_ns * 1e-9}] 5} seconds]} {
-            puts "note: state ${name}_$code did not settle: $seconds"
+            puts "note: state ${name}_$code gives no settling time: $seconds"
             continue
         }
         dict set times_ns ${name}_$code [expr {$seconds * 1e9}]

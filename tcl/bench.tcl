@@ -185,7 +185,7 @@ proc ::bench::figure {name value} {
 
 # Free-running f0 over a Vtune staircase in one transient, started from a large kick.
 # Returns a list of {vtune f0_hz} pairs in rising vtune.
-proc ::bench::map_f0 {tag vtunes {step_ns 7} {settle_ns 4.5}} {
+proc ::bench::map_f0 {tag vtunes {step_ns 5} {settle_ns 2.5}} {
     # the first step holds 6 ns longer, for the amplitude to settle after the kick
     set steps {}
     set ends {}
@@ -210,31 +210,66 @@ proc ::bench::map_f0 {tag vtunes {step_ns 7} {settle_ns 4.5}} {
     return $map
 }
 
-# Linear interpolation on a list of {x y} points: the y where the bracketing segment reaches x,
-# with x taken from column "from" and y from column "to" (0 Vtune, 1 f0). Returns "" outside.
+# Interpolation on a list of {x y} points, with x taken from column "from" and y from column "to"
+# (0 Vtune, 1 f0): a parabola through the bracketing segment and its nearer neighbour, so that a
+# map on a coarse grid keeps its curvature. A parabola that leaves the segment's y range falls
+# back to the straight line. Returns "" outside the map.
 proc ::bench::interpolate {map from to x} {
-    set previous ""
-    foreach point $map {
-        if {$previous ne ""} {
-            set x1 [lindex $previous $from]
-            set x2 [lindex $point $from]
-            if {($x1 - $x) * ($x2 - $x) <= 0 && $x1 != $x2} {
-                set y1 [lindex $previous $to]
-                return [expr {$y1 + ($x - $x1) * ([lindex $point $to] - $y1) / ($x2 - $x1)}]
-            }
-        }
-        set previous $point
+    set count [llength $map]
+    for {set index 0} {$index + 1 < $count} {incr index} {
+        set x1 [lindex $map $index $from]
+        set x2 [lindex $map [expr {$index + 1}] $from]
+        if {($x1 - $x) * ($x2 - $x) <= 0 && $x1 != $x2} { break }
     }
-    return ""
+    if {$index + 1 >= $count} { return "" }
+    set y1 [lindex $map $index $to]
+    set y2 [lindex $map [expr {$index + 1}] $to]
+    set line [expr {$y1 + ($x - $x1) * ($y2 - $y1) / ($x2 - $x1)}]
+
+    # nearer neighbour of the segment
+    set before [expr {$index - 1}]
+    set after [expr {$index + 2}]
+    set third ""
+    if {$before >= 0 && $after < $count} {
+        set third [expr {abs([lindex $map $before $from] - $x) <= abs([lindex $map $after $from] - $x) ? $before : $after}]
+    } elseif {$before >= 0} {
+        set third $before
+    } elseif {$after < $count} {
+        set third $after
+    }
+    if {$third eq ""} { return $line }
+    set x3 [lindex $map $third $from]
+    set y3 [lindex $map $third $to]
+    if {$x3 == $x1 || $x3 == $x2} { return $line }
+
+    set curve [expr {$y1 * ($x - $x2) * ($x - $x3) / (($x1 - $x2) * ($x1 - $x3)) \
+        + $y2 * ($x - $x1) * ($x - $x3) / (($x2 - $x1) * ($x2 - $x3)) \
+        + $y3 * ($x - $x1) * ($x - $x2) / (($x3 - $x1) * ($x3 - $x2))}]
+    if {($curve - $y1) * ($curve - $y2) > 0} { return $line }
+    return $curve
 }
 
-# Vtune at which the mapped f0 equals target.
+# Vtune at which the mapped f0 equals target, solved on the same parabolas as f0_at by 40
+# bisections of the bracketing segment, so that f0_at gives the target back.
 proc ::bench::vtune_for {map target} {
-    set vtune [interpolate $map 1 0 $target]
-    if {$vtune eq ""} {
+    if {[interpolate $map 1 0 $target] eq ""} {
         error "bench: f0 never crosses [format %.4g [expr {$target / 1e9}]] GHz between [lindex $map 0 0] V and [lindex $map end 0] V"
     }
-    return $vtune
+    foreach previous [lrange $map 0 end-1] point [lrange $map 1 end] {
+        lassign $previous low f_low
+        lassign $point high f_high
+        if {($f_low - $target) * ($f_high - $target) <= 0 && $f_low != $f_high} { break }
+    }
+    set rising [expr {$f_high > $f_low}]
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {([interpolate $map 0 1 $middle] < $target) == $rising} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
 }
 
 # f0 at a Vtune.
@@ -254,35 +289,16 @@ proc ::bench::check_monotonic {map} {
     }
 }
 
-# Coarse map over the pin range, then a fine one around the centre: dict vcentre map.
+# f0 map over the pin range in seven equal steps, and vcentre on it: dict vcentre map.
+# The map's parabolas stay within about 2 MHz of a map on a grid twice as fine.
 proc ::bench::trim {} {
     variable fref
     set vdd [vdd]
-    set coarse {}
-    for {set v 0.05} {$v <= $vdd - 0.05 + 1e-9} {set v [expr {$v + 0.1}]} { lappend coarse [format %.3f $v] }
-    set map [map_f0 trim_coarse $coarse]
+    set vtunes {}
+    for {set i 0} {$i <= 7} {incr i} { lappend vtunes [format %.4f [expr {0.05 + $i * ($vdd - 0.1) / 7}]] }
+    set map [map_f0 trim $vtunes]
     check_monotonic $map
-    set guess [vtune_for $map $fref]
-
-    set fine {}
-    for {set i -5} {$i <= 5} {incr i} {
-        set v [expr {$guess + 0.03 * $i}]
-        if {$v >= 0.0 && $v <= $vdd} { lappend fine [format %.4f $v] }
-    }
-    set fine_map [map_f0 trim_fine $fine]
-    check_monotonic $fine_map
-    set vcentre [vtune_for $fine_map $fref]
-
-    # merged map: the fine points replace the coarse ones in their span
-    set low [lindex $fine_map 0 0]
-    set high [lindex $fine_map end 0]
-    set merged {}
-    foreach point $map {
-        if {[lindex $point 0] < $low || [lindex $point 0] > $high} { lappend merged $point }
-    }
-    set merged [lsort -real -index 0 [concat $merged $fine_map]]
-    check_monotonic $merged
-    return [dict create vcentre $vcentre map $merged]
+    return [dict create vcentre [vtune_for $map $fref] map $map]
 }
 
 # Locked phase of the tank against the reference over a Vtune staircase of {vtune hold_ns}
@@ -325,6 +341,21 @@ proc ::bench::state {times values reference end} {
     return [list $phase [dict get $judgement locked] [dict get $judgement drift_deg] $amplitude]
 }
 
+# Second and third harmonic against the fundamental, in dBc, over the last 3 ns before end.
+proc ::bench::harmonics {times values end} {
+    variable fref
+    set periods [expr {int(floor(3e-9 * $fref))}]
+    set t0 [expr {$end - ($periods + 0.5) / $fref}]
+    set fundamental [dict get [::measure::phasor $times $values $fref $t0 $periods] amplitude]
+    if {$fundamental <= 0} { error "bench: no fundamental for the harmonics" }
+    set result {}
+    foreach order {2 3} {
+        set amplitude [dict get [::measure::phasor $times $values [expr {$order * $fref}] $t0 [expr {$order * $periods}]] amplitude]
+        lappend result [expr {20.0 * log10(max($amplitude, 1e-12) / $fundamental)}]
+    }
+    return $result
+}
+
 # Vtune ends where f0 = fref -+ 0.75 dfL: dict low high, each a Vtune or "" where the end
 # falls outside the map or outside 0.05 V to vdd - 0.05 V and so counts as unlocked.
 proc ::bench::ends {map dfl} {
@@ -348,56 +379,30 @@ proc ::bench::ends {map dfl} {
     return $ends
 }
 
-# Fits dfL and k to locked phases at detunings out to about 60 degrees on both sides. Small
-# detunings alone fix only dfL sqrt((1 - k) / (1 + k)), so a first staircase near the centre
-# only aims the second one, whose points out to 0.95 of the least dfL separate dfL and k.
-# Prints the fit and the phase at vcentre against the fitted offset: there f0 equals the
-# reference, so any offset is a shift of the lock centre that the free-running trim never saw.
-proc ::bench::predict {map vcentre {guess 130e6}} {
+# Fits dfL and k to locked phases on both sides of the centre. Small detunings alone fix only
+# dfL sqrt((1 - k) / (1 + k)), so the staircase walks out to 150 MHz on each side: for a locking
+# range of 90 to 250 MHz a side that leaves at least one locked state beyond 45 degrees, and the
+# states beyond the edge are left out. The outer states hold longer, because the pull-in time
+# grows as 1 / cos(theta). Prints the fit and the phase at the smallest detunings against the fit.
+proc ::bench::predict {map} {
     variable fref
-    set centre [format %.4f $vcentre]
-    set detunings {}
-    set phases {}
-
-    # slope at the centre
     set points {}
-    foreach share {-0.25 0 0.25} {
-        lappend points [list [format %.4f [vtune_for $map [expr {$fref + $share * $guess}]]] 16]
-    }
-    set slope_points {}
-    foreach point [lock_staircase predict_centre $points] {
-        lassign $point vtune phase locked
-        if {!$locked} { error "bench: the state at Vtune $vtune V near the centre did not lock" }
-        lappend slope_points [list [expr {[f0_at $map $vtune] - $fref}] $phase]
-        lappend detunings [expr {[f0_at $map $vtune] - $fref}]
-        lappend phases $phase
-    }
-    lassign [lindex $slope_points 0] d1 p1
-    lassign [lindex $slope_points end] d2 p2
-    set slope [expr {[::measure::wrap_deg [expr {$p2 - $p1}]] * acos(-1) / 180 / ($d2 - $d1)}]
-    if {$slope <= 0} { error "bench: the locked phase does not rise with f0 near the centre" }
-
-    # 1 / slope is the least dfL that the slope allows (k = 0), so these shares stay inside
-    # the range and reach past 45 degrees. Each side walks out from the centre, because a
-    # state near the edge pulls in slowly from an unlocked one, and the outer states hold
-    # longer, because the pull-in time grows as 1 / cos(theta).
-    set least [expr {1.0 / $slope}]
-    set points {}
-    foreach {share hold} {0 16 0.5 16 0.75 20 0.95 30 0 16 -0.5 16 -0.75 20 -0.95 30} {
-        if {$share == 0} {
-            lappend points [list $centre $hold]
-        } elseif {![catch {vtune_for $map [expr {$fref + $share * $least}]} vtune]} {
+    foreach {detuning hold} {40e6 10 80e6 11 115e6 13 150e6 15 -40e6 12 -80e6 11 -115e6 13 -150e6 15} {
+        if {![catch {vtune_for $map [expr {$fref + $detuning}]} vtune]} {
             lappend points [list [format %.4f $vtune] $hold]
         }
     }
-    foreach point [lock_staircase predict_wide $points] {
+    set detunings {}
+    set phases {}
+    foreach point [lock_staircase predict $points] {
         lassign $point vtune phase locked
         if {!$locked} { continue }
         lappend detunings [expr {[f0_at $map $vtune] - $fref}]
         lappend phases $phase
-        if {$vtune == $centre && ![info exists centre_phase]} { set centre_phase $phase }
     }
-    if {![info exists centre_phase]} { error "bench: the state at vcentre did not lock" }
+    if {[llength $phases] < 4} {
+        error "bench: only [llength $phases] states of the prediction staircase locked"
+    }
 
     set fit [::measure::fit_lock $detunings $phases]
     if {[dict get $fit rms_deg] > 5} {
@@ -406,7 +411,6 @@ proc ::bench::predict {map vcentre {guess 130e6}} {
     figure dfl_mhz [expr {[dict get $fit dfl_hz] / 1e6}]
     figure k [dict get $fit k]
     figure fit_rms_deg [dict get $fit rms_deg]
-    figure phase_centre_deg [::measure::wrap_deg [expr {$centre_phase - [dict get $fit phi0_deg]}]]
     return $fit
 }
 
@@ -415,6 +419,6 @@ proc ::bench::trim_and_predict {} {
     set trim [trim]
     set vcentre [dict get $trim vcentre]
     figure vcentre_v $vcentre
-    set fit [predict [dict get $trim map] $vcentre]
+    set fit [predict [dict get $trim map]]
     return [dict create map [dict get $trim map] vcentre $vcentre fit $fit]
 }

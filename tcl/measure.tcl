@@ -504,13 +504,6 @@ proc ::measure::fit_lock {detunings_hz phases_deg} {
 
 # Edge search
 
-# Injection frequencies at the lock edges: dict low_hz high_hz.
-proc ::measure::predict_edges {f0_hz dfl_hz} {
-    check_positive f0 $f0_hz
-    check_positive dfl $dfl_hz
-    return [dict create low_hz [expr {$f0_hz - $dfl_hz}] high_hz [expr {$f0_hz + $dfl_hz}]]
-}
-
 proc ::measure::ask_judge {judge frequency} {
     set answer [{*}$judge $frequency]
     if {$answer ni {0 1}} {
@@ -519,79 +512,60 @@ proc ::measure::ask_judge {judge frequency} {
     return $answer
 }
 
-# Confirms a predicted edge 1% of dfL either side, else brackets and bisects it:
-# dict edge_hz calls confirmed locked_hz unlocked_hz. The judge takes a frequency
-# and returns 1 when locked. Side is low or high.
-proc ::measure::confirm_edge {side predicted_hz dfl_hz judge {max_calls 8}} {
-    check_number predicted $predicted_hz
-    check_positive dfl $dfl_hz
+# Bisects a lock edge inside the bracket from inner_hz (taken as locked) to outer_hz (taken as
+# unlocked) until it is resolution_hz wide: dict edge_hz calls locked_hz unlocked_hz. An end of
+# the bracket that no probe has judged is judged at the end, and one on the wrong side of the
+# edge is an error, as is running out of calls. The judge takes a frequency and returns 1 when
+# locked. Side is low or high.
+proc ::measure::bisect_edge {side inner_hz outer_hz judge resolution_hz {max_calls 8}} {
+    check_number inner $inner_hz
+    check_number outer $outer_hz
+    check_positive resolution $resolution_hz
     if {$side ni {low high}} {
         error "side must be low or high: '$side'"
     }
-    if {![string is integer -strict $max_calls] || $max_calls < 2} {
-        error "max_calls must be a whole number of at least 2: '$max_calls'"
+    if {($side eq "high" && $outer_hz <= $inner_hz) || ($side eq "low" && $outer_hz >= $inner_hz)} {
+        error "the $side bracket must run outward from $inner_hz Hz, not to $outer_hz Hz"
+    }
+    if {![string is integer -strict $max_calls] || $max_calls < 1} {
+        error "max_calls must be a whole number of at least 1: '$max_calls'"
     }
     if {[llength $judge] == 0} {
         error "no judge command"
     }
 
-    # Outward is away from the centre of the locking range
-    set outward [expr {$side eq "high" ? 1.0 : -1.0}]
-    set step [expr {0.01 * $dfl_hz}]
-    set inside [expr {$predicted_hz - $outward * $step}]
-    set outside [expr {$predicted_hz + $outward * $step}]
-
-    set calls 1
-    if {[ask_judge $judge $inside]} {
-        incr calls
-        if {![ask_judge $judge $outside]} {
-            return [dict create edge_hz $predicted_hz calls $calls confirmed 1 \
-                locked_hz $inside unlocked_hz $outside]
-        }
-        set locked_hz $outside
-        set direction $outward
-        set wanted 0
-    } else {
-        set unlocked_hz $inside
-        set direction [expr {-$outward}]
-        set wanted 1
-    }
-
-    # Step on, doubling, until the other state is found
-    set offset $step
-    while 1 {
-        if {$calls >= $max_calls} {
-            error "no $side edge bracketed within $max_calls judge calls"
-        }
-        set offset [expr {2.0 * $offset}]
-        set probe [expr {$predicted_hz + $direction * $offset}]
-        incr calls
-        set state [ask_judge $judge $probe]
-        if {$state} {
-            set locked_hz $probe
-        } else {
-            set unlocked_hz $probe
-        }
-        if {$state == $wanted} {
-            break
-        }
-    }
-
-    # Bisect the bracket below 1% of dfL
-    while {abs($unlocked_hz - $locked_hz) >= $step} {
+    set locked_hz $inner_hz
+    set unlocked_hz $outer_hz
+    set seen {0 0}
+    set calls 0
+    while {abs($unlocked_hz - $locked_hz) > $resolution_hz * (1 + 1e-9)} {
         if {$calls >= $max_calls} {
             error "$side edge still bracketed by [expr {abs($unlocked_hz - $locked_hz)}] Hz after $max_calls judge calls"
         }
         set middle [expr {0.5 * ($locked_hz + $unlocked_hz)}]
         incr calls
-        if {[ask_judge $judge $middle]} {
+        set state [ask_judge $judge $middle]
+        lset seen $state 1
+        if {$state} {
             set locked_hz $middle
         } else {
             set unlocked_hz $middle
         }
     }
+
+    # the bracket's own ends, where no probe has shown them
+    foreach {state frequency words} [list 1 $inner_hz "inner end is not locked" 0 $outer_hz "outer end is locked"] {
+        if {[lindex $seen $state]} { continue }
+        if {$calls >= $max_calls} {
+            error "$side edge: no judge call left to confirm the bracket's [lindex $words 0] end"
+        }
+        incr calls
+        if {[ask_judge $judge $frequency] != $state} {
+            error "$side edge: the bracket does not hold the edge, its $words"
+        }
+    }
     return [dict create edge_hz [expr {0.5 * ($locked_hz + $unlocked_hz)}] calls $calls \
-        confirmed 0 locked_hz $locked_hz unlocked_hz $unlocked_hz]
+        locked_hz $locked_hz unlocked_hz $unlocked_hz]
 }
 
 # Figures over states
@@ -726,12 +700,14 @@ proc ::measure::phase_track {times out_values ref_values freq t0 t1} {
     return $track
 }
 
-# Time from start until the tracked phase stays within limit_deg of its last value (mean of the last
-# span seconds). Errors when the track never settles or the last span is not quiet itself.
-proc ::measure::settle_time {track start limit_deg {span 5e-9}} {
+# Time from start until the tracked phase stays within limit_deg of its final value. The final
+# value is taken only from a locked state: the phase must drift less than lock_deg over the last
+# span seconds (the lock judgement of the benches), else the record gives no time.
+proc ::measure::settle_time {track start limit_deg {span 5e-9} {lock_deg 1.0}} {
     if {[llength $track] < 2} { error "a settling track needs at least 2 points" }
     check_number start $start
     check_positive limit $limit_deg
+    check_positive lock $lock_deg
     set t_end [lindex $track end 0]
     set tail {}
     foreach point $track {
@@ -740,6 +716,10 @@ proc ::measure::settle_time {track start limit_deg {span 5e-9}} {
         check_number phase $phase
         if {$time > $t_end - $span} { lappend tail $phase }
     }
+    set drift [expr {[tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail]}]
+    if {$drift >= $lock_deg} {
+        error "not locked by the end of its record: the phase drifts [format %.2f $drift] deg over the last [expr {$span * 1e9}] ns"
+    }
     set final [expr {[tcl::mathop::+ {*}$tail] / [llength $tail]}]
     set last_out {}
     foreach point $track {
@@ -747,9 +727,6 @@ proc ::measure::settle_time {track start limit_deg {span 5e-9}} {
         if {abs($phase - $final) > $limit_deg} { set last_out $time }
     }
     if {$last_out eq {}} { return 0.0 }
-    if {$last_out > $t_end - $span} {
-        error "the phase is still more than $limit_deg deg from its final value in the last [expr {$span * 1e9}] ns"
-    }
     return [expr {max(0.0, $last_out - $start)}]
 }
 

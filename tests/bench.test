@@ -30,14 +30,29 @@ test f0-at-outside {a Vtune outside the map fails} -body {
     bench::f0_at $gentle_map 1.19
 } -returnCodes error -match glob -result {*outside the f0 map*}
 
+# f0 = 5.5 GHz + 0.5 GHz v^2 on a 0.5 V grid: the parabola is exact, a straight line is not
+set curved_map {{0.0 5.5e9} {0.5 5.625e9} {1.0 6.0e9}}
+
+test f0-at-curved {the map keeps its curvature: 5.53125 GHz at 0.25 V, not the line's 5.5625} -body {
+    format %.6g [bench::f0_at $curved_map 0.25]
+} -result 5.53125e+09
+
+test vtune-for-curved {the inverse on the same map: 5.8 GHz at sqrt(0.6) = 0.7746 V within 5 mV} -body {
+    expr {abs([bench::vtune_for $curved_map 5.8e9] - sqrt(0.6)) < 0.005}
+} -result 1
+
+test f0-at-two-points {a map of two points interpolates on the line} -body {
+    format %.4g [bench::f0_at {{0.0 5.5e9} {1.0 6.0e9}} 0.5]
+} -result 5.75e+09
+
 test monotonic-falling {a map that falls somewhere fails} -body {
     bench::check_monotonic {{0.1 5.7e9} {0.2 5.8e9} {0.3 5.79e9}}
 } -returnCodes error -match glob -result {*does not rise*}
 
-test ends-inside {both ends of the gentle map lie at -+0.75 dfL inside the pin range} -body {
+test ends-inside {both ends of the gentle map lie at -+0.75 dfL inside the pin range, on its parabolas} -body {
     set ends [bench::ends $gentle_map 100e6]
     list [format %.4f [dict get $ends low]] [format %.4f [dict get $ends high]]
-} -output {*} -match glob -result {0.4125 0.7875}
+} -output {*} -match glob -result {0.4003 0.7997}
 
 test ends-outside {an end below 0.05 V counts as unlocked and the other end stays} -body {
     set ends [bench::ends $steep_map 190e6]

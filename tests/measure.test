@@ -383,60 +383,76 @@ test fit_lock-9 {garbled phase} -body {
 
 # Edge search
 
-test predict_edges-1 {edges at f0 -+ dfL} -body {
-    set edges [measure::predict_edges 5.8e9 105e6]
-    list [dict get $edges low_hz] [dict get $edges high_hz]
-} -match within -result {{5.695e9 1.0} {5.905e9 1.0}}
-
-test predict_edges-2 {zero locking range} -body {
-    measure::predict_edges 5.8e9 0
-} -returnCodes error -match glob -result {dfl must be positive*}
-
 proc judge_band {centre half_width frequency} {
     expr {abs($frequency - $centre) < $half_width}
 }
 
-test confirm_edge-1 {fitted record gives 210 MHz, confirmed at both edges} -body {
+# counts the calls of a judge
+proc judge_counted {counter args} {
+    upvar #0 $counter count
+    incr count
+    {*}$args
+}
+
+test bisect_edge-1 {the fitted record of dfL = 105 MHz gives 210 +-2 MHz within 8 calls an edge} -body {
     set dfl [dict get [law_fit] dfl_hz]
-    set edges [measure::predict_edges 5.8e9 $dfl]
-    set judge [list judge_band 5.8e9 105e6]
-    set low [measure::confirm_edge low [dict get $edges low_hz] $dfl $judge]
-    set high [measure::confirm_edge high [dict get $edges high_hz] $dfl $judge]
+    set judge [list judge_band 5.8e9 $dfl]
+    set low [measure::bisect_edge low 5.76e9 5.504e9 $judge 2e6]
+    set high [measure::bisect_edge high 5.84e9 6.096e9 $judge 2e6]
     list [expr {([dict get $high edge_hz] - [dict get $low edge_hz]) / 1e6}] \
-        [dict get $low confirmed] [dict get $high confirmed] [dict get $low calls] [dict get $high calls]
-} -match within -result {{210.0 2.0} {1 0} {1 0} {2 0} {2 0}}
+        [expr {[dict get $low calls] <= 8 && [dict get $high calls] <= 8}]
+} -match within -result {{210.0 2.0} {1 0}}
 
-test confirm_edge-2 {high edge 5% inside the prediction} -body {
-    set result [measure::confirm_edge high 5.905e9 105e6 [list judge_band 5.8e9 [expr {0.95 * 105e6}]]]
-    list [expr {([dict get $result edge_hz] - 5.8e9) / 105e6}] [dict get $result confirmed] \
-        [expr {[dict get $result calls] <= 8}]
-} -match within -result {{0.95 0.01} {0 0} {1 0}}
+test bisect_edge-2 {an off-centre range: each edge on its own side, not mirrored} -body {
+    set judge [list judge_band 5.78e9 130e6]
+    set low [measure::bisect_edge low 5.76e9 5.504e9 $judge 2e6]
+    set high [measure::bisect_edge high 5.84e9 6.096e9 $judge 2e6]
+    list [expr {[dict get $low edge_hz] / 1e6}] [expr {[dict get $high edge_hz] / 1e6}]
+} -match within -result {{5650.0 1.0} {5910.0 1.0}}
 
-test confirm_edge-3 {low edge 5% inside the prediction} -body {
-    set result [measure::confirm_edge low 5.695e9 105e6 [list judge_band 5.8e9 [expr {0.95 * 105e6}]]]
-    list [expr {(5.8e9 - [dict get $result edge_hz]) / 105e6}] [dict get $result confirmed]
-} -match within -result {{0.95 0.01} {0 0}}
+test bisect_edge-3 {the edge lies between the last locked and unlocked probes, 2 MHz apart} -body {
+    set result [measure::bisect_edge high 5.84e9 6.096e9 [list judge_band 5.8e9 123.4e6] 2e6]
+    list [expr {[dict get $result locked_hz] < 5.9234e9 && [dict get $result unlocked_hz] >= 5.9234e9}] \
+        [expr {abs([dict get $result unlocked_hz] - [dict get $result locked_hz]) <= 2e6}]
+} -result {1 1}
 
-test confirm_edge-4 {high edge 5% outside the prediction} -body {
-    set result [measure::confirm_edge high 5.905e9 105e6 [list judge_band 5.8e9 [expr {1.05 * 105e6}]]]
-    list [expr {([dict get $result edge_hz] - 5.8e9) / 105e6}] [dict get $result confirmed]
-} -match within -result {{1.05 0.01} {0 0}}
+test bisect_edge-4 {an edge just outside the inner end costs one more call to confirm that end} -body {
+    set ::calls 0
+    set result [measure::bisect_edge high 5.84e9 6.096e9 [list judge_counted ::calls judge_band 5.8e9 41e6] 2e6]
+    list [dict get $result calls] $::calls [expr {[dict get $result edge_hz] / 1e6}]
+} -match within -result {{8 0} {8 0} {5841.0 1.0}}
 
-test confirm_edge-5 {judge that never locks runs out of calls} -body {
-    measure::confirm_edge high 5.905e9 105e6 [list judge_band 5.8e9 0] 8
-} -returnCodes error -match glob -result {no high edge bracketed within 8*}
+test bisect_edge-5 {an edge inside the inner end fails} -body {
+    measure::bisect_edge high 5.84e9 6.096e9 [list judge_band 5.8e9 30e6] 2e6
+} -returnCodes error -match glob -result {*inner end is not locked}
 
-test confirm_edge-6 {judge with a non-boolean answer} -body {
-    measure::confirm_edge high 5.905e9 105e6 {apply {{frequency} {return maybe}}}
+test bisect_edge-6 {an edge beyond the outer end fails} -body {
+    measure::bisect_edge low 5.76e9 5.504e9 [list judge_band 5.8e9 400e6] 2e6
+} -returnCodes error -match glob -result {*outer end is locked}
+
+test bisect_edge-7 {too few calls for the resolution fail} -body {
+    measure::bisect_edge high 5.84e9 6.096e9 [list judge_band 5.8e9 105e6] 2e6 6
+} -returnCodes error -match glob -result {high edge still bracketed*after 6 judge calls}
+
+test bisect_edge-8 {a bracket that runs inward fails} -body {
+    measure::bisect_edge high 6.096e9 5.84e9 [list judge_band 5.8e9 105e6] 2e6
+} -returnCodes error -match glob -result {the high bracket must run outward*}
+
+test bisect_edge-9 {judge with a non-boolean answer} -body {
+    measure::bisect_edge high 5.84e9 6.096e9 {apply {{frequency} {return maybe}}} 2e6
 } -returnCodes error -match glob -result {judge returned 'maybe'*}
 
-test confirm_edge-7 {unknown side} -body {
-    measure::confirm_edge top 5.905e9 105e6 [list judge_band 5.8e9 105e6]
+test bisect_edge-10 {unknown side} -body {
+    measure::bisect_edge top 5.84e9 6.096e9 [list judge_band 5.8e9 105e6] 2e6
 } -returnCodes error -match glob -result {side must be low or high*}
 
-test confirm_edge-8 {missing judge} -body {
-    measure::confirm_edge high 5.905e9 105e6 {}
+test bisect_edge-11 {missing judge} -body {
+    measure::bisect_edge high 5.84e9 6.096e9 {} 2e6
 } -returnCodes error -match glob -result {no judge command}
+
+test bisect_edge-12 {garbled bracket} -body {
+    measure::bisect_edge high 5.84e9 lots [list judge_band 5.8e9 105e6] 2e6
+} -returnCodes error -match glob -result {*not a number*}
 
 # span_deg and overlap
 

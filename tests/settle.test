@@ -88,7 +88,39 @@ test settle-final {the final value is the last 5 ns, not the first point} -body 
 
 test settle-never {a phase that still moves in the last 5 ns fails} -body {
     measure::settle_time [steps_track 40e-9 {38e-9 30.0}] 0 5
-} -returnCodes error -match glob -result {*still more than*}
+} -returnCodes error -match glob -result {*not locked by the end*}
+
+test settle-32 {a record that settles at 32 ns reads 32 ns} -body {
+    set time [measure::settle_time [steps_track 45e-9 {32e-9 40.0}] 0 5]
+    expr {abs($time - 32e-9) < 0.6e-9}
+} -result 1
+
+# 10 + 60 exp(-t / 5 ns) is within 5 degrees of 10 from 5 ln 12 = 12.42 ns on
+proc decay_track {stop} {
+    set track {}
+    for {set time 0.1e-9} {$time <= $stop} {set time [expr {$time + 0.1e-9}]} {
+        lappend track [list $time [expr {10.0 + 60.0 * exp(-$time / 5e-9)}]]
+    }
+    return $track
+}
+
+test settle-decay {an exponential settling of 5 ns from 60 degrees reads 12.4 ns} -body {
+    set time [measure::settle_time [decay_track 60e-9] 0 5]
+    expr {abs($time - 12.42e-9) < 0.15e-9}
+} -result 1
+
+test settle-decay-start {the time counts from the start given, here 2 ns} -body {
+    set time [measure::settle_time [decay_track 60e-9] 2e-9 5]
+    expr {abs($time - 10.42e-9) < 0.15e-9}
+} -result 1
+
+test settle-slow-drift {a phase inside the 5 degree band but drifting 0.3 deg/ns at the end is not locked} -body {
+    set track {}
+    for {set time 0.5e-9} {$time <= 40e-9} {set time [expr {$time + 0.5e-9}]} {
+        lappend track [list $time [expr {0.3e9 * $time}]]
+    }
+    measure::settle_time $track 0 5
+} -returnCodes error -match glob -result {*not locked by the end*}
 
 test settle-empty {an empty track fails} -body {
     measure::settle_time {} 0 5

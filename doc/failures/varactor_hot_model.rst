@@ -15,7 +15,15 @@ the depletion charge of a reverse-biased well takes the log of a negative
 number. This is the kit's own bug (its issue tracker lists it as fixed later
 by tlevc = 1 on that model card); nothing in our circuit causes it.
 
-What we do: the kit is not ours to edit and sign-off loads it as installed,
-so every transient row at ss_1p14V_105C stays open with a reason that starts
-with 'tool:'. The design is not changed to dodge it: the wells must sit on
-vtune, above the substrate.
+Fix: the kit is not ours to edit, and sign-off reads it from PDK_ROOT, so a
+later subcircuit of the same name in the project would be ignored. The
+Makefile therefore builds a kit overlay under ``build/pdk`` with
+``tcl/kit_overlay.tcl``: a tree of links to the installed kit in which only
+the two varactor wrappers (nominal and mismatch) are copies, each with
+``tlevc = 1`` appended to its ``.model dsubw d`` line, the kit's own later
+fix. The build fails unless that card is found exactly once in each file,
+and ``tests/overlay.test`` checks that the overlay differs from the
+installed kit in exactly those two lines. ``make``, ``make check`` and CI
+netlist and sign off with PDK_ROOT on the overlay, so ss_1p14V_105C is
+signed like the other corners. The design is not changed to dodge the bug:
+the wells must sit on vtune, above the substrate.
