@@ -12,7 +12,7 @@ CORNER ?= tt_1p20V_27C
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all overlay netlists demo test check signoff pending clean
+.PHONY: all overlay netlists demo test check signoff crossings pending clean
 
 all: netlists demo
 
@@ -42,6 +42,11 @@ test: overlay
 
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# shortest bench of each block at the crossings, outside CI (doc/crossings.rst)
+JOBS ?= 4
+crossings: netlists
+	tclsh benches/blocks/crossings.tcl $(JOBS) | tee build/crossings.txt
 
 pending:
 	@cat signoff/pending

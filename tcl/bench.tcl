@@ -380,14 +380,15 @@ proc ::bench::ends {map dfl} {
 }
 
 # Fits dfL and k to locked phases on both sides of the centre. Small detunings alone fix only
-# dfL sqrt((1 - k) / (1 + k)), so the staircase walks out to 150 MHz on each side: for a locking
+# dfL sqrt((1 - k) / (1 + k)), so the staircase reaches 150 MHz on each side: for a locking
 # range of 90 to 250 MHz a side that leaves at least one locked state beyond 45 degrees, and the
-# states beyond the edge are left out. The outer states hold longer, because the pull-in time
-# grows as 1 / cos(theta). Prints the fit and the phase at the smallest detunings against the fit.
+# states beyond the edge are left out. The staircase walks across the range in one direction,
+# so that no step swings the phase by more than about 60 degrees, and the states near the
+# edges hold longer, because the pull-in time grows as 1 / cos(theta).
 proc ::bench::predict {map} {
     variable fref
     set points {}
-    foreach {detuning hold} {40e6 10 80e6 11 115e6 13 150e6 15 -40e6 12 -80e6 11 -115e6 13 -150e6 15} {
+    foreach {detuning hold} {-150e6 13 -115e6 13 -80e6 12 -40e6 12 40e6 13 80e6 12 115e6 13 150e6 13} {
         if {![catch {vtune_for $map [expr {$fref + $detuning}]} vtune]} {
             lappend points [list [format %.4f $vtune] $hold]
         }

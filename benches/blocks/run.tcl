@@ -1,6 +1,7 @@
 # Runs a block bench at one of the project's corners, outside sign-off:
-#   tclsh benches/blocks/run.tcl DECK CORNER
-# The deck's own .lib, .temp and vdd lines are replaced by the corner's.
+#   tclsh benches/blocks/run.tcl [-cells] DECK CORNER
+# The deck's own .lib, .temp and vdd lines are replaced by the corner's. With -cells every
+# leaf netlist in build/netlist is included too, for decks of the whole circuit.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
 set corners {
@@ -9,12 +10,20 @@ set corners {
     ss_1p14V_105C {mos_ss res_wcs cap_wcs 1.14 105}
     ff_1p26V_m40C {mos_ff res_bcs cap_bcs 1.26 -40}
     ff_1p14V_105C {mos_ff res_bcs cap_bcs 1.14 105}
+    ss_1p26V_m40C {mos_ss res_wcs cap_wcs 1.26 -40}
+    ff_res_wcs    {mos_ff res_wcs cap_wcs 1.20 27}
+    ss_res_bcs    {mos_ss res_bcs cap_bcs 1.20 27}
     tt_res_wcs    {mos_tt res_wcs cap_wcs 1.20 27}
     tt_res_bcs    {mos_tt res_bcs cap_bcs 1.20 27}
 }
 
+set cells 0
+if {[lindex $argv 0] eq "-cells"} {
+    set cells 1
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] != 2 || ![dict exists $corners [lindex $argv 1]]} {
-    puts stderr "usage: tclsh benches/blocks/run.tcl DECK CORNER, with CORNER one of [join [dict keys $corners] {, }]"
+    puts stderr "usage: tclsh benches/blocks/run.tcl \[-cells\] DECK CORNER, with CORNER one of [join [dict keys $corners] {, }]"
     exit 2
 }
 lassign $argv deck corner
@@ -36,6 +45,14 @@ set header [list \
     ".temp $temp" \
     ".param vdd=$vdd" \
     ".include $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+if {$cells} {
+    set netlists [lsort [glob -nocomplain [file join $root build netlist *.spice]]]
+    if {[llength $netlists] == 0} {
+        puts stderr "no netlists in build/netlist; run make netlists first"
+        exit 1
+    }
+    foreach netlist $netlists { lappend header ".include $netlist" }
+}
 set body {}
 foreach line [lrange $lines 1 end] {
     if {[regexp -nocase {^\s*\.(lib|temp)\s} $line]} { continue }
