@@ -12,7 +12,7 @@ CORNER ?= tt_1p20V_27C
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all overlay netlists demo test check signoff crossings pending clean
+.PHONY: all overlay netlists layout pictures demo test check signoff crossings pending clean
 
 all: netlists demo
 
@@ -32,6 +32,26 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(OVERLAY)/.built
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
 
+# Oscillator layout: Magic draws it and the kit's PCell gives the varactors. Magic exits 0 even
+# when its script stops on an error, so its GDS is removed first and the next step fails on it.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/oscillator.gds build/layout/oscillator_extracted.spice
+
+layout: $(LAYOUT)
+
+build/layout/oscillator.gds: layout/oscillator.tcl layout/svaricap.py layout/extblock.py $(OVERLAY)/.built
+	@mkdir -p build/layout
+	rm -f build/layout/oscillator_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oscillator.tcl < /dev/null > build/layout/oscillator.log 2>&1
+	klayout -b -r layout/extblock.py -rd source=build/layout/oscillator_magic.gds -rd target=$@
+
+build/layout/oscillator_extracted.spice: build/layout/oscillator.gds layout/extract.tcl
+	tclsh layout/extract.tcl $< oscillator $@ svaricap
+
+# the committed picture of the layout (doc/layout.rst)
+pictures: build/layout/oscillator.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/images/oscillator_layout.png
+
 # typical lock: phase and output power of each code at both Vtune ends
 demo: netlists
 	signoff sim signoff/phase_shifter.toml lock --corner $(CORNER) | tee build/demo.log
@@ -40,7 +60,7 @@ demo: netlists
 test: overlay
 	KIT_ROOT=$(KIT_ROOT) tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # shortest bench of each block at the crossings, outside CI (doc/crossings.rst)

@@ -3,338 +3,352 @@ Level chain: buffer, polyphase filter and selector
 
 The chain takes the tank voltage, turns it into I and Q, and adds them with
 the signs that the quadrant code selects. It is three xschem leaf cells
-(``buffer``, ``polyphase``, ``selector``) with the ports given in the
-architecture. Every figure below comes from the schematic netlists,
-simulated by ``benches/blocks/chain.sp`` or ``chain_noise.sp`` through
-``benches/blocks/run.tcl``, unless it is marked as a scratch run. The
-testbench uses ideal stand-ins for the tank, the bias block and the control
-block, and the top level's wire estimates (20 fF on buf_p and buf_n, 15 fF
-on each filter output, 50 fF on out_p and out_n). The tank stand-in swings
-0.40 V peak a side around 0.9 V at 1.2 V and 1.26 V, and 0.35 V at 1.14 V.
-The buffer is AC coupled, so the tank's DC level does not matter here.
+(``buffer``, ``polyphase``, ``selector``) with the ports of the top level.
+A cascoded limiting buffer drives a two-stage RC polyphase filter at 400 ohm.
+Each path of the selector (I and Q, identical) has four NMOS polarity
+switches at the filter's vss level, a two-stage limiter (a small first stage
+and a driver), and an output pair. The two output pairs share their loads
+and drive out_p and out_n through 5.8 pF DC blocks.
 
-This is the third cut. It still misses the output power row by 7 to 11 dB,
-as described under `Output power is not met`_.
+This cut does not reach the output power row. It gives -12.7 dBm at
+tt on the lock bench where the specification asks for -6 dBm, because the
+limiter stages do not limit (`Output power is not met`_).
+
+Every figure below comes from the schematic netlists. Block figures are from
+``benches/blocks/chain.sp``, ``chain_enable.sp`` or ``chain_noise.sp`` run
+through ``tclsh benches/blocks/run.tcl DECK CORNER``, and whole-circuit
+figures from ``signoff sim signoff/phase_shifter.toml lock --corner CORNER
+--samples 0`` with PDK_ROOT on the kit overlay. Scratch runs are marked.
 
 Buffer
 ------
 
-The buffer is a limiting stage. The tank drives a cascoded NMOS pair through
-0.6 pF of cap_cmim on each side, so 0.29 to 0.33 V of the tank swing reaches
-each gate and the tail is steered from side to side on every cycle. The pair
-runs in triode at its gate peak, which is expected in a switching pair.
+The tank drives a cascoded NMOS pair through 0.25 pF on each side, so about
+0.36 V of the 0.45 V tank swing reaches each gate and the 3.4 mA tail is
+steered fully from side to side. The cascode gates sit at vdd. The cascode
+keeps the selector off the tank (the tank load changes by less than 0.01 fF
+over the four codes), which some codes need in order to start. The loads are
+200 ohm of rppd with no bleed, because the filter's input of about 140 ohm
+sets the level anyway and a bleed would only add capacitance.
 
-The load is 600 ohm of rppd, high against the filter's input, and PMOS
-bleeds carry most of its DC. Of the 4.6 mA on each side at tt, the bleed
-takes 3.95 mA and the resistor 0.6 mA, so the outputs sit at 0.84 V. The
-cascodes are twice as wide as in the second cut. Their lower Vgs lifts cp,
-which gives the conducting pair device more Vds and makes it switch harder.
+The pair's gates are biased from vbg through 2.5 kohm (0.8 ns with the
+coupling capacitor). vbg is a tap 1.6 kohm above the tail diode, fed from a
+local PMOS mirror, and the PMOS diode is fed by two bias_n sink units.
+C3 and C4 hold the tank load at the first cut's 105 fF a side so that the
+oscillator's tuning stays centred (doc/failures/chain_tank_load.rst).
 
-========  ===============================  =========================================
-device    size                             purpose
-========  ===============================  =========================================
-C1, C2    cap_cmim 20 x 20 um (0.6 pF)     tank coupling
-R1, R2    rppd 0.5 / 10 um (5.2 kohm)      gate bias from vbg
-M1, M2    80 / 0.13 um, 16 fingers         pair
-M3, M4    220 / 0.13 um, 44 fingers        cascodes, gates on vcas
-R3, R4    rppd 4 / 8.97 um (600 ohm)       loads
-M12, M13  PMOS 240 / 0.13 um, 60 fingers   bleeds, 96:1 from M14
-M5        2484 / 0.5 um, 207 fingers       tail, 207:1 from the 12 um diode M7
-M9, R5    1 / 0.13 um on 6.8 kohm          pair replica, sets the gate DC
-M11, R6   1.4 / 0.13 um on 11.4 kohm       cascode replica, sets vcas
-========  ===============================  =========================================
-
-Every bias is made locally from one unit source on bias_p (M6, M8, M10) or
-one unit sink on bias_n (M15), so the whole block is off when enable is low.
-The tail draws 9.1 mA at tt.
-
-The cascode replica asks for more than a unit source can give at the low
-supply. M10 then runs with about 0.13 V across it, and vcas sits at 1.01 V
-with vdd at 1.14 V. This is deliberate, because a high cascode gate keeps
-the pair out of deep triode.
-
-The tank sees 103 to 108 fF and 3.3 to 3.4 kohm on each side. The cascode
-isolates it from the selector, and the load changes by at most 0.05 fF over
-the four codes.
+========  ==================================  ====================================
+device    size                                purpose
+========  ==================================  ====================================
+C1, C2    cap_cmim 12.9 x 12.9 um (0.25 pF)   tank coupling
+C3, C4    cap_cmim 6.1 x 6.1 um (55 fF)       tank trim
+R1, R2    rppd 0.5 / 4.55 um (2.5 kohm)       gate bias from vbg
+M1, M2    40 / 0.13 um, 8 fingers             pair
+M3, M4    80 / 0.13 um, 16 fingers            cascodes, gates at vdd
+R3, R4    rppd 4 / 2.82 um (200 ohm)          loads
+M5        440 / 0.13 um, 110 fingers          tail, 3.4 mA, 18:1 from M7
+M7        24 / 0.13 um, 6 fingers             tail diode, 0.25 mA
+Rtntb     rppd 1 / 5.89 um (1.6 kohm)         vbg above the tail diode
+M6        2 x 1 / 0.5 um sink units           reference, 100 uA
+M8, M10   PMOS 40 and 108 / 0.25 um           local mirror, 2.7:1 into vbg
+========  ==================================  ====================================
 
 Polyphase filter
 ----------------
 
-The buffer outputs are AC coupled through 3 pF of cap_cmim, and 5 kohm rppd
-holds the filter at vss, so the switches behind it sit near vss with a large
-overdrive. Two of the four first-stage inputs are tied to each buffer output,
-so each buffer output sees R/(2 sqrt 2), 88 ohm, before the selector loads
-the filter. With the selector in place the input is 59 - j68 ohm at tt
-(a scratch copy with a current probe).
+The buffer outputs are AC coupled through 1.5 pF, and 1 kohm holds the filter
+at vss (1.5 ns, and the filter needs no bias after enable). The switches
+behind it therefore sit at vss with a full gate drive. Each buffer output
+feeds two first-stage branches, so it sees R/(2 sqrt 2), about 140 ohm,
+before the selector loads the filter.
 
-========  ==============  ===============  ==========================
-stage     R (rppd)        C (cap_cmim)     pole
-========  ==============  ===============  ==========================
-1         250 ohm         120 fF (8.9 um)  5.3 GHz
-2         250 ohm         92 fF (7.8 um)   6.9 GHz, before the load
-========  ==============  ===============  ==========================
+=====  ==============  ================  =========================
+stage  R (rppd)        C (cap_cmim)      pole
+=====  ==============  ================  =========================
+1      400 ohm         75 fF (7.1 um)    5.3 GHz
+2      400 ohm         58 fF (6.2 um)    6.9 GHz, before the load
+=====  ==============  ================  =========================
 
-The second stage carries the switches and the pair gates, about 100 fF on
-each output with the wire. The two poles were placed by the spread of the
-four codes at tt, ss_1p14V_m40C and ff_1p26V_m40C, which is the figure that
-shows the quadrature the selector sees. Q leads I, so q_p peaks a quarter
-period before i_p. The selector relies on this sign. If Q lagged, every
-quadrant in the code table would change sign.
-
-Note that the quadrature measured at the filter outputs moves with the code.
-Each pair's Cgd couples the summed drains back through the switch into the
-filter, so at tt Q leads I by 94.9 degrees in codes 11 and 00 and by 84.2
-degrees in codes 01 and 10. The mean over the codes is 89.6 degrees, and the
-output steps follow the mean. The testbench prints both the mean and the
-spread.
+The second stage carries the switches (6 um each), the first stage's input
+through 0.3 pF and its 1 kohm gate bias, and 15 fF of wire. Q leads I by
+89.6 degrees at tt, and the selector relies on that sign.
 
 Selector
 --------
 
-Each filter output feeds two NMOS switches (10 um, two fingers). A switch is
-on when its drive is at vdd, and its source and drain sit at vss. Behind the
-switches, 1 pF of cap_cmim couples into the pair gates, which 3 kohm rppd
-biases from a replica of the pair (M21, M22, R11). The coupling is 12 times
-the pair's gate capacitance of 85 fF, which includes the Miller part from
-the drains (measured in a scratch copy with a probe at the gate). With every drive low, the switches are open and the gates rest
-at that bias, 0.93 V at tt.
+Each filter output feeds two NMOS switches. A switch is on when its drive
+is at vdd, and its source and drain sit at vss, so it keeps at least 0.55 V
+of overdrive over the whole swing at every corner. Behind the switches the
+signal goes through three AC-coupled stages:
 
-=========  ===============================  =========================================
-device     size                             purpose
-=========  ===============================  =========================================
-M1 to M8   10 / 0.13 um, 2 fingers          polarity switches
-C1 to C4   cap_cmim 25.8 x 25.8 um (1 pF)   gate coupling
-M9 to M12  60 / 0.13 um, 12 fingers         I and Q pairs
-M13, M14   1752 / 0.5 um, 146 fingers       tails, 146:1 from the 12 um diode M16
-R9, R10    rppd 12 / 11.27 um (250 ohm)     shared loads
-M17, M18   PMOS 240 / 0.13 um, 60 fingers   bleeds, 130:1 from M20
-C5, C6     cap_cmim 62 x 62 um (5.8 pF)     DC blocks to out_p and out_n
-M22, R11   0.88 / 0.13 um on 5.4 kohm       pair replica, tail node near 0.2 V
-=========  ===============================  =========================================
+- The first stage is a 16 um pair on a 1.2 mA tail, behind 0.3 pF. Its
+  gate shows the filter about 27 fF through the coupling capacitor. Its loads
+  are 2 kohm, and 28 um PMOS bleeds carry most of their DC.
+- The driver is a 16 um pair on a 1.7 mA tail behind 0.5 pF, with 1 kohm
+  loads and 36 um bleeds.
+- The output pair is 40 um on a 4.5 mA tail behind 0.8 pF. The I and Q
+  pairs share the 250 ohm loads, and 176 um short-channel bleeds carry
+  2.9 mA of each drain's 4.5 mA, which puts the drains at 0.82 V at tt.
 
-The two tails draw 6.6 mA each at tt, and the pairs run at a gm/Id of 7.2
-per volt. The bleeds carry 5.2 mA of the 6.6 mA on each side, so the loads
-carry 1.4 mA and the drains sit at 0.85 V. At the operating point each
-drain node carries about 330 fF (pair drains, bleed and wire) beside 68 ohm,
-so with the 50 ohm load it presents 27 ohm at 5.8 GHz (small-signal, scratch
-run).
+Every gate is biased through 1 kohm of rppd from a tap (vb1, vb2, vb3), so
+each gate-bias RC is 0.33 to 0.9 ns. Each stage inverts, so the pair gates
+follow the switch outputs and the first cut's code table still holds.
 
-The code table, with the output phase of each code at tt (out_p against
-tank_p):
+The tails mirror one tail diode (20 x 4 um at 0.13 um), fed with 0.65 mA from
+a local PMOS mirror whose diode takes 200 uA from four bias_n sink units.
+Each tail is at most 8.9:1 of the diode, and all six together 29:1. The gate
+taps are a separate leg: 0.22 mA from the same PMOS mirror runs down a rppd
+divider into a replica of the tail diode, so that each tap sits a fixed
+shift above the tails' gate voltage. Two small devices park the taps at vdd
+while enable is low (Mtp pulls up, Mts opens the leg). The coupling
+capacitors then hold little charge that must change after enable, because
+both of their sides start near vdd.
 
-=======  =========  ==========  =========  ===========
-code     I pair     Q pair      step q     out_p phase
-=======  =========  ==========  =========  ===========
-11       straight   straight    +45        -112.6
-01       crossed    straight    +135       -23.0
-00       crossed    crossed     -135       67.3
-10       straight   crossed     -45        157.0
-=======  =========  ==========  =========  ===========
+=================  ================================  =========================================
+device             size                              purpose
+=================  ================================  =========================================
+M1 to M8           6 / 0.13 um, 2 fingers            polarity switches
+Rs (4)             rppd 0.5 / 19 um (10 kohm)        hold the switch side at vss
+Ca (4)             cap_cmim 14.1 um (0.3 pF)         coupling to the first stage
+Ra, Rb, Rg (12)    rppd 1 / 3.58 um (1 kohm)         gate bias from vb1, vb2, vb3
+Mf (4)             16 / 0.13 um, 4 fingers           first stage
+Mt1i, Mt1q         200 / 0.13 um, 50 fingers         first-stage tails, 1.2 mA
+Ru (4)             rppd 0.5 / 3.58 um (2 kohm)       first-stage loads
+Mbu (4)            PMOS 28 / 0.13 um                 first-stage bleeds
+Cb (4)             cap_cmim 18.3 um (0.5 pF)         coupling to the driver
+Md (4)             16 / 0.13 um, 4 fingers           driver
+Mt2i, Mt2q         256 / 0.13 um, 64 fingers         driver tails, 1.7 mA
+Rv (4)             rppd 1 / 3.58 um (1 kohm)         driver loads
+Mbv (4)            PMOS 36 / 0.13 um                 driver bleeds
+Cg (4)             cap_cmim 23.1 um (0.8 pF)         coupling to the pair
+Mp (4)             40 / 0.13 um, 8 fingers           I and Q output pairs
+Mt3i, Mt3q         712 / 0.13 um, 178 fingers        pair tails, 4.5 mA
+Rlp, Rln           rppd 12 / 11.28 um (250 ohm)      shared loads
+Mblp, Mbln         PMOS 176 / 0.13 um, 44 fingers    output bleeds
+Cop, Con           cap_cmim 62.2 um (5.8 pF)         DC blocks to out_p and out_n
+Mbld, Mbls         PMOS 10 um diode, 4 sink units    bleed reference, 200 uA
+Mrs, Mrd           4 sink units, PMOS 80 / 0.25 um   local reference, 200 uA
+Mrf, Mtd           PMOS 248 / 0.25 um, 80 / 0.13 um  tail diode and its 0.65 mA feed
+Mrg                PMOS 100 / 0.25 um                tap leg, 0.22 mA
+Rt (3), Mtr        rppd taps, 32 / 0.13 um replica   vb2, vb3, vb1 above the replica
+Mts, Mtp           20 / 0.13 um, PMOS 0.3 / 4 um     tap leg off and parked while disabled
+=================  ================================  =========================================
 
-Each step in the order 11, 01, 00, 10 is +90 degrees within 0.62 degrees at
-every corner.
+The code table, with the output phase of each code on the lock bench at tt
+and the low Vtune end:
+
+=======  =========  ==========  =========  ==================
+code     I pair     Q pair      step q     out_p phase, deg
+=======  =========  ==========  =========  ==================
+11       straight   straight    +45        -36.2
+01       crossed    straight    +135       54.0
+00       crossed    crossed     -135       143.3
+10       straight   crossed     -45        -125.9
+=======  =========  ==========  =========  ==================
+
+The quadrant steps in the order 11, 01, 00, 10 are +90 degrees within
+0.6 degrees on the block bench at every corner, and the lock bench's largest
+step error is 0.3 to 0.9 degrees.
 
 Levels
 ------
 
-Peak values on one side, from the schematic. Each column is one run of
-``tclsh benches/blocks/run.tcl benches/blocks/chain.sp CORNER`` at the
-named corner.
+Peak values on one side, code 11, from ``chain.sp`` at each corner. The
+tank stand-in swings at half the lower of the two differential tank levels
+that the lock bench printed for code 11 at that corner (run
+``lock_v6_CORNER`` below): 0.454 V at tt, 0.409 V at ss_1p14V_m40C, 0.415 V
+at ss_1p14V_105C and 0.480 V at ff_1p26V_m40C. The plan's targets are in the
+last two columns.
 
-=================================  ============  =============  =============  =============
-figure                             tt_1p20V_27C  ss_1p14V_m40C  ss_1p14V_105C  ff_1p26V_m40C
-=================================  ============  =============  =============  =============
-tank, V                            0.40          0.35           0.35           0.40
-buffer gates, V                    0.330         0.293          0.295          0.320
-buffer output, V                   0.218         0.194          0.184          0.233
-buffer output range, V             0.59 to 1.04  0.56 to 0.97   0.58 to 0.96   0.64 to 1.12
-filter output (I), V               0.079         0.070          0.068          0.083
-Q against I, dB                    0.25          0.28           0.29           0.21
-Q lead on I, mean of codes, deg    89.6          90.1           90.2           91.2
-Q lead on I, spread of codes, deg  10.7          10.7           8.6            11.9
-pair gates, V                      0.067         0.060          0.057          0.071
-selector drains, V                 0.063         0.058          0.048          0.069
-out_p, dBm, worst code             -14.15        -14.92         -16.56         -13.32
-spread over codes, dB              0.03          0.05           0.07           0.28
-largest step error, deg            0.44          0.62           0.60           0.15
-differential, code 11, dBm         -11.1         -11.9          -13.5          -10.3
-tank load, fF                      105.0         107.0          103.3          107.7
-tank load, kohm                    3.34          3.44           3.40           3.28
-load change over codes, fF         0.02          0.02           0.01           0.05
-buffer current, mA                 9.38          8.40           8.68           9.85
-selector current, mA               13.38         12.08          12.73          13.84
-=================================  ============  =============  =============  =============
+============================  =====  =============  =============  =============  ==========  ==========
+node, V peak                  tt     ss_1p14V_m40C  ss_1p14V_105C  ff_1p26V_m40C  target tt   target ss
+============================  =====  =============  =============  =============  ==========  ==========
+tank                          0.453  0.408     0.414          0.479          0.45        0.40
+buffer gate                   0.367  0.336       0.342          0.378
+buffer output                 0.174  0.139       0.148          0.198          0.20        0.18
+filter output (I)             0.067  0.054       0.058          0.074          0.09        0.08
+first-stage gate              0.053  0.043       0.045          0.058
+first-stage output            0.083  0.068       0.064          0.100          0.18        0.16
+driver gate                   0.078  0.065       0.061          0.094
+pair gate (I)                 0.097  0.080       0.068          0.124          0.25        0.22
+pair gate (Q)                 0.092  0.077       0.065          0.117
+selector drain                0.065  0.053       0.040          0.089
+out_p, dBm, worst code        -13.8  -15.6       -18.0          -11.1          -4.5        -5.5
+spread over codes, dB         0.02   0.06       0.07           0.27           1.0         1.0
+output node with 50 ohm, ohm  30.9   31.2        31.7           30.2
+buffer and selector, mA       19.9   16.8        18.1           22.2
+============================  =====  =============  =============  =============  ==========  ==========
 
-Buffer and selector draw 22.76 mA at tt (27.3 mW). With the oscillator,
-injector and bias at about 6.5 mA, the whole circuit comes to about 35 mW.
+The output node presents 45 - j48 ohm at tt without the load (small-signal,
+operating point, code 11), so 31 ohm with the 50 ohm load. The filter's Q
+leads I by 89.6 degrees at tt and the tank's load is 105.1 fF and 2.77 kohm
+a side, which changes by less than 0.01 fF over the four codes.
 
-The crossings were run once with the same deck. ff_1p14V_105C gives
--16.18 dBm, ss at 1.26 V and -40 C gives -13.55 dBm (a scratch copy of the
-runner with that corner added), tt with res_wcs and cap_wcs gives -13.86 dBm
-and tt with res_bcs and cap_bcs gives -14.62 dBm. At all four the spread is
-at most 0.26 dB, the steps are within 0.65 degrees of 90, and every margin
-below except the buffer pair's is positive.
+Block bench against the lock bench
+----------------------------------
+
+==============  ================  =================  ======================
+corner          chain.sp, dBm     lock bench, dBm    chain current, mA
+==============  ================  =================  ======================
+tt_1p20V_27C    -13.81            -12.68             19.9 (21.3 with bias)
+ss_1p14V_105C   -18.02            -18.75             18.1 (17.3 with bias)
+==============  ================  =================  ======================
+
+The block bench takes its bias from ideal 50 uA units. With the real bias
+block (``chain_enable.sp``, final values after 40 ns) the chain draws 21.3 mA
+at tt and gives -12.77 dBm, within 0.1 dB of the lock bench. At
+ss_1p14V_105C the bias block gives less than the ideal units, and the chain
+with it gives -18.70 dBm, again within 0.1 dB of the lock bench. Most of the
+difference between the two benches is therefore the unit current of bias_n,
+not the tank level. At ff_1p26V_m40C the difference is larger (-11.1 dBm on
+the block bench, -8.8 dBm on the lock bench, 43.7 mW), because the bias
+block's units run well above 50 uA there.
+
+Whole circuit
+-------------
+
+The lock bench, nominal, schematic, each corner run by
+``signoff sim signoff/phase_shifter.toml lock --corner CORNER --samples 0
+--out build/signoff/lock_v6_CORNER`` on the final netlists:
+
+==============  ======  =========  =========  ========  =========  =====================
+corner          locked  pout_min   spread     power     span       tank, V diff (low, high)
+==============  ======  =========  =========  ========  =========  =====================
+tt_1p20V_27C    8       -12.68     0.14       34.39     112.3      0.942, 0.908
+ss_1p14V_m40C   8       -15.09     0.29       27.56     136.8      0.919, 0.818
+ss_1p14V_105C   8       -18.75     0.32       26.68     134.9      0.892, 0.829
+ff_1p26V_m40C   8       -8.78      0.24       43.65     102.0      0.960, 0.997
+==============  ======  =========  =========  ========  =========  =====================
+
+Power is in mW, the span in degrees and pout in dBm. Two mismatch samples at tt (``--samples 2``,
+run ``lock_v6_tt_samples``) give 8 locked states each, pout_min -13.26 and
+-13.54 dBm, spreads of 0.19 and 0.27 dB, 33.65 and 33.43 mW and spans of
+112.1 and 120.5 degrees. The other two samples and the other corners'
+samples were not run.
 
 Headroom
 --------
 
-Each margin is the least over one RF cycle and all four codes of
-Vds - (Vgs - Vth), with Vth and the gate voltages of the current sources
-taken from the operating point. The cascode and the tail of the buffer must
-be in saturation at ss_1p14V_m40C.
+Each margin is the least of Vds - vdss over the four code windows of
+``chain.sp``, where vdss is the saturation voltage that the kit's PSP model
+reports in its operating point (``@n.xsel.xmt3i.nsg13_lv_nmos[vdss]``, saved
+over the transient, so it follows the swing). PMOS values are magnitudes.
+Mirror outputs (tails, feeds, sink units) need 50 mV.
 
-==========================  ============  =============  =============  =============
-margin, V                   tt_1p20V_27C  ss_1p14V_m40C  ss_1p14V_105C  ff_1p26V_m40C
-==========================  ============  =============  =============  =============
-buffer cascodes             0.041         0.073          0.086          0.040
-buffer tail                 0.090         0.069          0.025          0.135
-buffer pair                 -0.52         -0.50          -0.49          -0.50
-selector pairs              0.234         0.226          0.210          0.284
-selector tails              0.114         0.096          0.059          0.144
-selector bleeds             0.031         0.058          0.047          0.020
-==========================  ============  =============  =============  =============
+========================  ======  =============  =============  =============
+margin, V                 tt      ss_1p14V_m40C  ss_1p14V_105C  ff_1p26V_m40C
+========================  ======  =============  =============  =============
+buffer pair M1            -0.26   -0.27       -0.27          -0.23
+buffer cascode M3         -0.06   0.094       -0.02          -0.10
+buffer tail M5            0.098   0.108       0.068          0.115
+buffer sink units M6      0.375   0.297       0.239          0.507
+buffer feed M10           0.115   0.036      0.009          0.223
+first stage Mfip          0.32    0.37       0.33           0.32
+first-stage tail Mt1i     0.062   0.066       0.037          0.075
+driver Mdip               0.25    0.30       0.25           0.24
+driver tail Mt2i          0.139   0.134       0.105          0.156
+output pair Mpip          0.18    0.24       0.20           0.16
+pair tail Mt3i            0.109   0.110       0.077          0.123
+output bleed Mblp         0.084   0.094       0.066          0.108
+tail-diode feed Mrf       0.53    0.41       0.43           0.62
+tap feed Mrg              0.029   -0.024       -0.054         0.124
+reference sinks Mrs       0.375   0.297       0.239          0.507
+bleed sinks Mbls          0.225   0.135       0.061          0.373
+========================  ======  =============  =============  =============
 
-Every device except the buffer pair stays in saturation at every corner. The
-switches keep at least 0.55 V of overdrive over the whole swing at
-ss_1p14V_m40C, the least of vdd - max(source, drain) - Vth. The phase lag
-across the switch puts its pole at 21.8 GHz there, and at 18.0 GHz at
-ss_1p14V_105C. The switch and the gate coupling lose 1.2 to 1.4 dB.
+The switches keep at least 0.55 V of overdrive over the whole swing at
+ss_1p14V_m40C (vdd less the highest switch terminal less Vth), and the phase lag across the
+switch puts its pole at 36 GHz there.
 
-With bias_n held at vss and bias_p at vdd, buffer and selector draw 0.27 uA
-at tt and 6.0 uA at ff, 1.26 V and 105 C (operating point of a scratch copy
-of the deck).
+Three rows miss. The buffer pair is in triode at the peak of its 0.37 V gate
+swing, as a switching pair must be at this supply, and its cascode goes into
+triode by 20 to 100 mV at the trough of the output at tt, ss_1p14V_105C and
+ff_1p26V_m40C, because the cascode's
+gate is at vdd. The tap feed Mrg runs into triode at the slow corners,
+because the top tap (vb2) has to sit about 1.0 V above vss to keep the driver
+tails out of triode, which leaves 0.14 V for a PMOS whose vdss is 0.13 to
+0.19 V. Its current then falls with the supply, and with it the gate biases.
+The first-stage tail has only 37 mV at ss_1p14V_105C, and the buffer feed
+9 mV there and 36 mV at ss_1p14V_m40C.
+
+Settling from enable
+--------------------
+
+``chain_enable.sp`` runs the real bias block, enables it at 2 ns with the
+tank already swinging at the typical level, and reports when each bias node
+(mean over a period) last left a 2% band of its final value, and when out_p
+last left 2% in amplitude and 2 degrees in phase, all counted from enable.
+
+====================  ======  =============  =============
+settled after, ns     tt      ss_1p14V_m40C  ss_1p14V_105C
+====================  ======  =============  =============
+bias_n                1.36    1.00           1.00
+buffer tail diode     5.50    5.83           6.52
+buffer vbg            7.57    8.24           8.93
+buffer gates          8.61    9.45           10.14
+selector tail diode   4.99    5.48           5.66
+bleed gate pbl        5.33    3.59           5.66
+taps vb1, vb2, vb3    22.4    23.1           21.7
+pair gates            23.6    25.0           22.9
+out_p phase (2 deg)   8.61    10.66          10.31
+out_p amplitude (2%)  25.2    23.4           30.1
+====================  ======  =============  =============
+
+The mirrors are up within about 5 to 6 ns, and the output phase is within
+2 degrees 9 to 11 ns after enable, but the gate-bias taps miss the plan's
+3 ns by far. The coupling capacitors hold little charge that must change,
+because the taps are parked at vdd while enable is low. What is left is a
+slow tail in which the limiter outputs (ui, vi) keep falling by about 50 mV
+between 10 and 40 ns as the tail currents rise, and pull the gates a few mV
+below their taps through the couplings (doc/failures/chain_bias_settling.rst).
+With enable low the chain draws 7.9 uA at tt.
+
+Supply current
+--------------
+
+On the block bench at tt the buffer draws 4.0 mA (tail 3.38 mA) and the
+selector 15.9 mA: tails of 1.18, 1.66 and 4.45 mA in each path, 0.65 mA into
+the tail diode, 0.22 mA in the tap leg, 0.2 mA each in the reference and the
+bleed reference. With the bias block's units the same chain draws 21.3 mA.
+The whole circuit draws 34.39 mW at tt on the lock bench. The plan gives the
+chain 21.1 mA for its tails plus its mirror legs, and the first and second
+limiter stages a split of 0.8 and 2.4 mA. This cut spends about 18 mA on
+tails, moves current from the driver to the first stage
+(doc/failures/chain_limiter_gain.rst) and cuts the pair tails to 4.5 mA to
+stay inside 34.5 mW.
 
 Noise
 -----
 
-chain_noise.sp first checks that rppd makes thermal noise in .noise. Two
-1 kohm rppd give 0.994 of 4kTR at their tap. At the bias point with code 11
-the output noise at out_p, 10 MHz above 5.8 GHz, is 1.29 nV/sqrt(Hz)
-(-164.8 dBm/Hz). Against the carrier of -14.1 dBm that is a floor of
--153.6 dBc/Hz at tt. The buffer switches in operation, so this is an
-estimate from the balanced operating point.
-
-Choice of impedance level
--------------------------
-
-The architecture (Budgets, Level chain) plans the chain at a low impedance.
-It calls for a filter of 100 to 150 ohm, a buffer that puts about 6 mA of
-fundamental into it, and wide selector pairs (150 to 250 um) that switch on
-0.1 to 0.15 V. Before this cut we swept the pair width against the filter
-R at tt on scratch copies of the cells, with the second cut's buffer. The
-stage capacitors kept the second cut's poles, the switches were 0.13 times
-the pair width, the gate coupling 7 fF per um of pair (0.6 pF at least), and
-the pair replica followed the pair's density.
-
-==========  ==========  ==========  ==========
-pair        R 100 ohm   R 150 ohm   R 250 ohm
-==========  ==========  ==========  ==========
-60 um       -17.9       -16.4       -15.5
-120 um      -18.1       -17.1       -16.8
-200 um      -19.0       -18.4       -18.7
-==========  ==========  ==========  ==========
-
-The table gives out_p in dBm for the worst code. The buffer output was
-0.114, 0.143 and 0.187 V at the three filter levels, and the pair gates saw
-0.03 to 0.06 V. The pairs' gate capacitance, with the Miller part, came to
-85, 157 and 245 fF. Three things break the plan's budget:
-
-- The buffer's fundamental is 0.44 of its tail, not 2/pi. In the second
-  cut's buffer the conducting device had only 0.06 V across it at the gate
-  peak, so the pair shares the current softly and its current is close to a
-  sine. A wider buffer pair
-  only trades this for less gate drive, because the tank load limits the
-  coupling. Of that fundamental, 59 to 70 percent reaches the filter. The
-  rest goes into the cascode and bleed drains and the load.
-- Driving a 245 fF gate to 0.155 V at 5.8 GHz takes 1.4 mA, and the four
-  gates together need more than the buffer delivers to the filter. The wide
-  pairs therefore starve the filter, and the filter passes only 0.29 of its
-  input at 200 um and 150 ohm.
-- Even from ideal I and Q sources (scratch runs, not kept), the 200 um pair
-  needs 0.16 V on its gates for -6 dBm at tt. Its drain node presents
-  24 ohm with the 50 ohm load, not the 40 ohm of the budget.
-
-A second sweep with the third cut's buffer and selector output stage moved
-the whole table up by 1.1 to 1.4 dB and gave the same shape. Pairs of 45 to
-90 um with R of 200 to 330 ohm lie within 0.8 dB of each other (-14.2 to
--15.0 dBm), and the plan's point (200 um, 100 to 150 ohm) gives -17.3 to
--17.6 dBm. We chose 60 um and 250 ohm, at the top of that plateau. At
-150 ohm the same selector gives 0.6 dB less.
+``chain_noise.sp`` first checks that rppd makes thermal noise in .noise (two
+1 kohm rppd give 0.994 of 4kTR at their tap). At the bias point with code 11
+the output noise at out_p, 10 MHz above 5.8 GHz, is 3.48 nV/sqrt(Hz)
+(-156.2 dBm/Hz). Against the block bench's carrier of -13.8 dBm that is a
+floor of -145.4 dBc/Hz at tt. The sign-off noise bench (``signoff sim
+signoff/phase_shifter.toml noise --corner tt_1p20V_27C``) gives -146.0 dBc/Hz
+at -12.7 dBm, against a limit of -145. The limiters run linear, so the
+small-signal estimate holds better than it did for the first cut.
 
 Output power is not met
 -----------------------
 
-The chain falls 8.2 dB short of the specification's -6 dBm at tt, 8.9 dB at
-ss_1p14V_m40C, 10.6 dB at ss_1p14V_105C and 7.3 dB at ff_1p26V_m40C. It is
-9.7 dB short of the architecture's -4.5 dBm at tt and 11.1 dB short of
--5.5 dBm at ss_1p14V_105C. The shortfall is in the drive that reaches the
-selector gates (0.057 to 0.071 V). The third cut's selector alone, driven
-from ideal I and Q sources (scratch runs, not kept), needs these gate
-levels:
+The lock bench gives -12.7 dBm at tt, -15.1 dBm at ss_1p14V_m40C, -18.8 dBm
+at ss_1p14V_105C and -8.8 dBm at ff_1p26V_m40C, against -6 dBm at every
+corner (and the plan's -4.5 and -5.5 dBm). The pair gates get 0.10 V at tt
+and 0.07 V at ss_1p14V_105C, against 0.25 and 0.22 V. Both limiter stages
+stay linear: each has a gain of only 1.3 to 1.6 at 5.8 GHz, because its gm
+works into its own output capacitance, the next stage's gate and the 1 kohm
+gate bias. The filter also delivers less than planned (0.067 V, not
+0.09 V), because the 1 kohm gate bias and the switches load its 400 ohm
+outputs. doc/failures/chain_level.rst and doc/failures/chain_limiter_gain.rst
+give the figures. Closing the row needs about 6 dB more gain before the
+pairs at tt and 12 dB at ss_1p14V_105C, which is a change of the plan (a third
+stage, a gate bias above 1 kohm, or more current).
 
-====================  =============  =============
-out_p                 tt_1p20V_27C   ss_1p14V_105C
-====================  =============  =============
--6 dBm                0.19 V         0.22 V
--5.5 dBm at 105 C                    0.24 V
--4.5 dBm at tt        0.245 V
-====================  =============  =============
+Not run
+-------
 
-That is about three times what the chain delivers, and the sweeps above show
-that no choice of impedance level or pair width within 23 mA comes within
-7 dB. Closing the row needs limiting gain between the filter and the
-selector, or a selector that switches on much less drive. Either is a change
-of architecture that must be reviewed like the plan.
-
-Earlier cuts
-------------
-
-The first cut made the buffer a small-signal stage. A 61 fF coupling
-capacitor divided the tank swing down to 0.09 V at the pair gates, so the
-selector pairs saw 0.038 V and the chain gave -20.0 dBm at tt and -22.4 dBm
-at ss_1p14V_105C. The second cut fixed this with the limiting buffer and
-the bleeds.
-
-The second cut ran the filter at 450 ohm into 30 um pairs, gave -15.6 dBm at
-tt and -18.9 dBm at ss_1p14V_105C, and its buffer cascodes touched triode at
-tt. Its pairs had a gm/Id of 5.1 per volt and needed 0.27 V on their gates
-for -6 dBm, against 0.06 to 0.08 V delivered. This cut makes the pairs
-60 um (gm/Id of 7.2), couples them through 1 pF, raises the buffer load to
-600 ohm with a wider cascode, and retunes a 250 ohm filter for the load. It
-gains 1.4 dB at tt and 2.3 dB at ss_1p14V_105C and clears every headroom
-margin, but does not reach the row.
-
-The first cut's testbench also measured code 11 from 3 ns. Under full drive
-the selector takes several ns to settle from the operating point, so the
-first window now starts at 10 ns, and each later code is measured 2.8 ns
-after its switch.
-
-Not yet run
------------
-
-Mismatch samples, the enable and settling transient, and the chain with the
-real oscillator and bias blocks have not been run. The cap_cmim model
-carries no bottom-plate capacitance, so the 3 pF, 1 pF and 5.8 pF
-capacitors will load their lower nodes more once they are extracted. The
-buffer's gate feed (5.2 kohm against 0.6 pF) and the selector's gate
-coupling (3 kohm against 1 pF) each have a time constant of about 3 ns,
-which the settling from enable must absorb.
-
-Supply trim
------------
-
-The first CI run of the whole circuit drew 36.95 mW at tt, over the
-specification's 36 mW, because the chain took 23.6 mA there with the real
-bias block. The selector tails were then cut from 6.6 mA to 5.5 mA each
-(M13 and M14, 122 fingers instead of 146). ``chain.sp`` at tt_1p20V_27C
-then gives -15.27 dBm for the worst code (was -14.15 dBm), a spread of
-0.05 dB, and 20.8 mA for buffer and selector together. The tables above
-are from before the trim.
-
-The trim left the bleeds carrying 5.2 mA of each load's 5.5 mA, so the
-loads carried only 0.3 mA and the bleed devices sat in triode. The bleed
-diode M20 went from 1.85 um to 2.4 um (100:1), which leaves 1.5 mA in each
-load again. ``chain.sp`` then gives -14.63 dBm for the worst code at
-tt_1p20V_27C and -15.40 dBm at ss_1p14V_m40C, with a bleed margin of
-0.083 V and 0.112 V and 20.8 mA and 18.7 mA for buffer and selector.
-
+Mismatch samples at the other three corners, the sign-off settle, range and
+startup benches with this chain, and chain_enable at ff_1p26V_m40C have not
+been run. The cap_cmim model carries no bottom-plate capacitance, so the
+0.3 to 0.8 pF couplings will load the limiter outputs more once drawn.

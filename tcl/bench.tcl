@@ -382,22 +382,24 @@ proc ::bench::ends {map dfl} {
 # Fits dfL and k to locked phases on both sides of the centre. Small detunings alone fix only
 # dfL sqrt((1 - k) / (1 + k)), so the staircase reaches 150 MHz on each side: for a locking
 # range of 90 to 250 MHz a side that leaves at least one locked state beyond 45 degrees, and the
-# states beyond the edge are left out. The staircase walks across the range in one direction,
-# so that no step swings the phase by more than about 60 degrees, and the states near the
-# edges hold longer, because the pull-in time grows as 1 / cos(theta).
+# states beyond the edge are left out. Each side walks outward from 40 MHz, so that every
+# state pulls in from a locked neighbour or, for +40 MHz, from near the centre, and the states
+# near the edges hold longer, because the pull-in time grows as 1 / cos(theta).
 proc ::bench::predict {map} {
     variable fref
     set points {}
-    foreach {detuning hold} {-150e6 13 -115e6 13 -80e6 12 -40e6 12 40e6 13 80e6 12 115e6 13 150e6 13} {
+    foreach {detuning hold} {-40e6 12 -80e6 12 -115e6 13 -150e6 13 40e6 14 80e6 12 115e6 13 150e6 13} {
         if {![catch {vtune_for $map [expr {$fref + $detuning}]} vtune]} {
             lappend points [list [format %.4f $vtune] $hold]
         }
     }
     set detunings {}
     set phases {}
+    # A state still pulling in sits within a degree or two of its final phase, which the fit's
+    # 5 deg rms bound absorbs, so the fit takes states that drift under 2 deg in their last 5 ns.
     foreach point [lock_staircase predict $points] {
-        lassign $point vtune phase locked
-        if {!$locked} { continue }
+        lassign $point vtune phase locked drift
+        if {$drift >= 2.0} { continue }
         lappend detunings [expr {[f0_at $map $vtune] - $fref}]
         lappend phases $phase
     }

@@ -18,203 +18,451 @@ C {opin.sym} -400 0 0 0 {name=p11 lab=out_n}
 C {ipin.sym} -400 40 0 0 {name=p12 lab=bias_n}
 C {ipin.sym} -400 80 0 0 {name=p13 lab=bias_p}
 C {iopin.sym} -400 120 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=i_p}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=i_straight}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=si_p}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {switch, pole near 20 GHz with the pair gate} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {polarity switch, 6 um: light on the filter, pole with the first-stage input far above 15 GHz} -20 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=i_n}
 C {lab_pin.sym} 300 0 0 1 {name=l6 lab=i_straight}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=si_n}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
 T {as M1} 300 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=i_p}
 C {lab_pin.sym} 620 0 0 1 {name=l10 lab=i_cross}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=si_n}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
 T {as M1} 620 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=i_n}
 C {lab_pin.sym} 940 0 0 1 {name=l14 lab=i_cross}
 C {lab_pin.sym} 980 30 0 0 {name=l15 lab=si_p}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
 T {as M1} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M5 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M5 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=q_p}
 C {lab_pin.sym} 1260 0 0 1 {name=l18 lab=q_straight}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=sq_p}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vss}
 T {as M1} 1260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M6 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=q_n}
 C {lab_pin.sym} 1580 0 0 1 {name=l22 lab=q_straight}
 C {lab_pin.sym} 1620 30 0 0 {name=l23 lab=sq_n}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vss}
 T {as M1} 1580 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M7 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M7 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l25 lab=q_p}
 C {lab_pin.sym} -20 260 0 1 {name=l26 lab=q_cross}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=sq_n}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
 T {as M1} -20 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=M8 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=M8 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l29 lab=q_n}
 C {lab_pin.sym} 300 260 0 1 {name=l30 lab=q_cross}
 C {lab_pin.sym} 340 290 0 0 {name=l31 lab=sq_p}
 C {lab_pin.sym} 340 260 0 0 {name=l32 lab=vss}
 T {as M1} 300 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 260 0 0 {name=R1 w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 260 0 0 {name=Rsip w=0.5u l=18.97u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 230 0 0 {name=l33 lab=si_p}
 C {lab_pin.sym} 640 290 0 0 {name=l34 lab=vss}
-T {holds the switches at vss} 620 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 260 0 0 {name=R2 w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 230 0 0 {name=l35 lab=si_n}
-C {lab_pin.sym} 960 290 0 0 {name=l36 lab=vss}
-T {as R1} 940 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 260 0 0 {name=R3 w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 230 0 0 {name=l37 lab=sq_p}
-C {lab_pin.sym} 1280 290 0 0 {name=l38 lab=vss}
-T {as R1} 1260 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 260 0 0 {name=R4 w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 230 0 0 {name=l39 lab=sq_n}
+T {10 kohm, holds the switch side at vss} 620 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 260 0 0 {name=Caip model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 230 0 0 {name=l35 lab=si_p}
+C {lab_pin.sym} 960 290 0 0 {name=l36 lab=ai_p}
+T {0.3 pF, 10 x the first-stage gate, 0.33 ns with Raip} 940 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 260 0 0 {name=Raip w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 230 0 0 {name=l37 lab=ai_p}
+C {lab_pin.sym} 1280 290 0 0 {name=l38 lab=vb1}
+T {gate bias from vb1, 1 kohm} 1260 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 260 0 0 {name=Rsin w=0.5u l=18.97u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 230 0 0 {name=l39 lab=si_n}
 C {lab_pin.sym} 1600 290 0 0 {name=l40 lab=vss}
-T {as R1} 1580 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C1 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 490 0 0 {name=l41 lab=si_p}
-C {lab_pin.sym} 0 550 0 0 {name=l42 lab=gi_p}
-T {gate coupling, 1 pF, 12 x the pair gate} -20 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 520 0 0 {name=C2 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 490 0 0 {name=l43 lab=si_n}
-C {lab_pin.sym} 320 550 0 0 {name=l44 lab=gi_n}
-T {as C1} 300 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 520 0 0 {name=C3 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+T {as Rsip} 1580 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=Cain model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 490 0 0 {name=l41 lab=si_n}
+C {lab_pin.sym} 0 550 0 0 {name=l42 lab=ai_n}
+T {as Caip} -20 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=Rain w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 490 0 0 {name=l43 lab=ai_n}
+C {lab_pin.sym} 320 550 0 0 {name=l44 lab=vb1}
+T {as Raip} 300 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 520 0 0 {name=Rsqp w=0.5u l=18.97u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 490 0 0 {name=l45 lab=sq_p}
-C {lab_pin.sym} 640 550 0 0 {name=l46 lab=gq_p}
-T {as C1} 620 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 520 0 0 {name=C4 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 960 490 0 0 {name=l47 lab=sq_n}
-C {lab_pin.sym} 960 550 0 0 {name=l48 lab=gq_n}
-T {as C1} 940 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 520 0 0 {name=R5 w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 490 0 0 {name=l49 lab=gi_p}
-C {lab_pin.sym} 1280 550 0 0 {name=l50 lab=vgb}
-T {gate bias, 3 kohm} 1260 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=R6 w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 490 0 0 {name=l51 lab=gi_n}
-C {lab_pin.sym} 1600 550 0 0 {name=l52 lab=vgb}
-T {as R5} 1580 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=R7 w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 750 0 0 {name=l53 lab=gq_p}
-C {lab_pin.sym} 0 810 0 0 {name=l54 lab=vgb}
-T {as R5} -20 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=R8 w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 750 0 0 {name=l55 lab=gq_n}
-C {lab_pin.sym} 320 810 0 0 {name=l56 lab=vgb}
-T {as R5} 300 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=M9 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 750 0 0 {name=l57 lab=dn}
-C {lab_pin.sym} 620 780 0 1 {name=l58 lab=gi_p}
-C {lab_pin.sym} 660 810 0 0 {name=l59 lab=ti}
+C {lab_pin.sym} 640 550 0 0 {name=l46 lab=vss}
+T {as Rsip} 620 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 520 0 0 {name=Caqp model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 490 0 0 {name=l47 lab=sq_p}
+C {lab_pin.sym} 960 550 0 0 {name=l48 lab=aq_p}
+T {as Caip} 940 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 520 0 0 {name=Raqp w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 490 0 0 {name=l49 lab=aq_p}
+C {lab_pin.sym} 1280 550 0 0 {name=l50 lab=vb1}
+T {as Raip} 1260 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=Rsqn w=0.5u l=18.97u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 490 0 0 {name=l51 lab=sq_n}
+C {lab_pin.sym} 1600 550 0 0 {name=l52 lab=vss}
+T {as Rsip} 1580 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=Caqn model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 750 0 0 {name=l53 lab=sq_n}
+C {lab_pin.sym} 0 810 0 0 {name=l54 lab=aq_n}
+T {as Caip} -20 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=Raqn w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 750 0 0 {name=l55 lab=aq_n}
+C {lab_pin.sym} 320 810 0 0 {name=l56 lab=vb1}
+T {as Raip} 300 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=Mfip l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 750 0 0 {name=l57 lab=ui_n}
+C {lab_pin.sym} 620 780 0 1 {name=l58 lab=ai_p}
+C {lab_pin.sym} 660 810 0 0 {name=l59 lab=t1i}
 C {lab_pin.sym} 660 780 0 0 {name=l60 lab=vss}
-T {pair, best balance of gm and filter load} 620 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=M10 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 750 0 0 {name=l61 lab=dp}
-C {lab_pin.sym} 940 780 0 1 {name=l62 lab=gi_n}
-C {lab_pin.sym} 980 810 0 0 {name=l63 lab=ti}
+T {first stage, 16 um, 27 fF seen through Caip} 620 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=Mfin l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 750 0 0 {name=l61 lab=ui_p}
+C {lab_pin.sym} 940 780 0 1 {name=l62 lab=ai_n}
+C {lab_pin.sym} 980 810 0 0 {name=l63 lab=t1i}
 C {lab_pin.sym} 980 780 0 0 {name=l64 lab=vss}
-T {as M9} 940 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 780 0 0 {name=M11 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 750 0 0 {name=l65 lab=dn}
-C {lab_pin.sym} 1260 780 0 1 {name=l66 lab=gq_p}
-C {lab_pin.sym} 1300 810 0 0 {name=l67 lab=tq}
+T {as Mfip} 940 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 780 0 0 {name=Mt1i l=0.13u w=200u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 750 0 0 {name=l65 lab=t1i}
+C {lab_pin.sym} 1260 780 0 1 {name=l66 lab=ntb}
+C {lab_pin.sym} 1300 810 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1300 780 0 0 {name=l68 lab=vss}
-T {as M9} 1260 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=M12 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 750 0 0 {name=l69 lab=dp}
-C {lab_pin.sym} 1580 780 0 1 {name=l70 lab=gq_n}
-C {lab_pin.sym} 1620 810 0 0 {name=l71 lab=tq}
-C {lab_pin.sym} 1620 780 0 0 {name=l72 lab=vss}
-T {as M9} 1580 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M13 l=0.5u w=1464u ng=122 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 0 {name=l73 lab=ti}
-C {lab_pin.sym} -20 1040 0 1 {name=l74 lab=ntb}
-C {lab_pin.sym} 20 1070 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 20 1040 0 0 {name=l76 lab=vss}
-T {I tail, 122:1, 5.5 mA, trimmed for the 36 mW supply row} -20 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1040 0 0 {name=M14 l=0.5u w=1464u ng=122 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1010 0 0 {name=l77 lab=tq}
-C {lab_pin.sym} 300 1040 0 1 {name=l78 lab=ntb}
-C {lab_pin.sym} 340 1070 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 340 1040 0 0 {name=l80 lab=vss}
-T {Q tail, as M13} 300 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1040 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1070 0 0 {name=l81 lab=ntb}
-C {lab_pin.sym} 620 1040 0 1 {name=l82 lab=bias_p}
-C {lab_pin.sym} 660 1010 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 660 1040 0 0 {name=l84 lab=vdd}
-T {unit source} 620 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1040 0 0 {name=M16 l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1010 0 0 {name=l85 lab=ntb}
-C {lab_pin.sym} 940 1040 0 1 {name=l86 lab=ntb}
-C {lab_pin.sym} 980 1070 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 980 1040 0 0 {name=l88 lab=vss}
-T {tail diode} 940 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 1040 0 0 {name=R9 w=12u l=11.27u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 1010 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 1280 1070 0 0 {name=l90 lab=dp}
-T {load, 250 ohm} 1260 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 1040 0 0 {name=R10 w=12u l=11.27u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 1010 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 1600 1070 0 0 {name=l92 lab=dn}
-T {as R9} 1580 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M17 l=0.13u w=240u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1330 0 0 {name=l93 lab=dp}
-C {lab_pin.sym} -20 1300 0 1 {name=l94 lab=pbl}
-C {lab_pin.sym} 20 1270 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 20 1300 0 0 {name=l96 lab=vdd}
-T {bleed, carries most of the load DC} -20 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1300 0 0 {name=M18 l=0.13u w=240u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1330 0 0 {name=l97 lab=dn}
-C {lab_pin.sym} 300 1300 0 1 {name=l98 lab=pbl}
-C {lab_pin.sym} 340 1270 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 340 1300 0 0 {name=l100 lab=vdd}
-T {as M17} 300 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1300 0 0 {name=M19 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1270 0 0 {name=l101 lab=pbl}
-C {lab_pin.sym} 620 1300 0 1 {name=l102 lab=bias_n}
-C {lab_pin.sym} 660 1330 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 660 1300 0 0 {name=l104 lab=vss}
-T {unit sink} 620 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1300 0 0 {name=M20 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1330 0 0 {name=l105 lab=pbl}
-C {lab_pin.sym} 940 1300 0 1 {name=l106 lab=pbl}
-C {lab_pin.sym} 980 1270 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 980 1300 0 0 {name=l108 lab=vdd}
-T {bleed diode, 100:1, leaves 1.5 mA in each load with the 5.5 mA tails} 940 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 1300 0 0 {name=C5 model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 1270 0 0 {name=l109 lab=dp}
-C {lab_pin.sym} 1280 1330 0 0 {name=l110 lab=out_p}
-T {DC block, 5.8 pF} 1260 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1300 0 0 {name=C6 model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 1270 0 0 {name=l111 lab=dn}
-C {lab_pin.sym} 1600 1330 0 0 {name=l112 lab=out_n}
-T {as C5} 1580 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M21 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1590 0 0 {name=l113 lab=vgb}
-C {lab_pin.sym} -20 1560 0 1 {name=l114 lab=bias_p}
-C {lab_pin.sym} 20 1530 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 20 1560 0 0 {name=l116 lab=vdd}
-T {unit source} -20 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1560 0 0 {name=M22 l=0.13u w=0.88u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1530 0 0 {name=l117 lab=vgb}
-C {lab_pin.sym} 300 1560 0 1 {name=l118 lab=vgb}
-C {lab_pin.sym} 340 1590 0 0 {name=l119 lab=rep}
-C {lab_pin.sym} 340 1560 0 0 {name=l120 lab=vss}
-T {pair replica at its density} 300 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1560 0 0 {name=R11 w=0.5u l=10.24u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 1530 0 0 {name=l121 lab=rep}
-C {lab_pin.sym} 640 1590 0 0 {name=l122 lab=vss}
-T {sets the tail node near 0.2 V} 620 1610 0 0 0.2 0.2 {}
+T {first-stage tail, 50 x 4 um, 1.2 mA} 1260 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 780 0 0 {name=Ruip w=0.5u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 750 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 1600 810 0 0 {name=l70 lab=ui_p}
+T {2 kohm load, the bleed carries most of the DC} 1580 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=Ruin w=0.5u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1010 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 0 1070 0 0 {name=l72 lab=ui_n}
+T {as Ruip} -20 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1040 0 0 {name=Mbuip l=0.13u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1070 0 0 {name=l73 lab=ui_p}
+C {lab_pin.sym} 300 1040 0 1 {name=l74 lab=pbl}
+C {lab_pin.sym} 340 1010 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 340 1040 0 0 {name=l76 lab=vdd}
+T {first-stage bleed, 28 um} 300 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1040 0 0 {name=Mbuin l=0.13u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1070 0 0 {name=l77 lab=ui_n}
+C {lab_pin.sym} 620 1040 0 1 {name=l78 lab=pbl}
+C {lab_pin.sym} 660 1010 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 660 1040 0 0 {name=l80 lab=vdd}
+T {as Mbuip} 620 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 1040 0 0 {name=Cbip model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1010 0 0 {name=l81 lab=ui_p}
+C {lab_pin.sym} 960 1070 0 0 {name=l82 lab=bi_p}
+T {0.5 pF, 10 x the driver gate, 0.55 ns with Rbip} 940 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 1040 0 0 {name=Cbin model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 1010 0 0 {name=l83 lab=ui_n}
+C {lab_pin.sym} 1280 1070 0 0 {name=l84 lab=bi_n}
+T {as Cbip} 1260 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1040 0 0 {name=Rbip w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1010 0 0 {name=l85 lab=bi_p}
+C {lab_pin.sym} 1600 1070 0 0 {name=l86 lab=vb2}
+T {gate bias from vb2, 1 kohm} 1580 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=Rbin w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1270 0 0 {name=l87 lab=bi_n}
+C {lab_pin.sym} 0 1330 0 0 {name=l88 lab=vb2}
+T {as Rbip} -20 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1300 0 0 {name=Mdip l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1270 0 0 {name=l89 lab=vi_n}
+C {lab_pin.sym} 300 1300 0 1 {name=l90 lab=bi_p}
+C {lab_pin.sym} 340 1330 0 0 {name=l91 lab=t2i}
+C {lab_pin.sym} 340 1300 0 0 {name=l92 lab=vss}
+T {driver, 16 um} 300 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1300 0 0 {name=Mdin l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1270 0 0 {name=l93 lab=vi_p}
+C {lab_pin.sym} 620 1300 0 1 {name=l94 lab=bi_n}
+C {lab_pin.sym} 660 1330 0 0 {name=l95 lab=t2i}
+C {lab_pin.sym} 660 1300 0 0 {name=l96 lab=vss}
+T {as Mdip} 620 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1300 0 0 {name=Mt2i l=0.13u w=256u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1270 0 0 {name=l97 lab=t2i}
+C {lab_pin.sym} 940 1300 0 1 {name=l98 lab=ntb}
+C {lab_pin.sym} 980 1330 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 980 1300 0 0 {name=l100 lab=vss}
+T {driver tail, 64 x 4 um, 1.7 mA} 940 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 1300 0 0 {name=Rvip w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 1270 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 1280 1330 0 0 {name=l102 lab=vi_p}
+T {1 kohm load} 1260 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=Rvin w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1270 0 0 {name=l103 lab=vdd}
+C {lab_pin.sym} 1600 1330 0 0 {name=l104 lab=vi_n}
+T {as Rvip} 1580 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=Mbvip l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1590 0 0 {name=l105 lab=vi_p}
+C {lab_pin.sym} -20 1560 0 1 {name=l106 lab=pbl}
+C {lab_pin.sym} 20 1530 0 0 {name=l107 lab=vdd}
+C {lab_pin.sym} 20 1560 0 0 {name=l108 lab=vdd}
+T {driver bleed, 36 um} -20 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1560 0 0 {name=Mbvin l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1590 0 0 {name=l109 lab=vi_n}
+C {lab_pin.sym} 300 1560 0 1 {name=l110 lab=pbl}
+C {lab_pin.sym} 340 1530 0 0 {name=l111 lab=vdd}
+C {lab_pin.sym} 340 1560 0 0 {name=l112 lab=vdd}
+T {as Mbvip} 300 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 1560 0 0 {name=Cgip model=cap_cmim w=23.1u l=23.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1530 0 0 {name=l113 lab=vi_p}
+C {lab_pin.sym} 640 1590 0 0 {name=l114 lab=gi_p}
+T {0.8 pF, 9 x the pair gate, 0.9 ns with Rgip} 620 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 1560 0 0 {name=Cgin model=cap_cmim w=23.1u l=23.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1530 0 0 {name=l115 lab=vi_n}
+C {lab_pin.sym} 960 1590 0 0 {name=l116 lab=gi_n}
+T {as Cgip} 940 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 1560 0 0 {name=Rgip w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 1530 0 0 {name=l117 lab=gi_p}
+C {lab_pin.sym} 1280 1590 0 0 {name=l118 lab=vb3}
+T {gate bias from vb3, 1 kohm} 1260 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1560 0 0 {name=Rgin w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1530 0 0 {name=l119 lab=gi_n}
+C {lab_pin.sym} 1600 1590 0 0 {name=l120 lab=vb3}
+T {as Rgip} 1580 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=Mpip l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l121 lab=dn}
+C {lab_pin.sym} -20 1820 0 1 {name=l122 lab=gi_p}
+C {lab_pin.sym} 20 1850 0 0 {name=l123 lab=t3i}
+C {lab_pin.sym} 20 1820 0 0 {name=l124 lab=vss}
+T {output pair, 40 um, flat between 30 and 60 um} -20 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1820 0 0 {name=Mpin l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1790 0 0 {name=l125 lab=dp}
+C {lab_pin.sym} 300 1820 0 1 {name=l126 lab=gi_n}
+C {lab_pin.sym} 340 1850 0 0 {name=l127 lab=t3i}
+C {lab_pin.sym} 340 1820 0 0 {name=l128 lab=vss}
+T {as Mpip} 300 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1820 0 0 {name=Mt3i l=0.13u w=712u ng=178 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1790 0 0 {name=l129 lab=t3i}
+C {lab_pin.sym} 620 1820 0 1 {name=l130 lab=ntb}
+C {lab_pin.sym} 660 1850 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 660 1820 0 0 {name=l132 lab=vss}
+T {pair tail, 178 x 4 um, 4.5 mA} 620 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1820 0 0 {name=Mfqp l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1790 0 0 {name=l133 lab=uq_n}
+C {lab_pin.sym} 940 1820 0 1 {name=l134 lab=aq_p}
+C {lab_pin.sym} 980 1850 0 0 {name=l135 lab=t1q}
+C {lab_pin.sym} 980 1820 0 0 {name=l136 lab=vss}
+T {as Mfip} 940 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1820 0 0 {name=Mfqn l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1790 0 0 {name=l137 lab=uq_p}
+C {lab_pin.sym} 1260 1820 0 1 {name=l138 lab=aq_n}
+C {lab_pin.sym} 1300 1850 0 0 {name=l139 lab=t1q}
+C {lab_pin.sym} 1300 1820 0 0 {name=l140 lab=vss}
+T {as Mfip} 1260 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1820 0 0 {name=Mt1q l=0.13u w=200u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1790 0 0 {name=l141 lab=t1q}
+C {lab_pin.sym} 1580 1820 0 1 {name=l142 lab=ntb}
+C {lab_pin.sym} 1620 1850 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 1620 1820 0 0 {name=l144 lab=vss}
+T {as Mt1i} 1580 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=Ruqp w=0.5u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2050 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 0 2110 0 0 {name=l146 lab=uq_p}
+T {as Rup} -20 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 2080 0 0 {name=Ruqn w=0.5u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 2050 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 320 2110 0 0 {name=l148 lab=uq_n}
+T {as Ruip} 300 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2080 0 0 {name=Mbuqp l=0.13u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 2110 0 0 {name=l149 lab=uq_p}
+C {lab_pin.sym} 620 2080 0 1 {name=l150 lab=pbl}
+C {lab_pin.sym} 660 2050 0 0 {name=l151 lab=vdd}
+C {lab_pin.sym} 660 2080 0 0 {name=l152 lab=vdd}
+T {as Mbuip} 620 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2080 0 0 {name=Mbuqn l=0.13u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 2110 0 0 {name=l153 lab=uq_n}
+C {lab_pin.sym} 940 2080 0 1 {name=l154 lab=pbl}
+C {lab_pin.sym} 980 2050 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 980 2080 0 0 {name=l156 lab=vdd}
+T {as Mbuip} 940 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 2080 0 0 {name=Cbqp model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 2050 0 0 {name=l157 lab=uq_p}
+C {lab_pin.sym} 1280 2110 0 0 {name=l158 lab=bq_p}
+T {as Cbip} 1260 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 2080 0 0 {name=Cbqn model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 2050 0 0 {name=l159 lab=uq_n}
+C {lab_pin.sym} 1600 2110 0 0 {name=l160 lab=bq_n}
+T {as Cbip} 1580 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2340 0 0 {name=Rbqp w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2310 0 0 {name=l161 lab=bq_p}
+C {lab_pin.sym} 0 2370 0 0 {name=l162 lab=vb2}
+T {as Rbip} -20 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 2340 0 0 {name=Rbqn w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 2310 0 0 {name=l163 lab=bq_n}
+C {lab_pin.sym} 320 2370 0 0 {name=l164 lab=vb2}
+T {as Rbip} 300 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2340 0 0 {name=Mdqp l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2310 0 0 {name=l165 lab=vq_n}
+C {lab_pin.sym} 620 2340 0 1 {name=l166 lab=bq_p}
+C {lab_pin.sym} 660 2370 0 0 {name=l167 lab=t2q}
+C {lab_pin.sym} 660 2340 0 0 {name=l168 lab=vss}
+T {as Mdip} 620 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2340 0 0 {name=Mdqn l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2310 0 0 {name=l169 lab=vq_p}
+C {lab_pin.sym} 940 2340 0 1 {name=l170 lab=bq_n}
+C {lab_pin.sym} 980 2370 0 0 {name=l171 lab=t2q}
+C {lab_pin.sym} 980 2340 0 0 {name=l172 lab=vss}
+T {as Mdip} 940 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2340 0 0 {name=Mt2q l=0.13u w=256u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 2310 0 0 {name=l173 lab=t2q}
+C {lab_pin.sym} 1260 2340 0 1 {name=l174 lab=ntb}
+C {lab_pin.sym} 1300 2370 0 0 {name=l175 lab=vss}
+C {lab_pin.sym} 1300 2340 0 0 {name=l176 lab=vss}
+T {as Mt2i} 1260 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 2340 0 0 {name=Rvqp w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2310 0 0 {name=l177 lab=vdd}
+C {lab_pin.sym} 1600 2370 0 0 {name=l178 lab=vq_p}
+T {as Rvip} 1580 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=Rvqn w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2570 0 0 {name=l179 lab=vdd}
+C {lab_pin.sym} 0 2630 0 0 {name=l180 lab=vq_n}
+T {as Rvip} -20 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2600 0 0 {name=Mbvqp l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 2630 0 0 {name=l181 lab=vq_p}
+C {lab_pin.sym} 300 2600 0 1 {name=l182 lab=pbl}
+C {lab_pin.sym} 340 2570 0 0 {name=l183 lab=vdd}
+C {lab_pin.sym} 340 2600 0 0 {name=l184 lab=vdd}
+T {as Mbvip} 300 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2600 0 0 {name=Mbvqn l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 2630 0 0 {name=l185 lab=vq_n}
+C {lab_pin.sym} 620 2600 0 1 {name=l186 lab=pbl}
+C {lab_pin.sym} 660 2570 0 0 {name=l187 lab=vdd}
+C {lab_pin.sym} 660 2600 0 0 {name=l188 lab=vdd}
+T {as Mbvip} 620 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 2600 0 0 {name=Cgqp model=cap_cmim w=23.1u l=23.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 2570 0 0 {name=l189 lab=vq_p}
+C {lab_pin.sym} 960 2630 0 0 {name=l190 lab=gq_p}
+T {as Cgip} 940 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 2600 0 0 {name=Cgqn model=cap_cmim w=23.1u l=23.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 2570 0 0 {name=l191 lab=vq_n}
+C {lab_pin.sym} 1280 2630 0 0 {name=l192 lab=gq_n}
+T {as Cgip} 1260 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 2600 0 0 {name=Rgqp w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2570 0 0 {name=l193 lab=gq_p}
+C {lab_pin.sym} 1600 2630 0 0 {name=l194 lab=vb3}
+T {as Rgip} 1580 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2860 0 0 {name=Rgqn w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2830 0 0 {name=l195 lab=gq_n}
+C {lab_pin.sym} 0 2890 0 0 {name=l196 lab=vb3}
+T {as Rgip} -20 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2860 0 0 {name=Mpqp l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 2830 0 0 {name=l197 lab=dn}
+C {lab_pin.sym} 300 2860 0 1 {name=l198 lab=gq_p}
+C {lab_pin.sym} 340 2890 0 0 {name=l199 lab=t3q}
+C {lab_pin.sym} 340 2860 0 0 {name=l200 lab=vss}
+T {as Mpip} 300 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2860 0 0 {name=Mpqn l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2830 0 0 {name=l201 lab=dp}
+C {lab_pin.sym} 620 2860 0 1 {name=l202 lab=gq_n}
+C {lab_pin.sym} 660 2890 0 0 {name=l203 lab=t3q}
+C {lab_pin.sym} 660 2860 0 0 {name=l204 lab=vss}
+T {as Mpip} 620 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2860 0 0 {name=Mt3q l=0.13u w=712u ng=178 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2830 0 0 {name=l205 lab=t3q}
+C {lab_pin.sym} 940 2860 0 1 {name=l206 lab=ntb}
+C {lab_pin.sym} 980 2890 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 980 2860 0 0 {name=l208 lab=vss}
+T {as Mt3i} 940 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 2860 0 0 {name=Rlp w=12u l=11.28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 2830 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 1280 2890 0 0 {name=l210 lab=dp}
+T {250 ohm shared load} 1260 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 2860 0 0 {name=Rln w=12u l=11.28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2830 0 0 {name=l211 lab=vdd}
+C {lab_pin.sym} 1600 2890 0 0 {name=l212 lab=dn}
+T {as Rlp} 1580 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3120 0 0 {name=Mblp l=0.13u w=176u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3150 0 0 {name=l213 lab=dp}
+C {lab_pin.sym} -20 3120 0 1 {name=l214 lab=pbl}
+C {lab_pin.sym} 20 3090 0 0 {name=l215 lab=vdd}
+C {lab_pin.sym} 20 3120 0 0 {name=l216 lab=vdd}
+T {short bleed, 176 um, 2.9 mA of the 4.5 mA} -20 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 3120 0 0 {name=Mbln l=0.13u w=176u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 3150 0 0 {name=l217 lab=dn}
+C {lab_pin.sym} 300 3120 0 1 {name=l218 lab=pbl}
+C {lab_pin.sym} 340 3090 0 0 {name=l219 lab=vdd}
+C {lab_pin.sym} 340 3120 0 0 {name=l220 lab=vdd}
+T {as Mblp} 300 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 3120 0 0 {name=Mbld l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 3150 0 0 {name=l221 lab=pbl}
+C {lab_pin.sym} 620 3120 0 1 {name=l222 lab=pbl}
+C {lab_pin.sym} 660 3090 0 0 {name=l223 lab=vdd}
+C {lab_pin.sym} 660 3120 0 0 {name=l224 lab=vdd}
+T {bleed diode, 10 um on 200 uA} 620 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3120 0 0 {name=Mbls l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 3090 0 0 {name=l225 lab=pbl}
+C {lab_pin.sym} 940 3120 0 1 {name=l226 lab=bias_n}
+C {lab_pin.sym} 980 3150 0 0 {name=l227 lab=vss}
+C {lab_pin.sym} 980 3120 0 0 {name=l228 lab=vss}
+T {four sink units, 200 uA} 940 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 3120 0 0 {name=Cop model=cap_cmim w=62.2u l=62.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 3090 0 0 {name=l229 lab=dp}
+C {lab_pin.sym} 1280 3150 0 0 {name=l230 lab=out_p}
+T {DC block, 5.8 pF} 1260 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 3120 0 0 {name=Con model=cap_cmim w=62.2u l=62.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 3090 0 0 {name=l231 lab=dn}
+C {lab_pin.sym} 1600 3150 0 0 {name=l232 lab=out_n}
+T {as Cop} 1580 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3380 0 0 {name=Mrs l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3350 0 0 {name=l233 lab=pref}
+C {lab_pin.sym} -20 3380 0 1 {name=l234 lab=bias_n}
+C {lab_pin.sym} 20 3410 0 0 {name=l235 lab=vss}
+C {lab_pin.sym} 20 3380 0 0 {name=l236 lab=vss}
+T {four sink units, 200 uA} -20 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 3380 0 0 {name=Mrd l=0.25u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 3410 0 0 {name=l237 lab=pref}
+C {lab_pin.sym} 300 3380 0 1 {name=l238 lab=pref}
+C {lab_pin.sym} 340 3350 0 0 {name=l239 lab=vdd}
+C {lab_pin.sym} 340 3380 0 0 {name=l240 lab=vdd}
+T {local PMOS diode, 2.5 uA/um for a low vdss} 300 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 3380 0 0 {name=Mrf l=0.25u w=248u ng=62 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 3410 0 0 {name=l241 lab=ntb}
+C {lab_pin.sym} 620 3380 0 1 {name=l242 lab=pref}
+C {lab_pin.sym} 660 3350 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 660 3380 0 0 {name=l244 lab=vdd}
+T {0.65 mA into the tail diode} 620 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3380 0 0 {name=Mtd l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 3350 0 0 {name=l245 lab=ntb}
+C {lab_pin.sym} 940 3380 0 1 {name=l246 lab=ntb}
+C {lab_pin.sym} 980 3410 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} 980 3380 0 0 {name=l248 lab=vss}
+T {tail diode, 20 x 4 um, each tail at most 9:1} 940 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3380 0 0 {name=Mrg l=0.25u w=100u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 3410 0 0 {name=l249 lab=vb2}
+C {lab_pin.sym} 1260 3380 0 1 {name=l250 lab=pref}
+C {lab_pin.sym} 1300 3350 0 0 {name=l251 lab=vdd}
+C {lab_pin.sym} 1300 3380 0 0 {name=l252 lab=vdd}
+T {0.22 mA into the gate-bias taps} 1260 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 3380 0 0 {name=Rtvb3 w=4u l=1.46u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 3350 0 0 {name=l253 lab=vb2}
+C {lab_pin.sym} 1600 3410 0 0 {name=l254 lab=vb3}
+T {vb3 below vb2} 1580 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3640 0 0 {name=Rtvb1 w=4u l=6.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3610 0 0 {name=l255 lab=vb3}
+C {lab_pin.sym} 0 3670 0 0 {name=l256 lab=vb1}
+T {vb1 below vb3} -20 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 3640 0 0 {name=Rtntbr w=4u l=24.97u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 3610 0 0 {name=l257 lab=vb1}
+C {lab_pin.sym} 320 3670 0 0 {name=l258 lab=ntbr}
+T {vb1 above the tail replica} 300 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3640 0 0 {name=Mtr l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 3610 0 0 {name=l259 lab=ntbr}
+C {lab_pin.sym} 620 3640 0 1 {name=l260 lab=ntbr}
+C {lab_pin.sym} 660 3670 0 0 {name=l261 lab=ntbs}
+C {lab_pin.sym} 660 3640 0 0 {name=l262 lab=vss}
+T {tail replica at the tail density} 620 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3640 0 0 {name=Mts l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 3610 0 0 {name=l263 lab=ntbs}
+C {lab_pin.sym} 940 3640 0 1 {name=l264 lab=bias_n}
+C {lab_pin.sym} 980 3670 0 0 {name=l265 lab=vss}
+C {lab_pin.sym} 980 3640 0 0 {name=l266 lab=vss}
+T {opens the tap leg while disabled} 940 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3640 0 0 {name=Mtp l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 3670 0 0 {name=l267 lab=vb2}
+C {lab_pin.sym} 1260 3640 0 1 {name=l268 lab=bias_n}
+C {lab_pin.sym} 1300 3610 0 0 {name=l269 lab=vdd}
+C {lab_pin.sym} 1300 3640 0 0 {name=l270 lab=vdd}
+T {parks the taps at vdd while disabled, under 1 uA when enabled} 1260 3690 0 0 0.2 0.2 {}

@@ -12,7 +12,8 @@ Added noise of buffer, polyphase filter and selector, .noise at the bias point
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vdd=1.2
-.param tank_amp={vdd < 1.19 ? 0.35 : 0.40}
+* tank level from the lock bench at tt
+.param tank_amp=0.45
 
 * supplies, measured apart
 vbuf vdd_buf 0 {vdd}
@@ -20,8 +21,8 @@ vsel vdd_sel 0 {vdd}
 vaux vdd 0 {vdd}
 
 * tank
-vtp tank_p 0 dc 0.9 ac 1 sin(0.9 {tank_amp} 5.8g 0 0 0)
-vtn tank_n 0 sin(0.9 {-tank_amp} 5.8g 0 0 0)
+vtp tank_p 0 dc 0.8 ac 1 sin(0.8 {tank_amp} 5.8g 0 0 0)
+vtn tank_n 0 sin(0.8 {-tank_amp} 5.8g 0 0 0)
 
 * bias
 ibn vdd bias_n 50u

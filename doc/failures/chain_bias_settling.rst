@@ -1,0 +1,34 @@
+Gate-bias taps of the selector settle slowly after enable
+=========================================================
+
+In the first version of the new selector one PMOS feed drove a rppd divider
+whose taps (vb1, vb2, vb3) biased the limiter and pair gates and whose bottom
+was the tail diode itself. After enable the twelve AC-coupled gates had to
+take about 6.7 pC through the taps, because the gates started at vss and the
+limiter outputs at vdd. That charge came out of the 0.7 mA feed, so the tail
+diode itself took 16.9 ns to settle, the taps 25 ns and the output phase
+21 ns (``chain_enable.sp``, tt, scratch runs before the fix).
+
+Cause: the coupling capacitors (0.3 to 0.8 pF, twelve of them) must change
+their charge by up to 1.2 V after enable, and the only source of that charge
+was a mirror leg of well under a milliampere.
+
+A level-triggered pull-up on the top tap (a sense inverter on vb1 and a
+PMOS switch) was tried next. It charged the taps by 7 ns, but the taps then
+crawled as before, and it was dropped.
+
+Fix, in part: the tail diode has its own feed and settles in 5 to 5.7 ns.
+The taps are a separate leg into a replica of the tail diode, which is
+opened (Mts) while enable is low, and a weak PMOS (Mtp) parks the taps at
+vdd. Both sides of every coupling capacitor then start near vdd, and the
+output phase settles within 2 degrees 8.6 to 10.7 ns after enable at tt and
+at both slow corners.
+
+Not fixed: the taps still take 22 to 23 ns to come within 2% of their final
+level. Between 10 and 40 ns the limiter outputs fall by about 50 mV as the
+tail currents creep up, and pull the gates a few mV below their taps through
+the couplings, which the 0.22 mA tap leg makes up slowly. Longer tails
+(0.25 um, scratch run) did not change it. The architecture's 3 ns for the
+chain's bias is therefore missed for the gate biases, though not for the
+mirrors, and the whole-circuit settle bench has not been run with this
+chain.

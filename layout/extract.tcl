@@ -1,0 +1,135 @@
+# Extracted netlist of a drawn block: devices from the kit's LVS deck, wiring capacitance from Magic
+#   tclsh layout/extract.tcl build/layout/oscillator.gds oscillator build/layout/oscillator_extracted.spice svaricap
+#
+# Magic does not know sg13_hv_svaricap, so the devices, varactors included, are taken from the
+# kit's KLayout LVS deck, which reads their terminals, w, l and Nx from the drawn shapes. Magic
+# adds the capacitance of the wires between the labelled nets (no resistance). The cells named
+# after TARGET are devices whose own metal belongs to their model, as inside a MOS that Magic
+# knows, so they are emptied before Magic extracts.
+
+set device_cells [lassign $argv gds top target]
+if {$target eq ""} {
+    puts stderr "usage: tclsh layout/extract.tcl LAYOUT.gds TOP TARGET.spice \[DEVICE_CELL ...\]"
+    exit 2
+}
+set gds [file normalize $gds]
+set target [file normalize $target]
+set work [file normalize [file join [file dirname $target] ${top}_extraction]]
+file delete -force $work
+file mkdir $work
+set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech]
+
+proc run {log args} {
+    if {[catch {exec {*}$args < /dev/null >& $log}]} {
+        puts stderr "failed: [join $args] (see $log)"
+        exit 1
+    }
+}
+
+proc read_lines {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    # join continuation lines
+    return [split [regsub -all {\n\+} $text " "] "\n"]
+}
+
+# Devices, by the kit's LVS deck
+set deck [file join $kit klayout tech lvs sg13g2.lvs]
+set options [list input=$gds topcell=$top target_netlist=$work/deck.cir report=$work/deck.lvsdb \
+                 run_mode=flat thr=1 net_only=true no_simplify=true top_lvl_pins=true]
+set command [list klayout -b -r $deck]
+foreach option $options { lappend command -rd $option }
+run $work/deck.log {*}$command
+
+set devices {}
+set nets {}
+set ports {}
+foreach line [read_lines $work/deck.cir] {
+    set words [regexp -all -inline {\S+} $line]
+    if {[string match -nocase .subckt* $line]} {
+        set ports [lrange $words 2 end]
+        continue
+    }
+    if {![regexp {^([MRC])\$(\d+)$} [lindex $words 0] -> kind number]} continue
+    set count [expr {$kind eq "M" || $kind eq "C" ? 4 : 3}]
+    set nodes [lrange $words 1 $count]
+    set model [lindex $words [expr {$count + 1}]]
+    lappend devices "X$kind$number [join $nodes] $model [join [lrange $words [expr {$count + 2}] end]]"
+    foreach node $nodes { dict set nets $node 1 }
+}
+if {[llength $devices] == 0} {
+    puts stderr "the LVS deck found no device in $top (see $work/deck.log)"
+    exit 1
+}
+foreach node [dict keys $nets] {
+    if {[string match {$*} $node] || [string match {\\$*} $node]} {
+        puts stderr "net $node of $top has no label; label it in the layout so that both extractions name it"
+        exit 1
+    }
+}
+
+# Wiring capacitance, by Magic on the flattened layout
+set emptied ""
+foreach cell $device_cells {
+    append emptied "if {\[cellname list exists $cell\] == 0} { error {no cell $cell} }\nload $cell\nselect top cell\nerase *\n"
+}
+set script [open $work/magic.tcl w]
+puts $script "drc off
+gds read $gds
+${emptied}load $top
+select top cell
+expand
+flatten ${top}_flat
+load ${top}_flat
+cd $work
+extract do local
+extract no resistance
+extract no adjust
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o magic.spice
+quit -noprompt"
+close $script
+run $work/magic.log magic -dnull -noconsole -rcfile [file join $kit magic ihp-sg13g2.magicrc] $work/magic.tcl
+# Magic ends with status 0 even when the script stops on an error
+if {![file exists $work/magic.spice]} {
+    puts stderr "Magic wrote no netlist (see $work/magic.log)"
+    exit 1
+}
+
+set capacitors {}
+set kept 0.0
+set dropped 0.0
+foreach line [read_lines $work/magic.spice] {
+    # Magic marks a capacitor to the substrate '$ **FLOATING'
+    set words [regexp -all -inline {\S+} [regsub {\s\$.*} $line ""]]
+    if {![string match C* [lindex $words 0]] || [llength $words] != 4} continue
+    lassign $words name a b value
+    if {![regexp {^([0-9.eE+-]+)([fp]?)$} $value -> number unit]} {
+        puts stderr "cannot read the capacitance in: $line"
+        exit 1
+    }
+    set farads [expr {$number * ($unit eq "f" ? 1e-15 : $unit eq "p" ? 1e-12 : 1.0)}]
+    # Pieces of metal on no labelled net (the resistor's own poly, for one) are dropped.
+    if {[dict exists $nets $a] && [dict exists $nets $b] && $a ne $b} {
+        lappend capacitors [format "Cw%d %s %s %.6g" [llength $capacitors] $a $b $farads]
+        set kept [expr {$kept + $farads}]
+    } else {
+        set dropped [expr {$dropped + $farads}]
+    }
+}
+
+set file [open $target w]
+puts $file "* $top, extracted: devices by the kit's LVS deck, wire capacitance by Magic"
+puts $file [format "* %.4g fF of wiring kept, %.4g fF on unlabelled pieces dropped" [expr {$kept * 1e15}] [expr {$dropped * 1e15}]]
+puts $file ".subckt $top [join $ports]"
+puts $file [join $devices "\n"]
+puts $file [join $capacitors "\n"]
+puts $file ".ends $top"
+close $file
+puts [format "%s: %d devices, %d capacitors, %.4g fF kept, %.4g fF dropped" \
+          $target [llength $devices] [llength $capacitors] [expr {$kept * 1e15}] [expr {$dropped * 1e15}]]

@@ -1,0 +1,359 @@
+# Oscillator core (coil outside): cross-coupled pair, varactors, top current source
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/oscillator.tcl
+
+# Device sizes, as in xschem/oscillator.sch (w per finger, um)
+set pair_w 5.0;       set pair_l 0.13;   set pair_units 4    ;# M1, M2: 4 units of 2 fingers each
+set source_w 10.0;    set source_l 0.25; set source_nf 26   ;# M3: four parts of 26 fingers
+set diode_w 10.0;     set diode_l 0.25;  set diode_nf 4      ;# M4
+set sink_w 4.0;       set sink_l 0.5                         ;# M5
+set var_w 9.74;       set var_l 0.8;     set var_nx 9; set var_count 3
+set tail_w 8.0;       set tail_l 1.11                        ;# R1, rppd
+
+set here [file dirname [file normalize [info script]]]
+file mkdir build/layout/tmp
+cd build/layout
+drc off
+snap internal
+
+# Drawing helpers (um)
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc centred {layer x y width height} {
+    set dx [expr {$width / 2.0}]
+    set dy [expr {$height / 2.0}]
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc pin {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# One cell definition per device, placed by its origin
+proc define {device args} {
+    lappend args doports 0
+    box values 0 0 0 0
+    magic::gencell $device scratch {*}$args
+    set def [lindex [lindex [lindex [what -list] 2] 0] 1]
+    delete
+    return $def
+}
+
+proc place {def name x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $def $orient child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+proc pitch {l} { expr {$l + 0.38} }
+proc column {i nf l} { expr {($i - $nf / 2.0) * [pitch $l]} }
+
+# Via from the S/D strip of column i of a device at x0 onto an m3 bar
+proc strip_via {x0 i nf l y height} {
+    centred via2 [expr {$x0 + [column $i $nf $l]}] $y 0.2 $height
+}
+
+cellname create oscillator
+load oscillator
+
+set unit  [define sg13g2::sg13_lv_nmos w $pair_w l $pair_l nf 2 conn_gates 1]
+set part  [define sg13g2::sg13_lv_pmos w $source_w l $source_l nf $source_nf conn_gates 1 guard 1]
+set diode [define sg13g2::sg13_lv_pmos w $diode_w l $diode_l nf $diode_nf conn_gates 1 guard 1]
+set sink  [define sg13g2::sg13_lv_nmos w $sink_w l $sink_l nf 1 guard 1]
+set tail  [define sg13g2::rppd w $tail_w l $tail_l bar 0]
+# Magic's own SVaricap fails the kit's DRC deck, so the kit's PCell is drawn by KLayout and read
+# in as it is. The PCell library writes temporary modules, so it gets a folder of its own.
+set env(TMPDIR) [file normalize tmp]
+file delete -force svaricap.gds
+exec klayout -b -r $here/svaricap.py -rd target=svaricap.gds -rd cell=svaricap \
+    -rd w=${var_w}u -rd l=${var_l}u -rd nx=$var_nx >& svaricap.log
+gds readonly true
+gds read svaricap.gds
+set var svaricap
+box values 0 0 0 0
+getcell $var child 0 0 parent 0 0
+lassign [box values] var_left var_bottom var_right var_top_edge
+delete
+set var_centre [list [expr {($var_left + $var_right) / 2}] [expr {($var_bottom + $var_top_edge) / 2}]]
+set var_half [expr {($var_right - $var_left) / 2}]
+# gate rails 0.79 um inside the top and bottom of the cell's box as Magic reads it,
+# well contact 0.39 um from its left side
+set rail_x [expr {($var_top_edge - $var_bottom) / 2 - 0.79}]
+set well_offset [expr {$var_half - 0.39}]
+
+# Cross-coupled pair
+# Units of two fingers, drains outside and source in the middle, in the common-centroid
+# order A B B A A B B A (A = M1, B = M2) between two dummies.
+set order [list D]
+for {set k 0} {$k < $pair_units / 2} {incr k} { lappend order A B B A }
+lappend order D
+set unit_pitch 1.8
+set units [llength $order]
+set gate_y [expr {$pair_w / 2.0 + 0.22}]
+set strip_top [expr {$pair_w / 2.0 - 0.135}]
+set ring_y [expr {$pair_w / 2.0 + 1.1}]
+set ring_width 0.7
+set track_y [expr {$ring_y + $ring_width + 0.9}]
+set drain_y [expr {$pair_w * 0.3}]
+set row_half [expr {($units - 1) / 2.0 * $unit_pitch}]
+set bus_x 11.0
+set bus_width 1.0
+
+set a_x {}; set b_x {}
+for {set k 0} {$k < $units} {incr k} {
+    set x [expr {($k - ($units - 1) / 2.0) * $unit_pitch}]
+    place $unit pair$k $x 0
+    switch [lindex $order $k] {
+        A { lappend a_x $x }
+        B { lappend b_x $x }
+        D {
+            # dummy: drains, source and gates joined in m2, gates led out to the tap ring in m1
+            rect m2 [expr {$x - 0.61}] [expr {$strip_top - 0.05}] [expr {$x + 0.61}] [expr {$gate_y + 0.1}]
+            set outward [expr {$x < 0 ? -1 : 1}]
+            set edge [expr {$x + $outward * 0.5}]
+            set far [expr {$x + $outward * 1.9}]
+            rect m1 [expr {min($edge, $far)}] [expr {$gate_y - 0.105}] [expr {max($edge, $far)}] [expr {$gate_y + 0.105}]
+        }
+    }
+}
+
+# substrate tap ring around the pair
+set ring_x [expr {$row_half + 1.2}]
+proc tap_ring {x1 y1 x2 y2 width diffusion contact} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] $x1 [expr {$y2 - $width}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + $width}] $y2 [expr {$x2 - $width}] $y1 $x2 $y2] {
+        rect $diffusion $a $b $c $d
+        rect $contact [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+    }
+}
+tap_ring [expr {-$ring_x - $ring_width}] [expr {-$ring_y - $ring_width}] [expr {$ring_x + $ring_width}] [expr {$ring_y + $ring_width}] \
+    $ring_width psd psc
+rect pwell [expr {-$ring_x - $ring_width - 0.2}] [expr {-$ring_y - $ring_width - 0.2}] [expr {$ring_x + $ring_width + 0.2}] [expr {$ring_y + $ring_width + 0.2}]
+
+# drain and source bars in m3: tank_p above, pair_source in the middle, tank_n below
+set bar_height 0.8
+rect m3 [expr {-$bus_x - $bus_width / 2}] [expr {$drain_y - $bar_height / 2}] [expr {[lindex $a_x end] + 0.8}] [expr {$drain_y + $bar_height / 2}]
+rect m3 [expr {[lindex $a_x 0] - 0.8}] [expr {-$drain_y - $bar_height / 2}] [expr {$bus_x + $bus_width / 2}] [expr {-$drain_y + $bar_height / 2}]
+rect m3 [expr {[lindex $a_x 0] - 0.8}] [expr {-$bar_height / 2}] [expr {[lindex $a_x end] + 0.8}] [expr {$bar_height / 2}]
+foreach x $a_x {
+    strip_via $x 0 2 $pair_l $drain_y 0.6
+    strip_via $x 2 2 $pair_l $drain_y 0.6
+    strip_via $x 1 2 $pair_l 0 0.6
+}
+foreach x $b_x {
+    strip_via $x 0 2 $pair_l -$drain_y 0.6
+    strip_via $x 2 2 $pair_l -$drain_y 0.6
+    strip_via $x 1 2 $pair_l 0 0.6
+}
+
+# gate tracks: M1 gates (tank_n) from the top, M2 gates (tank_p) from the bottom
+set track_height 0.6
+rect m3 [expr {[lindex $a_x 0] - 0.3}] [expr {$track_y - $track_height / 2}] [expr {$bus_x + $bus_width / 2}] [expr {$track_y + $track_height / 2}]
+rect m3 [expr {-$bus_x - $bus_width / 2}] [expr {-$track_y - $track_height / 2}] [expr {[lindex $b_x end] + 0.3}] [expr {-$track_y + $track_height / 2}]
+foreach x $a_x {
+    centred via2 $x $gate_y 0.4 0.2
+    rect m3 [expr {$x - 0.3}] [expr {$gate_y - 0.2}] [expr {$x + 0.3}] $track_y
+}
+foreach x $b_x {
+    centred via2 $x -$gate_y 0.4 0.2
+    rect m3 [expr {$x - 0.3}] -$track_y [expr {$x + 0.3}] [expr {-$gate_y + 0.2}]
+}
+
+# Tail resistor and bias sink below the pair
+# The generator puts the contact rows 0.28 um beyond the body and its guard ring's metal
+# 0.91 um to 1.07 um beyond it, on both ends.
+set head [expr {$tail_l / 2.0 + 0.28}]
+set guard [expr {$tail_l / 2.0 + 0.91}]
+set tail_y [expr {-$track_y - $track_height / 2 - 3.0 - $head}]
+place $tail tail 0 $tail_y
+# R2 end joined to the guard ring (vss)
+rect m1 [expr {-$tail_w / 2 + 0.1}] [expr {$tail_y - $guard - 0.09}] [expr {$tail_w / 2 - 0.1}] [expr {$tail_y - $head + 0.14}]
+# R1 end up to pair_source through m4 in the centre
+centred via2 0 [expr {$tail_y + $head}] 1.0 0.2
+rect m3 -0.6 [expr {$tail_y + $head - 0.2}] 0.6 [expr {$tail_y + $head + 2.1}]
+centred via3 0 [expr {$tail_y + $head + 1.7}] 1.0 0.4
+rect m4 -0.6 [expr {$tail_y + $head + 1.4}] 0.6 0.4
+centred via3 0 0 1.0 0.4
+# pair ring to the resistor guard
+foreach x [list [expr {-$tail_w / 2 + 1.0}] [expr {$tail_w / 2 - 1.0}]] {
+    rect m1 [expr {$x - 0.4}] [expr {$tail_y + $guard + 0.03}] [expr {$x + 0.4}] [expr {-$ring_y - 0.2}]
+}
+
+set sink_x [expr {$tail_w / 2 + 5.0}]
+place $sink sink $sink_x $tail_y
+set sink_d [expr {$sink_x + [column 0 1 $sink_l]}]
+set sink_s [expr {$sink_x + [column 1 1 $sink_l]}]
+set sink_gate [expr {$sink_w / 2.0 + 0.22}]
+# source to the guard ring (its metal 0.43 um to 0.59 um outside the outer strips),
+# guard ring to the resistor guard
+set sink_ring [expr {$sink_s - $sink_x + 0.45}]
+rect m2 [expr {$sink_s - 0.1}] [expr {$tail_y - 0.3}] [expr {$sink_x + $sink_ring + 1.2}] [expr {$tail_y + 0.3}]
+rect m1 [expr {$sink_x + $sink_ring}] [expr {$tail_y - 0.3}] [expr {$sink_x + $sink_ring + 1.2}] [expr {$tail_y + 0.3}]
+centred via1 [expr {$sink_x + $sink_ring + 0.85}] $tail_y 0.4 0.4
+rect m1 [expr {$tail_w / 2 + 0.5}] [expr {$tail_y - 0.3}] [expr {$sink_x - $sink_ring}] [expr {$tail_y + 0.3}]
+# the unused upper gate contact alone is below the m2 minimum area
+rect m2 [expr {$sink_x - 0.1}] [expr {$tail_y + $sink_w / 2.0 + 0.075}] [expr {$sink_x + 0.1}] [expr {$tail_y + $sink_w / 2.0 + 0.85}]
+# gate out to the bias_n pin
+rect m2 [expr {$sink_x - 0.3}] [expr {$tail_y - $sink_gate - 0.1}] [expr {$sink_x + 0.3}] [expr {$tail_y - 4.5}]
+pin bias_n m2 $sink_x [expr {$tail_y - 4.2}]
+
+# Varactors, turned so that G1 (tank_p) faces left and G2 (tank_n) right
+set var_half_length [expr {$var_half - 0.8}]
+set var_pitch [expr {2 * $var_half + 2.05}]
+set var_base [expr {$track_y + 2.0 + $var_half}]
+set var_y {}
+for {set k 0} {$k < $var_count} {incr k} {
+    set y [expr {$var_base + $k * $var_pitch}]
+    lappend var_y $y
+    box values 0 0 0 0
+    getcell $var 90 child [lindex $var_centre 0]um [lindex $var_centre 1]um parent 0um ${y}um
+    identify var$k
+    select clear
+    foreach side {-1 1} {
+        set x [expr {$side * $rail_x}]
+        centred via1 $x $y 0.2 [expr {2 * $var_half_length - 1.0}]
+        centred m2 $x $y 0.3 [expr {2 * $var_half_length - 0.9}]
+        foreach offset [list [expr {2.2 - $var_half_length}] 0.0 [expr {$var_half_length - 2.2}]] {
+            set inner [expr {$x - $side * 0.15}]
+            set outer [expr {$side * $bus_x}]
+            rect m2 [expr {min($inner, $outer)}] [expr {$y + $offset - 0.5}] [expr {max($inner, $outer)}] [expr {$y + $offset + 0.5}]
+        }
+    }
+    # well contact (vtune) led up into the gap above
+    set w_top [expr {$y + $well_offset}]
+    rect m1 -0.48 [expr {$w_top - 0.05}] 0.48 [expr {$w_top + 1.5}]
+    centred via1 -0.2 [expr {$w_top + 1.0}] 0.4 0.4
+    rect m2 -0.5 [expr {$w_top + 0.7}] 0.9 [expr {$w_top + 1.3}]
+    centred via2 0.55 [expr {$w_top + 1.0}] 0.4 0.4
+}
+set var_top [expr {[lindex $var_y end] + $var_half}]
+
+# tank buses, m2, mirrored about x = 0
+foreach {side name} {-1 tank_p 1 tank_n} {
+    set x [expr {$side * $bus_x}]
+    rect m2 [expr {$x - $bus_width / 2}] -6.0 [expr {$x + $bus_width / 2}] [expr {$var_top + 2.0}]
+    centred via2 $x [expr {$side * -$drain_y}] 0.6 0.6
+    centred via2 $x [expr {$side * $track_y}] 0.6 0.4
+    pin $name m2 $x [expr {$var_top + 1.5}]
+}
+# vtune bus, m3, from the lowest well contact to the pin on the left
+set vtune_y [expr {$var_top + 1.5}]
+rect m3 0.25 [expr {[lindex $var_y 0] + $well_offset + 0.7}] 0.85 [expr {$vtune_y + 0.3}]
+rect m3 -$bus_x [expr {$vtune_y - 0.3}] 0.85 [expr {$vtune_y + 0.3}]
+pin vtune m3 [expr {-$bus_x + 0.5}] $vtune_y
+
+# Top current source: M3 in four parts, the diode M4 between the lower two
+set part_nf $source_nf
+set part_half [expr {$part_nf / 2.0 * [pitch $source_l] + 0.97}]
+set diode_half [expr {$diode_nf / 2.0 * [pitch $diode_l] + 0.97}]
+set part_x [expr {$diode_half + 1.5 + $part_half}]
+set p_half [expr {$source_w / 2.0 + 1.05}]
+set row1 [expr {$vtune_y + 1.5 + $p_half}]
+set row2 [expr {$row1 + 2 * $p_half + 1.5}]
+place $part source0 -$part_x $row1
+place $diode diode 0 $row1
+place $part source1 $part_x $row1
+place $part source2 -$part_x $row2
+place $part source3 $part_x $row2
+
+# m3 bars over each row: vdd on even columns, tap on odd ones, source_gate on the diode's odd ones
+set edge [expr {$part_x + $part_half}]
+set p_gate [expr {$source_w / 2.0 + 0.22}]
+set levels {-3.6 vdd -1.2 tap 1.2 vdd 3.6 tap}
+foreach row [list $row1 $row2] {
+    foreach {offset net} $levels {
+        set y [expr {$row + $offset}]
+        if {$row == $row1 && $net eq "tap" && $offset > 0} {
+            # the diode's own bar takes this level
+            rect m3 [expr {-$edge + 0.4}] [expr {$y - 0.7}] [expr {-$diode_half + 0.3}] [expr {$y + 0.7}]
+            rect m3 [expr {$diode_half - 0.3}] [expr {$y - 0.7}] [expr {$edge - 0.4}] [expr {$y + 0.7}]
+            rect m3 [expr {-$diode_half + 0.8}] [expr {$y - 0.7}] [expr {$diode_half - 0.8}] [expr {$y + 0.7}]
+            for {set i 1} {$i < $diode_nf} {incr i 2} { strip_via 0 $i $diode_nf $diode_l $y 1.2 }
+        } else {
+            # vdd bars reach the spines at both sides, tap bars stop short of them
+            set reach [expr {$net eq "vdd" ? $edge : $edge - 0.4}]
+            rect m3 [expr {-$reach}] [expr {$y - 0.7}] $reach [expr {$y + 0.7}]
+        }
+        set first [expr {$net eq "vdd" ? 0 : 1}]
+        foreach x [list -$part_x $part_x] {
+            for {set i $first} {$i <= $part_nf} {incr i 2} { strip_via $x $i $part_nf $source_l $y 1.2 }
+        }
+        if {$row == $row1 && $net eq "vdd"} {
+            for {set i 0} {$i <= $diode_nf} {incr i 2} { strip_via 0 $i $diode_nf $diode_l $y 1.2 }
+        }
+    }
+    # gate lines, m2, across the whole row at both ends of the fingers
+    foreach side {-1 1} {
+        set y [expr {$row + $side * $p_gate}]
+        rect m2 [expr {-$edge + 0.9}] [expr {$y - 0.1}] [expr {$edge - 0.9}] [expr {$y + 0.1}]
+    }
+}
+# guard rings to vdd: outer parts at the spines, the diode through its neighbours
+foreach row [list $row1 $row2] {
+    foreach side {-1 1} {
+        set x [expr {$side * $edge}]
+        rect m1 [expr {min($x - $side * 0.45, $x + $side * 0.6)}] [expr {$row - 0.5}] [expr {max($x - $side * 0.45, $x + $side * 0.6)}] [expr {$row + 0.5}]
+        centred via1 [expr {$x + $side * 0.3}] $row 0.4 0.4
+        rect m2 [expr {min($x, $x + $side * 1.2)}] [expr {$row - 0.4}] [expr {max($x, $x + $side * 1.2)}] [expr {$row + 0.4}]
+        centred via2 [expr {$x + $side * 0.9}] $row 0.4 0.4
+    }
+}
+foreach side {-1 1} {
+    set a [expr {$side * ($diode_half - 0.45)}]
+    set b [expr {$side * ($diode_half + 1.5 + 0.45)}]
+    rect m1 [expr {min($a, $b)}] [expr {$row1 - 0.5}] [expr {max($a, $b)}] [expr {$row1 + 0.5}]
+}
+
+# diode drain bar to its gate line
+rect m3 -0.3 [expr {$row1 + 3.6}] 0.3 [expr {$row1 + $p_gate + 0.2}]
+centred via2 0 [expr {$row1 + $p_gate}] 0.4 0.2
+
+# vdd spines at both sides, tap straps in m4 at the inner ends of the parts
+foreach side {-1 1} {
+    set x [expr {$side * ($edge + 0.6)}]
+    rect m3 [expr {$x - 0.6}] [expr {$row1 - 4.3}] [expr {$x + 0.6}] [expr {$row2 + 4.3}]
+    set x [expr {$side * ($part_x - $part_half + 1.5)}]
+    rect m4 [expr {$x - 0.6}] [expr {$row1 - 1.2 - 0.6}] [expr {$x + 0.6}] [expr {$row2 + $p_half + 2.0}]
+    foreach y [list [expr {$row1 - 1.2}] [expr {$row2 - 1.2}] [expr {$row2 + 3.6}]] {
+        centred via3 $x $y 0.8 0.8
+    }
+}
+set tap_x [expr {$part_x - $part_half + 1.5}]
+set tap_y [expr {$row2 + $p_half + 1.4}]
+rect m4 [expr {-$tap_x - 0.6}] [expr {$tap_y - 0.6}] [expr {$tap_x + 0.6}] [expr {$tap_y + 0.6}]
+pin tap m4 0 $tap_y
+pin vdd m3 [expr {-$edge - 0.6}] [expr {$row2 + 3.0}]
+
+# source_gate: gate lines of both rows and the sink's drain, m4 at the right
+set gate_x [expr {$part_x + 4.0}]
+foreach y [list [expr {$row1 - $p_gate}] [expr {$row1 + $p_gate}] [expr {$row2 - $p_gate}] [expr {$row2 + $p_gate}]] {
+    centred via2 [expr {$gate_x - 0.5}] $y 0.4 0.2
+    rect m3 [expr {$gate_x - 0.8}] [expr {$y - 0.2}] [expr {$gate_x + 0.8}] [expr {$y + 0.2}]
+    centred via3 [expr {$gate_x + 0.45}] $y 0.4 0.2
+}
+rect m4 [expr {$gate_x + 0.05}] [expr {$tail_y - 0.4}] [expr {$gate_x + 0.85}] [expr {$row2 + $p_gate + 0.3}]
+centred via2 $sink_d [expr {$tail_y + 0.5}] 0.2 0.6
+rect m3 [expr {$sink_d - 0.3}] [expr {$tail_y + 0.1}] [expr {$sink_d + 0.3}] [expr {$tail_y + 2.2}]
+centred via3 $sink_d [expr {$tail_y + 1.9}] 0.4 0.4
+rect m4 [expr {$sink_d - 0.3}] [expr {$tail_y + 1.5}] [expr {$gate_x + 0.85}] [expr {$tail_y + 2.3}]
+
+# inner nets named for the extraction
+box values -3.6um 0um -3.6um 0um
+label pair_source c m3
+box values [expr {$gate_x + 0.45}]um [expr {$tail_y + 5.0}]um [expr {$gate_x + 0.45}]um [expr {$tail_y + 5.0}]um
+label source_gate c m4
+
+# vss pin on the pair's tap ring
+pin vss m1 0 [expr {-$ring_y - $ring_width / 2}]
+
+select top cell
+puts "oscillator bounding box (um): [box values]"
+save oscillator
+writeall force
+gds write oscillator_magic.gds
+quit -noprompt
