@@ -11,7 +11,7 @@ set map [dict get $prepared map]
 set dfl [dict get $prepared fit dfl_hz]
 
 # Vtune ends, judged against the pin range
-set ends [bench::ends $map $dfl]
+set ends [bench::ends $map $dfl [dict get $prepared fit reach]]
 
 # One record for both ends: start from a kick, lock on code 11 at the low end, step the codes,
 # then move to the high end on code 11 and step them again. Settling from enable is the settle

@@ -5,7 +5,7 @@ source [file join $root tcl bench.tcl]
 
 set fref $bench::fref
 set prepared [bench::trim_and_predict]
-set ends [bench::ends [dict get $prepared map] [dict get $prepared fit dfl_hz]]
+set ends [bench::ends [dict get $prepared map] [dict get $prepared fit dfl_hz] [dict get $prepared fit reach]]
 
 # One run a state, from enable low at the operating point. The final phase is taken only from
 # a state that is locked by the end of its record (under 1 deg of drift in its last 5 ns).

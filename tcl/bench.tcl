@@ -356,14 +356,21 @@ proc ::bench::harmonics {times values end} {
     return $result
 }
 
-# Vtune ends where f0 = fref -+ 0.75 dfL: dict low high, each a Vtune or "" where the end
-# falls outside the map or outside 0.05 V to vdd - 0.05 V and so counts as unlocked.
-proc ::bench::ends {map dfl} {
+# Vtune ends where f0 = fref -+ 0.75 dfL, each no further out than reach (dict low high, in Hz,
+# a side missing or 0 sets no bound), the outermost detuning that locked in the prediction on
+# that side: dict low high, each a Vtune or "" where the end falls outside the map or outside
+# 0.05 V to vdd - 0.05 V and so counts as unlocked.
+proc ::bench::ends {map dfl {reach {}}} {
     variable fref
     set vdd [vdd]
     set ends {}
     foreach {name share} {low -0.75 high 0.75} {
-        set target [expr {$fref + $share * $dfl}]
+        set offset [expr {$share * $dfl}]
+        if {[dict exists $reach $name] && [dict get $reach $name] > 0 && abs($offset) > [dict get $reach $name]} {
+            puts "note: the $name end moves in from [format %.1f [expr {abs($offset) / 1e6}]] MHz to [format %.1f [expr {[dict get $reach $name] / 1e6}]] MHz, the outermost locked state of the prediction"
+            set offset [expr {$share < 0 ? -[dict get $reach $name] : [dict get $reach $name]}]
+        }
+        set target [expr {$fref + $offset}]
         dict set ends $name ""
         if {[catch {vtune_for $map $target} vtune]} {
             puts "note: the $name end ([format %.1f [expr {$target / 1e6}]] MHz) lies outside the f0 map, so it counts as unlocked"
@@ -395,13 +402,18 @@ proc ::bench::predict {map} {
     }
     set detunings {}
     set phases {}
-    # A state still pulling in sits within a degree or two of its final phase, which the fit's
-    # 5 deg rms bound absorbs, so the fit takes states that drift under 2 deg in their last 5 ns.
+    # A state still pulling in sits within a few degrees of its final phase, which the fit's
+    # 5 deg rms bound absorbs, so the fit takes states that drift under 4 deg in their last 5 ns.
+    # The reach on each side counts only states that are locked by the lock judgement.
+    set reach {low 0 high 0}
     foreach point [lock_staircase predict $points] {
         lassign $point vtune phase locked drift
-        if {$drift >= 2.0} { continue }
-        lappend detunings [expr {[f0_at $map $vtune] - $fref}]
+        if {$drift >= 4.0} { continue }
+        set detuning [expr {[f0_at $map $vtune] - $fref}]
+        lappend detunings $detuning
         lappend phases $phase
+        set side [expr {$detuning < 0 ? "low" : "high"}]
+        if {$locked && abs($detuning) > [dict get $reach $side]} { dict set reach $side [expr {abs($detuning)}] }
     }
     if {[llength $phases] < 4} {
         error "bench: only [llength $phases] states of the prediction staircase locked"
@@ -414,7 +426,7 @@ proc ::bench::predict {map} {
     figure dfl_mhz [expr {[dict get $fit dfl_hz] / 1e6}]
     figure k [dict get $fit k]
     figure fit_rms_deg [dict get $fit rms_deg]
-    return $fit
+    return [dict merge $fit [dict create reach $reach]]
 }
 
 # Trim, print vcentre and predict the locking range: dict map vcentre fit.

@@ -22,18 +22,35 @@ if {![file isdirectory [file join $installed $kit $models]]} {
 }
 
 # Links every entry of source into target, except the folder on the path that leads to the
-# copies and, in the last folder, the copies themselves.
+# copies and, in the last folder, the copies themselves. ngspice finds a relative .include from
+# the real folder of a linked file, so a file that includes a wrapper (cornerMOShv.lib) would
+# reach the installed one: such files are copied unchanged instead of linked.
 proc link_level {source target path copies} {
     file mkdir $target
     set next [lindex $path 0]
     foreach entry [lsort [glob -nocomplain -tails -directory $source *]] {
         if {$entry eq $next} { continue }
         if {[llength $path] == 0 && $entry in $copies} { continue }
+        if {[llength $path] == 0 && [includes_any [file join $source $entry] $copies]} {
+            file copy [file join $source $entry] [file join $target $entry]
+            continue
+        }
         file link -symbolic [file join $target $entry] [file join $source $entry]
     }
     if {[llength $path] > 0} {
         link_level [file join $source $next] [file join $target $next] [lrange $path 1 end] $copies
     }
+}
+
+proc includes_any {path names} {
+    if {![file isfile $path]} { return 0 }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    foreach name $names {
+        if {[regexp -line "^\\s*\\.include\\s+\\S*[string map {. \\.} $name]" $text]} { return 1 }
+    }
+    return 0
 }
 
 set temporary $overlay.partial

@@ -59,6 +59,21 @@ test ends-outside {an end below 0.05 V counts as unlocked and the other end stay
     list [dict get $ends low] [format %.4f [dict get $ends high]]
 } -output {*counts as unlocked*} -match glob -result {{} 0.5850}
 
+test ends-reach-low {a low reach of 50 MHz pulls the low end in from 75 MHz and leaves the high end} -body {
+    set ends [bench::ends $gentle_map 100e6 {low 50e6 high 0}]
+    list [format %.4f [dict get $ends low]] [format %.4f [dict get $ends high]]
+} -output {*low end moves in*} -match glob -result {0.4750 0.7997}
+
+test ends-reach-high {a high reach of 50 MHz pulls the high end in, the other order} -body {
+    set ends [bench::ends $gentle_map 100e6 {low 0 high 50e6}]
+    list [format %.4f [dict get $ends low]] [format %.4f [dict get $ends high]]
+} -output {*high end moves in*} -match glob -result {0.4003 0.7250}
+
+test ends-reach-wider {a reach beyond 0.75 dfL changes nothing} -body {
+    set ends [bench::ends $gentle_map 100e6 {low 90e6 high 90e6}]
+    list [format %.4f [dict get $ends low]] [format %.4f [dict get $ends high]]
+} -output {*} -match glob -result {0.4003 0.7997}
+
 test ends-off-map {an end beyond the map counts as unlocked} -body {
     set ends [bench::ends $gentle_map 500e6]
     list [dict get $ends low] [dict get $ends high]

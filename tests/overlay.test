@@ -82,9 +82,14 @@ test overlay-builds {the overlay of the installed kit builds} -body {
     list $built
 } -result 0
 
-test overlay-two-copies {only the two varactor wrappers are files; everything else is a link} -body {
+test overlay-copies {the two wrappers and the corner file that includes them are files; everything else is a link} -body {
     real_files $overlay
-} -result [lsort [lmap name $patched {file join $models $name}]]
+} -result [lsort [lmap name [concat $patched cornerMOShv.lib] {file join $models $name}]]
+
+test overlay-corner-file-unchanged {the copied corner file equals the installed one} -body {
+    string equal [join [lines_of [file join $installed $models cornerMOShv.lib]] \n] \
+        [join [lines_of [file join $overlay $models cornerMOShv.lib]] \n]
+} -result 1
 
 test overlay-links-point-home {each link points to the same path in the installed kit} -body {
     set wrong {}
@@ -110,6 +115,40 @@ test overlay-one-line-each {each copy differs from the installed file in exactly
 test overlay-kit-untouched {the installed wrappers still lack tlevc} -body {
     lmap name $patched { regexp {tlevc} [join [lines_of [file join $installed $models $name]] \n] }
 } -result {0 0}
+
+# one varactor at 105 C: the installed wrapper stops, the overlay's runs
+proc hot_varactor {root} {
+    set folder [file join $::scratch hot_[file tail [file dirname $root]]_[file tail $root]]
+    file mkdir $folder
+    set deck [file join $folder hot.sp]
+    spill $deck "* varactor at 105 C
+.lib $root/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.temp 105
+Xvaractor gate well gate 0 sg13_hv_svaricap w=9.74u l=0.8u Nx=9
+Vgate gate 0 sin(0.6 0.4 5.8e9)
+Vwell well 0 0.8
+.control
+set num_threads=1
+tran 1p 2n
+print v(gate)\[100\]
+.endc
+.end
+"
+    set init [open [file join $folder .spiceinit] w]
+    foreach osdi [lsort [glob -nocomplain $root/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi]] { puts $init "osdi $osdi" }
+    close $init
+    set ::env(SPICE_USERINIT_DIR) $folder
+    catch {exec ngspice -b $deck 2>@1} output
+    list [regexp {Timestep too small} $output] [regexp {v\(gate\)\[100\] = } $output]
+}
+
+test overlay-hot-installed {the installed varactor stops a transient at 105 C} -body {
+    hot_varactor $installed
+} -result {1 0}
+
+test overlay-hot-overlay {the overlay's varactor runs it} -body {
+    hot_varactor $overlay
+} -result {0 1}
 
 test overlay-no-card {a wrapper without the card fails and leaves no overlay} -body {
     fake_kit [file join $scratch none] 0
