@@ -44,14 +44,17 @@ pins in a different order than its labels suggest, see
 Injector
 --------
 
-The reference drives a 40 um common-source NMOS on tank_p through 1 pF; an
-identical device on tank_n is a dummy with its gate at AC ground, so both
-tank sides carry the same load. Each source sits on its own 1.5 mA sink with
-2 pF of bypass, so the DC current does not move when the reference is
-applied (the sink fixes it), and the lock centre stays where the
-free-running trim put it. The gates are biased through 5 kohm from a replica
-of the injector at 1/30 scale whose source stands on 3.4 kohm, which holds
-the sinks' drains near 0.15 V, clear of the tank's trough.
+The reference drives a 40 um common-source NMOS on tank_p through 1 pF of
+cap_cmim; an identical device on tank_n is a dummy with its gate at AC
+ground, so both tank sides carry the same load. Each source sits on its own
+1.5 mA sink (30 um / 0.5 um, 30 units of bias_n) with 1.9 pF of bypass, so
+the DC current does not move when the reference is applied (the sink fixes
+it), and the lock centre stays where the free-running trim put it. The gates
+are biased through 2.6 kohm of rppd from a replica of the injector at 0.267
+scale (10.67 um), whose source stands on 425 ohm and whose drain is fed by a
+400 uA PMOS source (eight units of bias_p). These values are read from the
+netlist; the first cut's note on the injector's triode region is in
+``failures/injector_triode.rst``.
 
 Locking law
 -----------
@@ -73,14 +76,50 @@ through 100 ohm and the logic pins through 100 ohm with 50 ps edges, and
 takes its supply from {vdd}. The command benches (``benches/*.tcl``) share
 ``tcl/bench.tcl`` and the measurement library ``tcl/measure.tcl``.
 
-The trim maps f0 over a Vtune staircase in one transient (0.1 V steps over
-the pin range, then 0.03 V steps around the crossing) and interpolates
-vcentre where f0 = 5.8 GHz. The prediction locks a first staircase at
--+0.25 of a 130 MHz guess, takes the phase slope at the centre, and aims a
-second staircase at 0.5, 0.75 and 0.95 of 1 / slope on each side, the least
-dfL that the slope allows. Locked states of both staircases are fitted with
-the law for dfL, k and the phase offset. The Vtune ends are placed where the
-mapped f0 is 5.8 GHz -+ 0.75 dfL.
+The trim maps the free-running f0 over a Vtune staircase of eight points
+spread evenly over the pin range (0.05 V to vdd - 0.05 V), 5 ns a point in
+one transient, and reads vcentre where f0 = 5.8 GHz. Between the points the
+map is a parabola through the bracketing pair and its nearer neighbour.
+Against a map on a grid twice as fine it errs by at most 1.8 MHz (lock bench
+trim at tt on the first cut's circuit), and the vcentre of the eight-point map
+was within 0.3 mV of a twelve-point one.
+
+The prediction locks a staircase at detunings of 40, 80, 115 and 150 MHz on
+each side of the reference, read off the map, and fits the strong-injection
+law to the states that lock. Each side walks outward from 40 MHz, so
+that every state pulls in from a locked neighbour, and each state holds
+12 to 14 ns. The fit takes the states that drift less than 4 degrees over their last 5 ns, because a state still pulling in lies within a few degrees of its final phase. For a locking range of 90 to 250 MHz a side
+this always leaves a locked state beyond 45 degrees on each side, which is
+what separates dfL from k; the states beyond the edge are dropped. The
+Vtune ends are placed where the mapped f0 is 5.8 GHz -+ 0.75 dfL, but
+never further out on a side than the outermost state of the prediction that
+locked by the lock criterion. Where the locked range is off-centre or the
+law does not fit the edges, the end on that side keeps a state that is
+known to lock.
+
+The lock bench then runs one record for both ends: code 11 at the low end
+(26 ns from a kick), the other three codes 7 ns each, a move to the high end
+on code 11 (26 ns), and the three codes again. Each state is judged over its
+last 5 ns, and the phase, the output power and the second and third
+harmonics of out_p are taken over its last 3 ns. Trim, prediction and ends
+add up to 249 ns of simulated time at most.
+
+The range bench trims and then bisects each edge of the locking range at
+vcentre inside a bracket from 40 MHz to 296 MHz off the reference. Each
+probe is a 30 ns run from a kick with the reference at the probe's
+frequency. Seven probes bring the 256 MHz bracket to 2 MHz, and an eighth
+confirms an end of the bracket that no probe has judged, so a side of the
+range under 40 MHz or beyond 296 MHz stops the bench instead of giving a
+false figure.
+
+The settle bench trims and predicts like the lock bench and then runs each
+state from enable low at the operating point, with enable rising at 2 ns
+and the record ending at 34 ns. The phase of out_p against the reference is
+tracked period by period. The final phase is taken only from a state that
+is locked by the lock criterion over the last 5 ns of its record, and a
+state that is not locked by then gives no time. The settling time is the
+last time the phase is more than 5 degrees from the final value, counted
+from enable.
 
 A state is locked when its phase against the reference drifts less than
 1 degree over the last 5 ns. A bench prints no phase or power for an
@@ -89,6 +128,6 @@ or a trim that does not converge stops the bench with a non-zero exit.
 
 Free-running starts where the start itself is under test (the startup
 bench) are seeded with a differential charge on the tank of kT/C size,
-60 uV on 1.26 pF a side. Trims start from a large kick (0.3 V a side)
-instead, because they only need a running oscillator. Steps are at most
-5 ps.
+60 uV on 1.26 pF a side. Trims, prediction, probes and the lock bench's
+ends start from a large kick (0.3 V a side) instead, because they only need
+a running oscillator. Steps are at most 5 ps.

@@ -168,3 +168,130 @@ Cases of the second review
        confirmed.
      - ``tests/measure.test`` (small-detuning record refused); lock and range
        benches print ``dfl_mhz``, ``k`` and ``fit_rms_deg``.
+
+Findings of the first-cut review
+--------------------------------
+
+The first cut was read as at a design review, with an operating point of the
+whole circuit at the four corners and locked transients. Run A below is
+``make check`` on a clean clone of commit 2a01793 (schematic, estimated wire
+loads). Findings that run A shows still failing stay open in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - What we did
+     - Covered by
+   * - 10
+     - The level chain reached -14.8 dBm at tt and -18.8 dBm at
+       ss_1p14V_105C, with 0.067 V on the pair gates where 0.19 to 0.22 V
+       is needed.
+     - blocks output_power
+     - New chain: NMOS polarity switches at the filter's vss level, a
+       two-stage limiter in each path, AC coupled stages with gate bias of
+       1 kohm, shared loads with short bleeds, 5.8 pF DC blocks, a leaner
+       buffer and a 400 ohm filter (``chain.rst``). The limiter stages stay
+       linear with a gain of 1.3 to 1.6 each (``failures/chain_limiter_gain.rst``).
+     - lock bench in run A: -12.8 dBm at tt, -8.8 dBm at ff_1p26V_m40C,
+       -15.6 dBm at ss_1p14V_m40C and -18.8 dBm at ss_1p14V_105C. Open.
+   * - 11
+     - The injector's sinks and driven device run in triode.
+     - weakens injection, moves the lock centre
+     - Not changed in this cut. A redesign (NMOS tail under the pair,
+       80 um injector devices, 224 um sinks at 1.2 mA) was tried in a
+       separate tree and gave k of 0.26 to 0.36 at three corners, but its
+       start-up, hot corner and bias settling were not verified, so it is
+       not merged.
+     - Open (``signoff/pending``: headroom).
+   * - 12
+     - PMOS bias units are too dense, so references fed from bias_p run in
+       triode.
+     - chain gain follows vdd
+     - The new chain no longer mirrors from bias_p. Its references are made
+       from bias_n sinks into wide local PMOS diodes. The bias block and
+       injector still use the old units.
+     - ``benches/blocks/chain.sp`` prints every chain device's margin to the
+       model's vdss (``chain.rst``). Open for bias block and injector.
+   * - 13
+     - The settling figure was the bench window's ceiling.
+     - settling row of unknown size
+     - The settle bench takes the final phase only from a state that is
+       locked (under 1 deg of drift over the last 5 ns) and gives no time
+       otherwise.
+     - ``tests/settle.test`` (a record settling at 32 ns reads 32 ns, an
+       exponential settling reads 12.4 ns, a slow drift is refused). In
+       run A no state is locked within its 34 ns record at any corner,
+       because the chain's gate-bias taps take 22 to 23 ns after enable
+       (``failures/chain_bias_settling.rst``). Open.
+   * - 14
+     - The chain block bench did not stand for the circuit.
+     - false headroom table
+     - ``chain.sp`` is driven by the tank level that the lock bench reports
+       at each corner and takes margins from the model's vdss.
+     - ``chain.rst`` compares the block bench's out_p with the lock bench's:
+       -13.8 against -12.7 dBm at tt and -18.0 against -18.8 dBm at
+       ss_1p14V_105C, explained by the bias block's unit current.
+   * - 15
+     - Every transient at ss_1p14V_105C stopped in the kit's varactor
+       model.
+     - no row could be signed at the hot corner
+     - Kit overlay under ``build/pdk`` (``failures/varactor_hot_model.rst``).
+     - ``tests/overlay.test``; in run A every bench runs at ss_1p14V_105C.
+       Closed.
+   * - 16
+     - The span at ff_1p26V_m40C had 1 deg of margin, with a fitted k of
+       0.05.
+     - vtune_span
+     - The prediction now reaches 150 MHz on each side, which separates dfL
+       from k (the old points inside 0.95 of the least dfL gave k of 0.05
+       to 0.18); the injector itself is unchanged.
+     - lock bench in run A (k and span at every corner and sample).
+   * - 17
+     - The range bench ran past its time-out.
+     - no locking-range figure
+     - Bisection of each edge inside a fixed 256 MHz bracket, to 2 MHz, at
+       most 8 probes an edge.
+     - ``tests/measure.test`` (dfL = 105 MHz record gives 210 +-2 MHz, an
+       off-centre range, edges outside the bracket fail); range bench in run
+       A: a figure at every corner, at most 15 probes and 466 ns a run.
+       Closed.
+   * - 18
+     - The whole sign-off took 43 minutes.
+     - CI's 30-minute aim
+     - Lock bench at most 250 ns a run (one map of eight points, one
+       prediction staircase, one record for both ends), range and settle
+       within their budgets. No step or tolerance was changed.
+     - run A's time in the README. 
+   * - 19
+     - A single limiter stage cannot reach its levels.
+     - output_power
+     - Tapered two-stage limiter behind the switches.
+     - ``chain.sp`` level table at every corner (``chain.rst``). The levels
+       still fall short; open with finding 10.
+   * - 20
+     - The power budget did not hold with the limiters.
+     - supply_power
+     - Buffer cut to 3.4 mA; the chain stays within the budget.
+     - supply_power in run A: 34.4 mW at tt. Closed.
+   * - 21
+     - The budgeted injector cannot make k = 0.37.
+     - locking_range, vtune_span at ff
+     - Not changed in this cut (see finding 11).
+     - lock bench's fitted k in run A; range bench width at every corner.
+   * - 22
+     - The time budget assumed perfect packing.
+     - CI's 30 minutes
+     - Budget as CPU time over 8 and the longest run.
+     - run A's wall and CPU time in the README.
+   * - 23
+     - A long-channel bleed adds more capacitance than its resistance
+       saves.
+     - output_power at ss_1p14V_105C
+     - Short 176 um bleeds under 250 ohm loads.
+     - ``chain.sp`` prints the output node's impedance: 30.2 to 31.7 ohm
+       with the 50 ohm load over the corners.
