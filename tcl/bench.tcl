@@ -252,13 +252,17 @@ proc ::bench::interpolate {map from to x} {
 # Vtune at which the mapped f0 equals target, solved on the same parabolas as f0_at by 40
 # bisections of the bracketing segment, so that f0_at gives the target back.
 proc ::bench::vtune_for {map target} {
-    if {[interpolate $map 1 0 $target] eq ""} {
-        error "bench: f0 never crosses [format %.4g [expr {$target / 1e9}]] GHz between [lindex $map 0 0] V and [lindex $map end 0] V"
-    }
+    set found 0
     foreach previous [lrange $map 0 end-1] point [lrange $map 1 end] {
         lassign $previous low f_low
         lassign $point high f_high
-        if {($f_low - $target) * ($f_high - $target) <= 0 && $f_low != $f_high} { break }
+        if {($f_low - $target) * ($f_high - $target) <= 0 && $f_low != $f_high} {
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
+        error "bench: f0 never crosses [format %.4g [expr {$target / 1e9}]] GHz between [lindex $map 0 0] V and [lindex $map end 0] V"
     }
     set rising [expr {$f_high > $f_low}]
     for {set i 0} {$i < 40} {incr i} {
@@ -416,7 +420,7 @@ proc ::bench::predict {map} {
         if {$locked && abs($detuning) > [dict get $reach $side]} { dict set reach $side [expr {abs($detuning)}] }
     }
     if {[llength $phases] < 4} {
-        error "bench: only [llength $phases] states of the prediction staircase locked"
+        error "bench: only [llength $phases] states of the prediction staircase drift under 4 deg, too few to fit"
     }
 
     set fit [::measure::fit_lock $detunings $phases]

@@ -1,6 +1,7 @@
 # Each block's shortest bench at the crossings outside the sign-off corners:
 #   tclsh benches/blocks/crossings.tcl JOBS
-# Logs go to build/crossings, one a deck and corner; a run that fails is listed, never dropped.
+# Logs go to build/crossings, one a deck and corner; a run that fails is listed, never dropped,
+# and any failure makes the exit status non-zero.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set corners {ff_1p14V_105C ss_1p26V_m40C ff_res_wcs ss_res_bcs}
 # deck, and whether it needs every leaf netlist
@@ -27,43 +28,39 @@ foreach corner $corners {
     }
 }
 
-# a pool of tclsh children, each one run of run.tcl
-set running {}
+# A pool of run.tcl children on pipes, so that closing each one returns its exit status.
+set next 0
+set active 0
 set results {}
-proc start {item} {
-    global root folder running
-    lassign $item deck whole corner
+proc start {} {
+    global root folder queue next active
+    if {$next >= [llength $queue]} { return }
+    lassign [lindex $queue $next] deck whole corner
+    incr next
     set log [file join $folder "[file rootname [file tail $deck]]_$corner.log"]
     set command [list [info nameofexecutable] [file join $root benches blocks run.tcl]]
     if {$whole} { lappend command -cells }
     lappend command [file join $root $deck] $corner
-    set pid [exec {*}$command > $log 2>@1 &]
-    dict set running $pid [list $deck $corner $log]
+    set channel [open |[concat $command [list 2>@1]] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list finish $channel [open $log w] $deck $corner $log]
+    incr active
 }
 
-proc reap {} {
-    global running results
-    while 1 {
-        foreach pid [dict keys $running] {
-            if {[catch {exec kill -0 $pid}]} {
-                lassign [dict get $running $pid] deck corner log
-                dict unset running $pid
-                set text [read [set handle [open $log r]]]
-                close $handle
-                set verdict [expr {[regexp -line {^ngspice (failed|reported a failure)} $text] ? "FAILED" : "ran"}]
-                lappend results [list $deck $corner $verdict $log]
-                return
-            }
-        }
-        after 2000
-    }
+proc finish {channel output deck corner log} {
+    global results active
+    puts -nonewline $output [read $channel]
+    if {![eof $channel]} { return }
+    close $output
+    fconfigure $channel -blocking 1
+    set verdict [expr {[catch {close $channel}] ? "FAILED" : "ran"}]
+    lappend results [list $deck $corner $verdict $log]
+    incr active -1
+    start
 }
 
-foreach item $queue {
-    if {[dict size $running] >= $jobs} { reap }
-    start $item
-}
-while {[dict size $running] > 0} { reap }
+for {set i 0} {$i < $jobs} {incr i} { start }
+while {$active > 0} { vwait active }
 
 set failed 0
 foreach result [lsort -index 0 $results] {
@@ -71,4 +68,5 @@ foreach result [lsort -index 0 $results] {
     puts [format "%-34s %-15s %-7s %s" [file tail $deck] $corner $verdict [file tail $log]]
     if {$verdict ne "ran"} { incr failed }
 }
-puts "[llength $results] runs, $failed failed to run; figures are in each log"
+puts "[llength $results] runs, $failed failed; figures are in each log"
+exit [expr {$failed > 0}]

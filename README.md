@@ -141,6 +141,10 @@ print ngspice's own analysis time as `analysis_s` and `analysis_s_per_ns`.
 | startup | 4 | 4 x 30 ns at 5 ps and 4 x 30 ns at 50 ps |
 | noise, leeson | 1 each | short |
 
-Run A took 28 min 55 s of wall time and 198 CPU minutes on 8 cores. The lock
+The whole `.ci/run` (CI=true, empty HOME, a clean clone of commit 2139879
+with shared/ beside it) took 31 min 23 s of wall time and 217 CPU minutes on
+8 cores, so CI is still just over the 30 minutes it aims at; run A (`make
+check` alone on a clean clone, on a quieter machine) took 28 min 55 s and
+198 CPU minutes. The lock
 bench ran at 1.0 to 2.3 s of ngspice analysis per simulated ns, depending on
 how many runs shared the cores.
