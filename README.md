@@ -141,10 +141,11 @@ print ngspice's own analysis time as `analysis_s` and `analysis_s_per_ns`.
 | startup | 4 | 4 x 30 ns at 5 ps and 4 x 30 ns at 50 ps |
 | noise, leeson | 1 each | short |
 
-The whole `.ci/run` (CI=true, empty HOME, a clean clone of commit 2139879
-with shared/ beside it) took 31 min 23 s of wall time and 217 CPU minutes on
-8 cores, so CI is still just over the 30 minutes it aims at; run A (`make
-check` alone on a clean clone, on a quieter machine) took 28 min 55 s and
-198 CPU minutes. The lock
+The whole `.ci/run` (CI=true, empty HOME, a clean clone of commit 1a78e24
+with shared/ beside it) took 35 min 46 s of wall time and 243 CPU minutes
+on 8 cores, over the 30 minutes that CI aims at. The same script on commit
+2139879 took 31 min 23 s and 217 CPU minutes, and run A (`make check` alone)
+28 min 55 s and 198 CPU minutes, so the CPU time of the ngspice runs
+varies by about a fifth from run to run on this machine. The lock
 bench ran at 1.0 to 2.3 s of ngspice analysis per simulated ns, depending on
 how many runs shared the cores.
