@@ -19,38 +19,22 @@ proc ::bench::env {name} {
 
 proc ::bench::vdd {} { return [expr {double([env SIGNOFF_VDD])}] }
 
-# One ngspice run: the deck text goes between the includes and the control block.
-# Saves the listed vectors with wrdata and returns them as a dict.
-proc ::bench::run {tag body stop_ns vectors} {
+# Deck lines up to the circuit body: the corner, the cells and the top level.
+proc ::bench::preamble {tag} {
     variable root
-    variable count
-    variable analysis_seconds
-    variable simulated_ns
-    incr count
-    set folder [env SIGNOFF_DIR]
-    set deck [file join $folder "$tag.sp"]
-    set data [file join $folder "$tag.txt"]
-    set log [file join $folder "$tag.log"]
-    file delete -force $data
-
-    set lines [list "* $tag" \
+    return [list "* $tag" \
         ".include [env SIGNOFF_HEADER]" \
         ".include [env SIGNOFF_NETLIST]" \
         ".include $root/spice/coil.spice" \
         ".include $root/spice/wire_loads.spice" \
-        ".include $root/spice/phase_shifter.spice" \
-        $body \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option method=gear reltol=1e-4" \
-        "save [join $vectors]" \
-        "tran 1p ${stop_ns}n 0 5p" \
-        "rusage all" \
-        "wrdata $data [join $vectors]" \
-        ".endc" \
-        ".end"]
+        ".include $root/spice/phase_shifter.spice"]
+}
+
+# Writes the deck tag.sp in the run folder, runs ngspice on it and returns its log.
+proc ::bench::execute {tag lines} {
+    set folder [env SIGNOFF_DIR]
+    set deck [file join $folder "$tag.sp"]
+    set log [file join $folder "$tag.log"]
     set handle [open $deck w]
     puts $handle [join $lines \n]
     close $handle
@@ -64,12 +48,80 @@ proc ::bench::run {tag body stop_ns vectors} {
             error "bench: ngspice reported a failure on $tag ([string trim $pattern]); see $log"
         }
     }
+    return $text
+}
+
+# One ngspice transient: the deck text goes between the includes and the control block.
+# Saves the listed vectors with wrdata and returns them as a dict.
+proc ::bench::run {tag body stop_ns vectors {step 5p}} {
+    variable count
+    variable analysis_seconds
+    variable simulated_ns
+    incr count
+    set data [file join [env SIGNOFF_DIR] "$tag.txt"]
+    file delete -force $data
+
+    set lines [concat [preamble $tag] [list $body \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option method=gear reltol=1e-4" \
+        "save [join $vectors]" \
+        "tran 1p ${stop_ns}n 0 $step" \
+        "rusage all" \
+        "wrdata $data [join $vectors]" \
+        ".endc" \
+        ".end"]]
+    set text [execute $tag $lines]
     if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $text - seconds]} {
-        error "bench: ngspice gave no analysis time for $tag; see $log"
+        error "bench: ngspice gave no analysis time for $tag; see [file join [env SIGNOFF_DIR] $tag.log]"
     }
     set analysis_seconds [expr {$analysis_seconds + $seconds}]
     set simulated_ns [expr {$simulated_ns + $stop_ns}]
     return [drop_repeated_times [::measure::read_table $data]]
+}
+
+# Operating point, then the tank's differential admittance from 4 to 8 GHz through a 1 A AC
+# probe between its sides. Each query is a device parameter at the operating point:
+# dict queries {query value ...} table {frequency conductance susceptance}.
+proc ::bench::tank_admittance {tag body queries} {
+    variable count
+    incr count
+    set data [file join [env SIGNOFF_DIR] "$tag.txt"]
+    file delete -force $data
+
+    set lines [concat [preamble $tag] [list $body \
+        "Iprobe xdut.tank_n xdut.tank_p dc 0 ac 1" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option method=gear reltol=1e-4" \
+        "op"]]
+    foreach query $queries { lappend lines "print $query" }
+    lappend lines "ac lin 161 4g 8g" \
+        "let admittance = 1 / (v(xdut.tank_p) - v(xdut.tank_n))" \
+        "let conductance = real(admittance)" \
+        "let susceptance = imag(admittance)" \
+        "wrdata $data conductance susceptance" \
+        ".endc" \
+        ".end"
+    set text [execute $tag $lines]
+
+    set printed {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\S+) = (\S+)\s*$} $line - name value]} { dict set printed $name $value }
+    }
+    set values {}
+    foreach query $queries {
+        if {![dict exists $printed $query]} {
+            error "bench: ngspice printed no value for $query on $tag"
+        }
+        ::measure::check_number $query [dict get $printed $query]
+        dict set values $query [dict get $printed $query]
+    }
+    return [dict create queries $values table [::measure::read_table $data]]
 }
 
 # Runs, simulated time and ngspice's own analysis time of this bench, as figures.
@@ -412,8 +464,9 @@ proc ::bench::predict {map} {
     set reach {low 0 high 0}
     foreach point [lock_staircase predict $points] {
         lassign $point vtune phase locked drift
-        if {$drift >= 4.0} { continue }
         set detuning [expr {[f0_at $map $vtune] - $fref}]
+        puts [format "note: prediction at %+.0f MHz: phase %.2f deg, drift %.2f deg, %s" [expr {$detuning / 1e6}] $phase $drift [expr {$locked ? "locked" : "not locked"}]]
+        if {$drift >= 4.0} { continue }
         lappend detunings $detuning
         lappend phases $phase
         set side [expr {$detuning < 0 ? "low" : "high"}]

@@ -739,3 +739,48 @@ proc ::measure::mean {times values} {
     }
     return [expr {$area / ([lindex $times end] - [lindex $times 0])}]
 }
+
+# Start-up margin
+
+# Small-signal start-up margin of a cross-coupled pair from an AC sweep of the tank's
+# differential admittance at the operating point, pair included, and the transconductance gm of
+# one pair device. The parallel resonance is where the susceptance rises through zero. There the
+# pair adds -gm/2 to the tank's own conductance, so the loss is the measured conductance plus
+# gm/2 and the margin is gm/2 over that loss: dict frequency_hz conductance_s loss_s margin.
+proc ::measure::startup_margin {frequencies conductances susceptances gm} {
+    check_numbers frequencies $frequencies 2
+    check_numbers conductances $conductances 2
+    check_numbers susceptances $susceptances 2
+    if {[llength $conductances] != [llength $frequencies] || [llength $susceptances] != [llength $frequencies]} {
+        error "frequencies, conductances and susceptances differ in length"
+    }
+    check_positive "transconductance" $gm
+    set previous [lindex $frequencies 0]
+    foreach frequency [lrange $frequencies 1 end] {
+        if {$frequency <= $previous} { error "frequencies do not increase at $frequency" }
+        set previous $frequency
+    }
+
+    set count [llength $frequencies]
+    for {set index 0} {$index + 1 < $count} {incr index} {
+        set b0 [lindex $susceptances $index]
+        set b1 [lindex $susceptances [expr {$index + 1}]]
+        if {$b0 < 0 && $b1 >= 0} { break }
+    }
+    if {$index + 1 >= $count} {
+        error "no parallel resonance in the sweep: the susceptance never rises through zero"
+    }
+
+    set share [expr {-$b0 / ($b1 - $b0)}]
+    set f0 [lindex $frequencies $index]
+    set f1 [lindex $frequencies [expr {$index + 1}]]
+    set g0 [lindex $conductances $index]
+    set g1 [lindex $conductances [expr {$index + 1}]]
+    set frequency [expr {$f0 + $share * ($f1 - $f0)}]
+    set conductance [expr {$g0 + $share * ($g1 - $g0)}]
+    set loss [expr {$conductance + $gm / 2.0}]
+    if {$loss <= 0} {
+        error "the tank conductance [format %.3g $conductance] S is below -gm/2, so the sweep and gm do not belong together"
+    }
+    return [dict create frequency_hz $frequency conductance_s $conductance loss_s $loss margin [expr {$gm / 2.0 / $loss}]]
+}

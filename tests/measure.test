@@ -528,4 +528,56 @@ test spread_db-3 {garbled value} -body {
     measure::spread_db {-4.5 -5.7 n/a}
 } -returnCodes error -match glob -result {*not a number*}
 
+# tank of 1.2 nH and 630 fF (5.788 GHz) with 400 ohm of loss (2.5 mS), and a pair of gm = 15 mS a device
+proc tank_sweep {{sign 1}} {
+    set pi [expr {acos(-1.0)}]
+    set frequencies {}
+    set conductances {}
+    set susceptances {}
+    for {set i 0} {$i <= 80} {incr i} {
+        set f [expr {4e9 + $i * 50e6}]
+        set w [expr {2 * $pi * $f}]
+        lappend frequencies $f
+        lappend conductances [expr {$sign * (1 / 400.0 - 7.5e-3)}]
+        lappend susceptances [expr {$sign * ($w * 630e-15 - 1 / ($w * 1.2e-9))}]
+    }
+    return [list $frequencies $conductances $susceptances]
+}
+
+test startup_margin-1 {known tank: margin 3 at 5.788 GHz} -body {
+    lassign [tank_sweep] f g b
+    set result [measure::startup_margin $f $g $b 15e-3]
+    list [format %.3f [dict get $result margin]] [format %.3f [expr {[dict get $result frequency_hz] / 1e9}]] \
+        [format %.2f [expr {[dict get $result loss_s] * 1e3}]]
+} -result {3.000 5.788 2.50}
+
+test startup_margin-2 {a sweep of reversed sign has no parallel resonance} -body {
+    lassign [tank_sweep -1] f g b
+    measure::startup_margin $f $g $b 15e-3
+} -returnCodes error -match glob -result {no parallel resonance*}
+
+test startup_margin-3 {gm too small for the measured conductance} -body {
+    lassign [tank_sweep] f g b
+    measure::startup_margin $f $g $b 8e-3
+} -returnCodes error -match glob -result {*do not belong together}
+
+test startup_margin-4 {garbled entry} -body {
+    lassign [tank_sweep] f g b
+    measure::startup_margin $f [lreplace $g 3 3 nan] $b 15e-3
+} -returnCodes error -match glob -result {*not a number*}
+
+test startup_margin-5 {lists of unequal length} -body {
+    lassign [tank_sweep] f g b
+    measure::startup_margin $f [lrange $g 1 end] $b 15e-3
+} -returnCodes error -match glob -result {*differ in length}
+
+test startup_margin-6 {no transconductance} -body {
+    lassign [tank_sweep] f g b
+    measure::startup_margin $f $g $b 0
+} -returnCodes error -match glob -result {transconductance must be positive*}
+
+test startup_margin-7 {empty sweep} -body {
+    measure::startup_margin {} {} {} 15e-3
+} -returnCodes error -match glob -result {frequencies needs at least 2*}
+
 cleanupTests

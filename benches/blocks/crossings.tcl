@@ -10,7 +10,7 @@ set decks {
     benches/blocks/bias_settle.sp 0
     benches/blocks/control_table.sp 0
     benches/blocks/chain.sp 0
-    benches/startup.sp 1
+    benches/blocks/oscillator_alone.sp 1
 }
 
 if {[llength $argv] != 1 || ![string is integer -strict [lindex $argv 0]] || [lindex $argv 0] < 1} {
