@@ -131,3 +131,13 @@ bench) are seeded with a differential charge on the tank of kT/C size,
 60 uV on 1.26 pF a side. Trims, prediction, probes and the lock bench's
 ends start from a large kick (0.3 V a side) instead, because they only need
 a running oscillator. Steps are at most 5 ps.
+
+The startup bench also gives each code's small-signal start-up margin. At
+the enabled operating point it reads the gm of both pair devices and sweeps
+the tank's differential admittance from 4 to 8 GHz through a 1 A AC probe.
+Where the susceptance rises through zero the pair contributes -gm/2, so the
+tank's own loss is the measured conductance plus gm/2, and the margin is
+gm/2 over that loss. At tt the pair has 13.5 mS a device against 3.33 mS of
+loss at 5.68 GHz, a margin of 2.03 for every code, because the buffer's
+cascode keeps the selector off the tank (signoff sim startup on commit
+1977420, schematic).

@@ -85,12 +85,14 @@ Findings of the first review
        start is not under test), steps of at most 5 ps.
      - startup bench prints ``started_codes`` at 5 ps and
        ``started_codes_50ps`` at 50 ps. At tt (signoff sim startup) all four
-       codes start at 5 ps and none at 50 ps, and the second CI run shows
-       the same at ss_1p14V_m40C and ff_1p26V_m40C, so the finding holds and
-       every bench keeps its 5 ps limit. The planned run at ss_1p14V_105C cannot be
-       made, because the kit's varactor model stops every transient above
-       52.5 C (``failures/varactor_hot_model.rst``). The start-up margin from
-       the operating point is not printed yet (pending).
+       codes start at 5 ps and none at 50 ps, and run A shows the same at
+       every corner, ss_1p14V_105C included (on the kit overlay), so the
+       finding holds and every bench keeps its 5 ps limit. The bench also
+       prints each code's small-signal start-up margin from the operating
+       point (``margin_11`` to ``margin_10``, ``margin_min``): the pair's
+       gm/2 over the tank's loss at its parallel resonance, from an AC
+       sweep of the tank admittance. At tt it reads 2.03 for every code
+       (signoff sim startup on commit 1977420, schematic).
    * - 7
      - Range probes of 19 ns call states unlocked near the edge, so ff reads
        182 MHz for a true 210 MHz.

@@ -130,7 +130,21 @@ reason.
 
 Every ngspice run uses one thread, a step of at most 5 ps and the tolerance
 of the first cut (gear, reltol 1e-4), and saves only the vectors it
-measures. No step or tolerance was changed in this cut. The command benches
+measures. No step or tolerance was changed in this cut. Three trials of the
+lock bench at tt on commit 1977420 (signoff sim, schematic, no samples) were
+compared with the present settings, while other runs shared the machine, and none was adopted:
+
+| trial | ngspice time | largest phase change | largest power change |
+|---|---|---|---|
+| present settings | 325 s | | |
+| maximum step 10 ps | 355 s | 0.80 deg | 0.006 dB |
+| reltol 1e-3 | 133 s | 5.9 deg | 0.12 dB |
+| KLU in place of Sparse | predict run 179 s against 142 s | not finished | |
+
+The step is set by the tolerance, not by the 5 ps limit, so a longer limit
+saves nothing. The looser tolerance is 2.4 times faster but moves the
+phases by far more than the 0.5 deg allowed, mostly through the trim and the
+ends that follow from it. The command benches
 print ngspice's own analysis time as `analysis_s` and `analysis_s_per_ns`.
 
 | bench | runs | simulated time per run |
@@ -138,7 +152,7 @@ print ngspice's own analysis time as `analysis_s` and `analysis_s_per_ns`.
 | lock | 20 (4 corners, each nominal and 4 mismatch samples) | at most 250 ns (8-point map, one prediction staircase, one record for both ends) |
 | range | 4 | 466 ns at tt (map and 15 probes of 30 ns) |
 | settle | 4 | 426 ns (map, prediction, 8 runs of 34 ns) |
-| startup | 4 | 4 x 30 ns at 5 ps and 4 x 30 ns at 50 ps |
+| startup | 4 | 4 operating points with an AC sweep, 4 x 30 ns at 5 ps and 4 x 30 ns at 50 ps |
 | noise, leeson | 1 each | short |
 
 The whole `.ci/run` (CI=true, empty HOME, a clean clone of commit 1a78e24
