@@ -23,6 +23,13 @@ Iprobe xdut.tank_n xdut.tank_p dc 0 ac 1 pwl(0 0 0.2n 0 0.201n 1.5m 0.3n 1.5m 0.
 set num_threads=1
 option method=gear reltol=1e-4
 
+* Noise current into the tank, against the coil's own loss: R = Q w L. The noise analysis runs
+* first, because after the transient ngspice linearised the circuit at a point that gave 23 dB
+* more noise current than the operating point.
+noise v(xdut.tank_p, xdut.tank_n) Iprobe lin 1 5.8e9 5.8e9
+let current_noise = inoise_spectrum
+set current_noise_a = "$&current_noise"
+
 * free-running amplitude, started by the probe's kick
 tran 1p 25n 0 5p
 let swing = v(xdut.tank_p) - v(xdut.tank_n)
@@ -35,9 +42,7 @@ print amplitude f0
 set amplitude_v = "$&amplitude"
 set f0_hz = "$&f0"
 
-* Noise current into the tank, against the coil's own loss: R = Q w L
-noise v(xdut.tank_p, xdut.tank_n) Iprobe lin 1 5.8e9 5.8e9
-let current_noise = inoise_spectrum
+let current_noise = $current_noise_a
 let coil_ohm = 12 * 2 * pi * 5.8e9 * 1.2e-9
 let factor = current_noise^2 * coil_ohm / (4 * 1.380649e-23 * 300.15)
 let factor_db = 10 * log10(factor)

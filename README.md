@@ -75,7 +75,7 @@ because the whole-circuit benches do not yet simulate the drawn oscillator.
 | output_flatness, nominal (mismatch) | at most 1.5 dB | 0.20 (0.37) | 0.36 (0.45) | 0.67 (0.82) | 0.30 (0.41) | | met |
 | noise_floor at 10 MHz | at most -145 dBc/Hz | -146.0 | | | | | met |
 | supply_power | at most 36 mW | 34.4 | | | | | met |
-| phase_noise_free at 1 MHz (stretch) | at most -100 dBc/Hz | -84.5 | | | | | missed (stretch) |
+| phase_noise_free at 1 MHz (stretch) | at most -100 dBc/Hz | -111.7 (after the fix of `doc/failures/leeson_after_transient.rst`, signoff sim leeson, schematic) | | | | | met |
 | oscillator_tuning, drawn oscillator (own row) | 5.481 to 6.119 GHz | 5.88 | 5.90 | 5.96 | 5.79 | extracted | met |
 | oscillator_swing, drawn oscillator (own row) | at least 0.4 V pp | 2.53 | 2.43 | 2.50 | 2.58 | extracted | met |
 | model_agreement, logic and flow rows | | | | | | | not built |
