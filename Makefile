@@ -60,8 +60,16 @@ demo: netlists
 test: overlay
 	KIT_ROOT=$(KIT_ROOT) tclsh tests/all.tcl
 
+# The configurations run side by side, so that the small ones fill the cores that the whole
+# circuit's last long runs leave idle. Each log is printed whole once all have finished.
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # shortest bench of each block at the crossings, outside CI (doc/crossings.rst)
 JOBS ?= 4
