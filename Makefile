@@ -32,25 +32,32 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(OVERLAY)/.built
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
 
-# Oscillator layout: Magic draws it and the kit's PCell gives the varactors. Magic exits 0 even
-# when its script stops on an error, so its GDS is removed first and the next step fails on it.
+# Layouts: Magic draws each block from its script, and the EXTBlock layer that Magic leaves out
+# of rppd is added after. Magic exits 0 even when its script stops on an error, so its GDS is
+# removed first and the next step fails on it.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT := build/layout/oscillator.gds build/layout/oscillator_extracted.spice
+DRAWN := oscillator polyphase
+LAYOUT := $(DRAWN:%=build/layout/%.gds) build/layout/oscillator_extracted.spice
 
 layout: $(LAYOUT)
 
-build/layout/oscillator.gds: layout/oscillator.tcl layout/svaricap.py layout/extblock.py $(OVERLAY)/.built
+build/layout/%.gds: layout/%.tcl layout/extblock.py $(OVERLAY)/.built
 	@mkdir -p build/layout
-	rm -f build/layout/oscillator_magic.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oscillator.tcl < /dev/null > build/layout/oscillator.log 2>&1
-	klayout -b -r layout/extblock.py -rd source=build/layout/oscillator_magic.gds -rd target=$@
+	rm -f build/layout/$*_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	klayout -b -r layout/extblock.py -rd source=build/layout/$*_magic.gds -rd target=$@
+
+# the kit's PCell gives the oscillator's varactors, and its netlist is the project's own
+build/layout/oscillator.gds: layout/svaricap.py
 
 build/layout/oscillator_extracted.spice: build/layout/oscillator.gds layout/extract.tcl
 	tclsh layout/extract.tcl $< oscillator $@ svaricap
 
-# the committed picture of the layout (doc/layout.rst)
-pictures: build/layout/oscillator.gds layout/picture.py
-	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/images/oscillator_layout.png
+# the committed pictures of the layouts (doc/layout.rst)
+pictures: $(DRAWN:%=build/layout/%.gds) layout/picture.py
+	for cell in $(DRAWN); do \
+	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/images/$${cell}_layout.png || exit 1; \
+	done
 
 # typical lock: phase and output power of each code at both Vtune ends
 demo: netlists

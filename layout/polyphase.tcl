@@ -155,7 +155,11 @@ set q_y $section_pitch
 place polyphase_section section_i 0 $i_y
 place polyphase_section section_q 0 $q_y
 
-set bus_bottom -60.0
+set plate_half [expr {$block_c / 2.0 + 0.6}]
+set block_y [expr {$i_y + $c1_tap - 2.5 - $plate_half}]
+set hold_y [expr {$block_y - $plate_half - 3.0}]
+set hold_head [expr {$hold_l / 2.0 + 0.24}]
+set bus_bottom [expr {$hold_y + $hold_head - 0.3}]
 set bus_top [expr {$q_y + $c2_tap + 0.5}]
 foreach {x name bottom} [list -$bus_outer a_p $bus_bottom $bus_outer a_n $bus_bottom \
                              -$bus_middle y1 [expr {$i_y + $y_tap - 0.5}] $bus_middle y3 [expr {$i_y + $y_tap - 0.5}] \
@@ -205,9 +209,7 @@ tap -1 [expr {$q_y + $c2_tap}] -$bus_middle
 tap 1 [expr {$q_y + $c2_tap}] $bus_middle
 
 # DC blocks below the sections, bottom plates to a_p and a_n
-set plate_half [expr {$block_c / 2.0 + 0.6}]
 set block_x [expr {$channel + 0.2 + $plate_half}]
-set block_y [expr {$i_y + $c1_tap - 2.5 - $plate_half}]
 foreach {side name} {-1 a_p 1 a_n} {
     set x [expr {$side * $block_x}]
     place $dc_block block_$name $x $block_y
@@ -219,8 +221,6 @@ pin buf_p m6 -$block_x $block_y
 pin buf_n m6 $block_x $block_y
 
 # Hold resistors on the buses below the DC blocks, far ends and guard rings to vss
-set hold_y [expr {$block_y - $plate_half - 3.0}]
-set hold_head [expr {$hold_l / 2.0 + 0.24}]
 foreach {side name} {-1 a_p 1 a_n} {
     set x [expr {$side * $bus_outer}]
     place $hold_r hold_$name $x $hold_y
@@ -228,7 +228,6 @@ foreach {side name} {-1 a_p 1 a_n} {
     centred via2 $x [expr {$hold_y + $hold_head}] 0.3 0.3
     centred m3 $x [expr {$hold_y + $hold_head}] 0.6 0.6
     centred via3 $x [expr {$hold_y + $hold_head}] 0.4 0.4
-    rect m4 [expr {$x - 0.3}] [expr {$hold_y + $hold_head - 0.3}] [expr {$x + 0.3}] $bus_bottom
     centred m2 $x [expr {$hold_y - $hold_head}] 0.4 0.4
     rect m1 [expr {$x - 0.23}] [expr {$hold_y - $hold_head}] [expr {$x + 0.23}] [expr {$hold_y - 1.85}]
 }
