@@ -36,7 +36,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(OVERLAY)/.built
 # of rppd is added after. Magic exits 0 even when its script stops on an error, so its GDS is
 # removed first and the next step fails on it.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := oscillator polyphase
+DRAWN := oscillator buffer polyphase
 LAYOUT := $(DRAWN:%=build/layout/%.gds) build/layout/oscillator_extracted.spice
 
 layout: $(LAYOUT)
