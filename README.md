@@ -20,18 +20,20 @@ The leaf blocks are xschem schematics in `xschem/` (injector, oscillator,
 buffer, polyphase, selector, bias, control), the coil and the top level
 (`phase_shifter`) are SPICE in `spice/`, and the estimated wire loads sit
 apart in `spice/wire_loads.spice` so that a drawn block can drop its own.
-The oscillator is also drawn in Magic (`layout/`, `doc/layout.rst`). The
-design is explained in `doc/design.rst` (tank, injector, benches),
-`doc/chain.rst` (buffer, polyphase filter, selector) and
-`doc/bias_control.rst`, the review in `doc/design_review.rst`, and each
-design failure met on the way in `doc/failures/`.
+The oscillator, the buffer and the polyphase filter are also drawn in Magic
+(`layout/`, `doc/layout.rst`). The design is explained in `doc/design.rst`
+(tank, injector, benches), `doc/chain.rst` (buffer, polyphase filter,
+selector) and `doc/bias_control.rst`, the review in `doc/design_review.rst`,
+and each design failure met on the way in `doc/failures/`.
 
-This is the second cut, simulated as schematics. Its level chain has the
-limiters that the revised plan asks for, and all eight states lock at every
-corner and mismatch sample, but the output power is still 3 to 14 dB short
-of the specification, the span misses at ff_1p26V_m40C and no state settles
-within the settle bench's record. Everything open is listed, with its
-reason, in `signoff/pending`.
+This is the second cut, simulated as schematics, except the polyphase
+filter, whose extracted layout the whole-circuit benches have taken since it
+was drawn (the figures in this paragraph come from the schematics). Its
+level chain has the limiters that the revised plan asks for, and all eight
+states lock at every corner and mismatch sample, but the output power is
+still 3 to 14 dB short of the specification, the span misses at
+ff_1p26V_m40C and no state settles within the settle bench's record.
+Everything open is listed, with its reason, in `signoff/pending`.
 
 ## Pins
 
@@ -111,7 +113,8 @@ Python module, tclsh with tcltest, GNU make, and the machine's sign-off
 command `signoff`. `signoff` is the project's sign-off: it runs the benches
 at every corner and mismatch sample and holds each figure to the
 specification's limits in `signoff/phase_shifter.limits.toml`, and for the
-drawn oscillator also DRC and LVS (`signoff/oscillator.toml`). Its last line
+drawn blocks also DRC and LVS (`signoff/oscillator.toml`, `signoff/buffer.toml`,
+`signoff/polyphase.toml`). Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending`, each with its
 reason.
@@ -119,8 +122,8 @@ reason.
 | command | what it does |
 |---|---|
 | `make` | builds the kit overlay, netlists every leaf block from xschem and runs the typical lock demo (phase and output power of each code at both Vtune ends) |
-| `make check` | the tests (`tclsh tests/all.tcl`), the oscillator's layout, and `signoff run` on every configuration in `signoff/` |
-| `make layout`, `make pictures` | the oscillator's layout and extracted netlist in `build/layout`, and the committed picture `doc/images/oscillator_layout.png` |
+| `make check` | the tests (`tclsh tests/all.tcl`), the drawn blocks' layouts, and `signoff run` on every configuration in `signoff/` |
+| `make layout`, `make pictures` | every drawn block's layout in `build/layout` (and the oscillator's own extracted netlist), and the committed pictures `doc/images/BLOCK_layout.png` |
 | `make crossings` | each block's shortest bench at ff 1.14 V 105 C, ss 1.26 V -40 C and with passives against transistors, outside CI |
 | `signoff sim signoff/phase_shifter.toml BENCH --corner CORNER` | one bench at one corner, while designing (with PDK_ROOT on `build/pdk`) |
 | `tclsh benches/blocks/run.tcl DECK CORNER` | a block bench outside sign-off, such as `benches/blocks/chain.sp` |
