@@ -26,9 +26,10 @@ The oscillator, the buffer and the polyphase filter are also drawn in Magic
 selector) and `doc/bias_control.rst`, the review in `doc/design_review.rst`,
 and each design failure met on the way in `doc/failures/`.
 
-This is the second cut, simulated as schematics, except the polyphase
-filter, whose extracted layout the whole-circuit benches have taken since it
-was drawn (the figures in this paragraph come from the schematics). Its
+This is the second cut, simulated as schematics, except the buffer and the
+polyphase filter, whose extracted layouts the whole-circuit benches have
+taken since they were drawn (the figures in this paragraph come from the
+schematics). Its
 level chain has the limiters that the revised plan asks for, and all eight
 states lock at every corner and mismatch sample, but the output power is
 still 3 to 14 dB short of the specification, the span misses at
