@@ -68,6 +68,10 @@ let vs = v(vdd)
 set vsupply = "$&vs"
 let vth = @n.xsel.xm1.nsg13_lv_nmos[vth]
 set vth_switch = "$&vth"
+let x = v(xsel.vbl)
+echo tap_vbl_v = $&x
+let x = v(xsel.vbp)
+echo tap_vbp_v = $&x
 
 * output node at the operating point, code 11, without the 50 ohm load
 ac lin 1 5.8g 5.8g
@@ -84,7 +88,7 @@ set zout_load = "$&x"
 let ts = 1/5.8e9/64
 save tank_p tank_n buf_p buf_n i_p i_n q_p q_n out_p out_n vbuf#branch vsel#branch btp#branch
 save xbuf.gp xsel.si_p xsel.ai_p xsel.ui_p xsel.bi_p xsel.vi_p xsel.gi_p xsel.gq_p xsel.dp xsel.dn
-save xsel.aq_p xsel.uq_p xsel.bq_p xsel.vq_p
+save xsel.aq_p xsel.uq_p xsel.bq_p xsel.vq_p xsel.ci_p xsel.wi_p xsel.cq_p xsel.wq_p
 save @n.xbuf.xm1.nsg13_lv_nmos[vds] @n.xbuf.xm1.nsg13_lv_nmos[vdss]
 save @n.xbuf.xm3.nsg13_lv_nmos[vds] @n.xbuf.xm3.nsg13_lv_nmos[vdss]
 save @n.xbuf.xm5.nsg13_lv_nmos[vds] @n.xbuf.xm5.nsg13_lv_nmos[vdss]
@@ -93,6 +97,9 @@ save @n.xbuf.xm10.nsg13_lv_pmos[vds] @n.xbuf.xm10.nsg13_lv_pmos[vdss]
 save @n.xsel.xmfip.nsg13_lv_nmos[vds] @n.xsel.xmfip.nsg13_lv_nmos[vdss]
 save @n.xsel.xmfin.nsg13_lv_nmos[vds] @n.xsel.xmfin.nsg13_lv_nmos[vdss]
 save @n.xsel.xmt1i.nsg13_lv_nmos[vds] @n.xsel.xmt1i.nsg13_lv_nmos[vdss]
+save @n.xsel.xmmip.nsg13_lv_nmos[vds] @n.xsel.xmmip.nsg13_lv_nmos[vdss]
+save @n.xsel.xmmin.nsg13_lv_nmos[vds] @n.xsel.xmmin.nsg13_lv_nmos[vdss]
+save @n.xsel.xmtmi.nsg13_lv_nmos[vds] @n.xsel.xmtmi.nsg13_lv_nmos[vdss]
 save @n.xsel.xmdip.nsg13_lv_nmos[vds] @n.xsel.xmdip.nsg13_lv_nmos[vdss]
 save @n.xsel.xmdin.nsg13_lv_nmos[vds] @n.xsel.xmdin.nsg13_lv_nmos[vdss]
 save @n.xsel.xmt2i.nsg13_lv_nmos[vds] @n.xsel.xmt2i.nsg13_lv_nmos[vdss]
@@ -101,6 +108,9 @@ save @n.xsel.xmpin.nsg13_lv_nmos[vds] @n.xsel.xmpin.nsg13_lv_nmos[vdss]
 save @n.xsel.xmpqp.nsg13_lv_nmos[vds] @n.xsel.xmpqp.nsg13_lv_nmos[vdss]
 save @n.xsel.xmt3i.nsg13_lv_nmos[vds] @n.xsel.xmt3i.nsg13_lv_nmos[vdss]
 save @n.xsel.xmt3q.nsg13_lv_nmos[vds] @n.xsel.xmt3q.nsg13_lv_nmos[vdss]
+save @n.xsel.xmbuip.nsg13_lv_pmos[vds] @n.xsel.xmbuip.nsg13_lv_pmos[vdss]
+save @n.xsel.xmbwip.nsg13_lv_pmos[vds] @n.xsel.xmbwip.nsg13_lv_pmos[vdss]
+save @n.xsel.xmbvip.nsg13_lv_pmos[vds] @n.xsel.xmbvip.nsg13_lv_pmos[vdss]
 save @n.xsel.xmblp.nsg13_lv_pmos[vds] @n.xsel.xmblp.nsg13_lv_pmos[vdss]
 save @n.xsel.xmbln.nsg13_lv_pmos[vds] @n.xsel.xmbln.nsg13_lv_pmos[vdss]
 save @n.xsel.xmrf.nsg13_lv_pmos[vds] @n.xsel.xmrf.nsg13_lv_pmos[vdss]
@@ -151,9 +161,9 @@ foreach k 0 1 2 3
 
   * levels along the chain, code 11
   if $k = 0
-    let lv = vector(15)
+    let lv = vector(19)
     let n = 0
-    foreach nd tank_p xbuf.gp buf_p i_p q_p xsel.si_p xsel.ai_p xsel.aq_p xsel.ui_p xsel.uq_p xsel.bi_p xsel.vi_p xsel.vq_p xsel.gi_p xsel.gq_p
+    foreach nd tank_p xbuf.gp buf_p i_p q_p xsel.si_p xsel.ai_p xsel.aq_p xsel.ui_p xsel.uq_p xsel.ci_p xsel.wi_p xsel.wq_p xsel.bi_p xsel.vi_p xsel.vq_p xsel.gi_p xsel.gq_p
       let x = v($nd)[i1,i2]
       let lv[n] = mag(2*mean(x*cw) - j(2*mean(x*sw)))
       let n = n + 1
@@ -186,7 +196,7 @@ end
 
 * report
 let n = 0
-foreach name tank buffer_gate buffer_out filter_i filter_q switch_out first_gate_i first_gate_q first_out_i first_out_q driver_gate_i driver_out_i driver_out_q pair_gate_i pair_gate_q
+foreach name tank buffer_gate buffer_out filter_i filter_q switch_out first_gate_i first_gate_q first_out_i first_out_q middle_gate_i middle_out_i middle_out_q driver_gate_i driver_out_i driver_out_q pair_gate_i pair_gate_q
   let x = lv[n]
   echo level_$name = $&x
   let n = n + 1
@@ -254,6 +264,12 @@ let x = vecmin(@n.xsel.xmfin.nsg13_lv_nmos[vds] - @n.xsel.xmfin.nsg13_lv_nmos[vd
 echo sat_xsel_xmfin = $&x
 let x = vecmin(@n.xsel.xmt1i.nsg13_lv_nmos[vds] - @n.xsel.xmt1i.nsg13_lv_nmos[vdss] + 10*(1 - inside))
 echo sat_xsel_xmt1i = $&x
+let x = vecmin(@n.xsel.xmmip.nsg13_lv_nmos[vds] - @n.xsel.xmmip.nsg13_lv_nmos[vdss] + 10*(1 - inside))
+echo sat_xsel_xmmip = $&x
+let x = vecmin(@n.xsel.xmmin.nsg13_lv_nmos[vds] - @n.xsel.xmmin.nsg13_lv_nmos[vdss] + 10*(1 - inside))
+echo sat_xsel_xmmin = $&x
+let x = vecmin(@n.xsel.xmtmi.nsg13_lv_nmos[vds] - @n.xsel.xmtmi.nsg13_lv_nmos[vdss] + 10*(1 - inside))
+echo sat_xsel_xmtmi = $&x
 let x = vecmin(@n.xsel.xmdip.nsg13_lv_nmos[vds] - @n.xsel.xmdip.nsg13_lv_nmos[vdss] + 10*(1 - inside))
 echo sat_xsel_xmdip = $&x
 let x = vecmin(@n.xsel.xmdin.nsg13_lv_nmos[vds] - @n.xsel.xmdin.nsg13_lv_nmos[vdss] + 10*(1 - inside))
@@ -270,6 +286,12 @@ let x = vecmin(@n.xsel.xmt3i.nsg13_lv_nmos[vds] - @n.xsel.xmt3i.nsg13_lv_nmos[vd
 echo sat_xsel_xmt3i = $&x
 let x = vecmin(@n.xsel.xmt3q.nsg13_lv_nmos[vds] - @n.xsel.xmt3q.nsg13_lv_nmos[vdss] + 10*(1 - inside))
 echo sat_xsel_xmt3q = $&x
+let x = vecmin(@n.xsel.xmbuip.nsg13_lv_pmos[vds] - @n.xsel.xmbuip.nsg13_lv_pmos[vdss] + 10*(1 - inside))
+echo sat_xsel_xmbuip = $&x
+let x = vecmin(@n.xsel.xmbwip.nsg13_lv_pmos[vds] - @n.xsel.xmbwip.nsg13_lv_pmos[vdss] + 10*(1 - inside))
+echo sat_xsel_xmbwip = $&x
+let x = vecmin(@n.xsel.xmbvip.nsg13_lv_pmos[vds] - @n.xsel.xmbvip.nsg13_lv_pmos[vdss] + 10*(1 - inside))
+echo sat_xsel_xmbvip = $&x
 let x = vecmin(@n.xsel.xmblp.nsg13_lv_pmos[vds] - @n.xsel.xmblp.nsg13_lv_pmos[vdss] + 10*(1 - inside))
 echo sat_xsel_xmblp = $&x
 let x = vecmin(@n.xsel.xmbln.nsg13_lv_pmos[vds] - @n.xsel.xmbln.nsg13_lv_pmos[vdss] + 10*(1 - inside))

@@ -69,7 +69,7 @@ option gear reltol=1e-4
 * 64 points a period, 4 ps at most
 let ts = 1/5.8e9/64
 save vdd tank_p out_p enable bias_n bias_p vbuf#branch vsel#branch
-save xbuf.ntb xbuf.vbg xbuf.gp xsel.ntb xsel.vb1 xsel.vb2 xsel.vb3 xsel.ai_p xsel.bi_p xsel.gi_p xsel.pbl xbuf.pref xsel.pref
+save xbuf.ntb xbuf.vbg xbuf.gp xsel.ntb xsel.vbl xsel.vbp xsel.ai_p xsel.ci_p xsel.bi_p xsel.gi_p xsel.pbl xbuf.pref xsel.pref
 tran $&ts 40n 0 4p
 linearize
 
@@ -114,7 +114,7 @@ while k < windows
   let amp[k] = mag(zout)
   let phase[k] = (ph(zout) - ph(ztank))*180/pi
   let n = 0
-  foreach node bias_n xbuf.ntb xbuf.vbg xbuf.gp xsel.ntb xsel.vb1 xsel.vb2 xsel.vb3 xsel.ai_p xsel.bi_p xsel.gi_p
+  foreach node bias_n xbuf.ntb xbuf.vbg xbuf.gp xsel.ntb xsel.vbl xsel.vbp xsel.ai_p xsel.ci_p xsel.bi_p xsel.gi_p
     let level[n*windows + k] = mean(v($node)[i1,i2])
     let n = n + 1
   end
@@ -217,7 +217,7 @@ if missing = 0
   echo "idd_chain_ma = $&idd_chain_ma"
   echo "idd_off_ua = $&idd_off_ua"
   let n = 0
-  foreach node bias_n buffer_ntb buffer_vbg buffer_gate selector_ntb selector_vb1 selector_vb2 selector_vb3 first_gate driver_gate pair_gate bias_p selector_pbl
+  foreach node bias_n buffer_ntb buffer_vbg buffer_gate selector_ntb selector_vbl selector_vbp first_gate middle_gate driver_gate pair_gate bias_p selector_pbl
     let x = node_settle[n]
     echo "settle_ns_$node = $&x"
     let n = n + 1
