@@ -128,6 +128,7 @@ let start[2] = 14n
 let start[3] = 18n
 let phase = vector(4)
 let pout = vector(4)
+let balance = vector(4)
 let cin = vector(4)
 let swmax = -1
 * inside the four windows
@@ -144,6 +145,9 @@ foreach k 0 1 2 3
   let x = v(out_p)[i1,i2]
   let zout = 2*mean(x*cw) - j(2*mean(x*sw))
   let pout[$k] = 10*log10(mag(zout)^2/100/1m)
+  let x = v(out_n)[i1,i2]
+  let zoutn = 2*mean(x*cw) - j(2*mean(x*sw))
+  let balance[$k] = abs(20*log10(mag(zout)/mag(zoutn)))
   let dph = (ph(zout) - ph(ztank))*180/pi
   let phase[$k] = dph - 360*floor((dph + 180)/360)
   let x = -i(btp)[i1,i2]
@@ -219,6 +223,9 @@ echo pout_min_dbm = $&x
 let x = vecmax(pout) - vecmin(pout)
 echo pout_spread_db = $&x
 echo pdiff_dbm_11 = $&pdiff_dbm
+* out_p against out_n, worst code
+let x = vecmax(balance)
+echo balance_db = $&x
 
 * quadrant steps 11 to 01 to 00 to 10 to 11, each should be +90
 let x = phase[1] - phase[0]
