@@ -90,24 +90,24 @@ C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=Rain w=1u l=3.58u model=rppd body=vss s
 C {lab_pin.sym} 320 490 0 0 {name=l43 lab=ai_n}
 C {lab_pin.sym} 320 550 0 0 {name=l44 lab=vbl}
 T {as Raip} 300 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=Mfip l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=Mfip l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 490 0 0 {name=l45 lab=ui_n}
 C {lab_pin.sym} 620 520 0 1 {name=l46 lab=ai_p}
 C {lab_pin.sym} 660 550 0 0 {name=l47 lab=t1i}
 C {lab_pin.sym} 660 520 0 0 {name=l48 lab=vss}
-T {first stage, 12 um: under 30 fF through Caip, gain 1.4} 620 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=Mfin l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first stage, 16 um: 27 fF through Caip, sized for gain and noise} 620 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=Mfin l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 0 {name=l49 lab=ui_p}
 C {lab_pin.sym} 940 520 0 1 {name=l50 lab=ai_n}
 C {lab_pin.sym} 980 550 0 0 {name=l51 lab=t1i}
 C {lab_pin.sym} 980 520 0 0 {name=l52 lab=vss}
 T {as Mfip} 940 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 520 0 0 {name=Mt1i l=0.13u w=152u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 520 0 0 {name=Mt1i l=0.13u w=200u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 0 {name=l53 lab=t1i}
 C {lab_pin.sym} 1260 520 0 1 {name=l54 lab=ntb}
 C {lab_pin.sym} 1300 550 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1300 520 0 0 {name=l56 lab=vss}
-T {first-stage tail, 0.9 mA} 1260 570 0 0 0.2 0.2 {}
+T {first-stage tail, 1.2 mA} 1260 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=Ruip w=1u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 490 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1600 550 0 0 {name=l58 lab=ui_p}
@@ -116,13 +116,13 @@ C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=Ruin w=1u l=5.5u model=rppd body=vss spic
 C {lab_pin.sym} 0 750 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 0 810 0 0 {name=l60 lab=ui_n}
 T {as Ruip} -20 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=Mbuip l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=Mbuip l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 750 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 300 780 0 1 {name=l62 lab=pbl}
 C {lab_pin.sym} 340 810 0 0 {name=l63 lab=ui_p}
 C {lab_pin.sym} 340 780 0 0 {name=l64 lab=vdd}
-T {bleed, 0.2 mA, keeps the drains near 0.85 V} 300 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=Mbuin l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bleed, 0.4 mA, keeps the drains near 0.85 V} 300 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=Mbuin l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 750 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 620 780 0 1 {name=l66 lab=pbl}
 C {lab_pin.sym} 660 810 0 0 {name=l67 lab=ui_n}
@@ -175,13 +175,13 @@ C {lab_pin.sym} 20 1270 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} -20 1300 0 1 {name=l94 lab=pbl}
 C {lab_pin.sym} 20 1330 0 0 {name=l95 lab=wi_p}
 C {lab_pin.sym} 20 1300 0 0 {name=l96 lab=vdd}
-T {as Mbuip} -20 1350 0 0 0.2 0.2 {}
+T {bleed, 0.2 mA} -20 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1300 0 0 {name=Mbwin l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1270 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 300 1300 0 1 {name=l98 lab=pbl}
 C {lab_pin.sym} 340 1330 0 0 {name=l99 lab=wi_n}
 C {lab_pin.sym} 340 1300 0 0 {name=l100 lab=vdd}
-T {as Mbuip} 300 1350 0 0 0.2 0.2 {}
+T {as Mbwip} 300 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 1300 0 0 {name=Cbip model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1270 0 0 {name=l101 lab=wi_p}
 C {lab_pin.sym} 640 1330 0 0 {name=l102 lab=bi_p}
@@ -294,19 +294,19 @@ C {sg13g2_pr/rppd.sym} 320 2340 0 0 {name=Raqn w=1u l=3.58u model=rppd body=vss 
 C {lab_pin.sym} 320 2310 0 0 {name=l163 lab=aq_n}
 C {lab_pin.sym} 320 2370 0 0 {name=l164 lab=vbl}
 T {as Raip} 300 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2340 0 0 {name=Mfqp l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2340 0 0 {name=Mfqp l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 2310 0 0 {name=l165 lab=uq_n}
 C {lab_pin.sym} 620 2340 0 1 {name=l166 lab=aq_p}
 C {lab_pin.sym} 660 2370 0 0 {name=l167 lab=t1q}
 C {lab_pin.sym} 660 2340 0 0 {name=l168 lab=vss}
 T {as Mfip} 620 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2340 0 0 {name=Mfqn l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2340 0 0 {name=Mfqn l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 2310 0 0 {name=l169 lab=uq_p}
 C {lab_pin.sym} 940 2340 0 1 {name=l170 lab=aq_n}
 C {lab_pin.sym} 980 2370 0 0 {name=l171 lab=t1q}
 C {lab_pin.sym} 980 2340 0 0 {name=l172 lab=vss}
 T {as Mfip} 940 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2340 0 0 {name=Mt1q l=0.13u w=152u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2340 0 0 {name=Mt1q l=0.13u w=200u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 2310 0 0 {name=l173 lab=t1q}
 C {lab_pin.sym} 1260 2340 0 1 {name=l174 lab=ntb}
 C {lab_pin.sym} 1300 2370 0 0 {name=l175 lab=vss}
@@ -320,13 +320,13 @@ C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=Ruqn w=1u l=5.5u model=rppd body=vss spi
 C {lab_pin.sym} 0 2570 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 0 2630 0 0 {name=l180 lab=uq_n}
 T {as Ruip} -20 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2600 0 0 {name=Mbuqp l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2600 0 0 {name=Mbuqp l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 2570 0 0 {name=l181 lab=vdd}
 C {lab_pin.sym} 300 2600 0 1 {name=l182 lab=pbl}
 C {lab_pin.sym} 340 2630 0 0 {name=l183 lab=uq_p}
 C {lab_pin.sym} 340 2600 0 0 {name=l184 lab=vdd}
 T {as Mbuip} 300 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2600 0 0 {name=Mbuqn l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2600 0 0 {name=Mbuqn l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 2570 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 620 2600 0 1 {name=l186 lab=pbl}
 C {lab_pin.sym} 660 2630 0 0 {name=l187 lab=uq_n}
@@ -379,13 +379,13 @@ C {lab_pin.sym} 20 3090 0 0 {name=l213 lab=vdd}
 C {lab_pin.sym} -20 3120 0 1 {name=l214 lab=pbl}
 C {lab_pin.sym} 20 3150 0 0 {name=l215 lab=wq_p}
 C {lab_pin.sym} 20 3120 0 0 {name=l216 lab=vdd}
-T {as Mbuip} -20 3170 0 0 0.2 0.2 {}
+T {as Mbwip} -20 3170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 3120 0 0 {name=Mbwqn l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 3090 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 300 3120 0 1 {name=l218 lab=pbl}
 C {lab_pin.sym} 340 3150 0 0 {name=l219 lab=wq_n}
 C {lab_pin.sym} 340 3120 0 0 {name=l220 lab=vdd}
-T {as Mbuip} 300 3170 0 0 0.2 0.2 {}
+T {as Mbwip} 300 3170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 3120 0 0 {name=Cbqp model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 3090 0 0 {name=l221 lab=wq_p}
 C {lab_pin.sym} 640 3150 0 0 {name=l222 lab=bq_p}
@@ -548,7 +548,7 @@ C {sg13g2_pr/rppd.sym} 960 4420 0 0 {name=Rta w=4u l=3.73u model=rppd body=vss s
 C {lab_pin.sym} 960 4390 0 0 {name=l317 lab=vbp}
 C {lab_pin.sym} 960 4450 0 0 {name=l318 lab=vbl}
 T {vbp above vbl} 940 4470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 4420 0 0 {name=Rtb w=4u l=25.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 4420 0 0 {name=Rtb w=4u l=26.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 4390 0 0 {name=l319 lab=vbl}
 C {lab_pin.sym} 1280 4450 0 0 {name=l320 lab=ntbr}
 T {vbl above the replica} 1260 4470 0 0 0.2 0.2 {}

@@ -7,11 +7,7 @@ Level chain of buffer, polyphase filter and selector at 5.8 GHz
 .include build/netlist/polyphase.spice
 .include build/netlist/selector.spice
 
-* corner
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
+* Models, temperature and vdd come from the corner (run.tcl or sign-off)
 .param vdd=1.2
 
 * Tank peak a side, from the lock bench's differential tank_*_v at each
