@@ -64,7 +64,9 @@ rln out_n 0 50
 
 .control
 set num_threads=1
-option gear reltol=1e-4
+* The disabled chain leaves nodes floating behind open switches and off tails. rshunt gives
+* them a path so that the operating point converges at ss_1p14V_m40C.
+option gear reltol=1e-4 rshunt=1e12
 
 * 64 points a period, 4 ps at most
 let ts = 1/5.8e9/64
