@@ -95,7 +95,7 @@ C {lab_pin.sym} 660 490 0 0 {name=l45 lab=ui_n}
 C {lab_pin.sym} 620 520 0 1 {name=l46 lab=ai_p}
 C {lab_pin.sym} 660 550 0 0 {name=l47 lab=t1i}
 C {lab_pin.sym} 660 520 0 0 {name=l48 lab=vss}
-T {first stage, 16 um: 27 fF through Caip, sized for gain and noise} 620 570 0 0 0.2 0.2 {}
+T {first stage, 16 um: 27 fF through Caip, gain 1.7, sets the noise floor} 620 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=Mfin l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 0 {name=l49 lab=ui_p}
 C {lab_pin.sym} 940 520 0 1 {name=l50 lab=ai_n}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 340 750 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 300 780 0 1 {name=l62 lab=pbl}
 C {lab_pin.sym} 340 810 0 0 {name=l63 lab=ui_p}
 C {lab_pin.sym} 340 780 0 0 {name=l64 lab=vdd}
-T {bleed, 0.4 mA, keeps the drains near 0.85 V} 300 830 0 0 0.2 0.2 {}
+T {bleed, 0.28 mA, so the loads drop only 0.48 V} 300 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=Mbuin l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 750 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 620 780 0 1 {name=l66 lab=pbl}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 980 1010 0 0 {name=l85 lab=tmi}
 C {lab_pin.sym} 940 1040 0 1 {name=l86 lab=ntb}
 C {lab_pin.sym} 980 1070 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 980 1040 0 0 {name=l88 lab=vss}
-T {middle-stage tail, 0.9 mA} 940 1090 0 0 0.2 0.2 {}
+T {middle-stage tail, 0.95 mA} 940 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 1040 0 0 {name=Rwip w=1u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 1010 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1280 1070 0 0 {name=l90 lab=wi_p}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 20 1270 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} -20 1300 0 1 {name=l94 lab=pbl}
 C {lab_pin.sym} 20 1330 0 0 {name=l95 lab=wi_p}
 C {lab_pin.sym} 20 1300 0 0 {name=l96 lab=vdd}
-T {bleed, 0.2 mA} -20 1350 0 0 0.2 0.2 {}
+T {bleed, 0.14 mA} -20 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1300 0 0 {name=Mbwin l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1270 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 300 1300 0 1 {name=l98 lab=pbl}
@@ -215,11 +215,11 @@ C {lab_pin.sym} 660 1530 0 0 {name=l117 lab=t2i}
 C {lab_pin.sym} 620 1560 0 1 {name=l118 lab=ntb}
 C {lab_pin.sym} 660 1590 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 660 1560 0 0 {name=l120 lab=vss}
-T {driver tail, 1.3 mA} 620 1610 0 0 0.2 0.2 {}
+T {driver tail, 1.4 mA} 620 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 1560 0 0 {name=Rvip w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1530 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 960 1590 0 0 {name=l122 lab=vi_p}
-T {1 kohm} 940 1610 0 0 0.2 0.2 {}
+T {driver load, 1 kohm beside the 1 kohm gate bias} 940 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 1560 0 0 {name=Rvin w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 1530 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 1280 1590 0 0 {name=l124 lab=vi_n}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 1620 1530 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 1580 1560 0 1 {name=l126 lab=pbl}
 C {lab_pin.sym} 1620 1590 0 0 {name=l127 lab=vi_p}
 C {lab_pin.sym} 1620 1560 0 0 {name=l128 lab=vdd}
-T {bleed, 0.3 mA} 1580 1610 0 0 0.2 0.2 {}
+T {bleed, 0.21 mA} 1580 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=Mbvin l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} -20 1820 0 1 {name=l130 lab=pbl}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 1620 1790 0 0 {name=l141 lab=dn}
 C {lab_pin.sym} 1580 1820 0 1 {name=l142 lab=gi_p}
 C {lab_pin.sym} 1620 1850 0 0 {name=l143 lab=t3i}
 C {lab_pin.sym} 1620 1820 0 0 {name=l144 lab=vss}
-T {output pair, 40 um} 1580 1870 0 0 0.2 0.2 {}
+T {output pair, 40 um: 30 or 60 um gave less out of the same driver} 1580 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=Mpin l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2050 0 0 {name=l145 lab=dp}
 C {lab_pin.sym} -20 2080 0 1 {name=l146 lab=gi_n}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 340 2050 0 0 {name=l149 lab=t3i}
 C {lab_pin.sym} 300 2080 0 1 {name=l150 lab=ntb}
 C {lab_pin.sym} 340 2110 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 340 2080 0 0 {name=l152 lab=vss}
-T {pair tail, 5.0 mA, 10:1 of Mtd} 300 2130 0 0 0.2 0.2 {}
+T {pair tail, 4.9 mA, 10:1 of Mtd} 300 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 2080 0 0 {name=Rsqp w=0.5u l=18.97u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 2050 0 0 {name=l153 lab=sq_p}
 C {lab_pin.sym} 640 2110 0 0 {name=l154 lab=vss}
@@ -487,7 +487,7 @@ C {lab_pin.sym} 1300 3870 0 0 {name=l277 lab=vdd}
 C {lab_pin.sym} 1260 3900 0 1 {name=l278 lab=pbl}
 C {lab_pin.sym} 1300 3930 0 0 {name=l279 lab=dp}
 C {lab_pin.sym} 1300 3900 0 0 {name=l280 lab=vdd}
-T {short bleed, 3 mA: 0.13 um for the least drain capacitance} 1260 3950 0 0 0.2 0.2 {}
+T {short bleed, 3.1 mA: 0.13 um for the least drain capacitance} 1260 3950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3900 0 0 {name=Mbln l=0.13u w=176u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 3870 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} 1580 3900 0 1 {name=l282 lab=pbl}
