@@ -196,9 +196,13 @@ loads). Findings that run A shows still failing stay open in
        two-stage limiter in each path, AC coupled stages with gate bias of
        1 kohm, shared loads with short bleeds, 5.8 pF DC blocks, a leaner
        buffer and a 400 ohm filter (``chain.rst``). The limiter stages stay
-       linear with a gain of 1.3 to 1.6 each (``failures/chain_limiter_gain.rst``).
-     - lock bench in run A: -12.8 dBm at tt, -8.8 dBm at ff_1p26V_m40C,
-       -15.6 dBm at ss_1p14V_m40C and -18.8 dBm at ss_1p14V_105C. Open.
+       linear with a gain of 1.3 to 1.7 each (``failures/chain_limiter_gain.rst``),
+       so a third stage was added to each path. That change has not been
+       reviewed.
+     - lock bench in run A (two stages): -12.8 dBm at tt, -8.8 dBm at
+       ff_1p26V_m40C, -15.6 dBm at ss_1p14V_m40C and -18.8 dBm at
+       ss_1p14V_105C. With three stages: -9.6 dBm at tt on the lock bench,
+       -14.4 dBm at ss_1p14V_105C on the block bench. Open.
    * - 11
      - The injector's sinks and driven device run in triode.
      - weakens injection, moves the lock centre

@@ -32,3 +32,29 @@ the couplings, which the 0.22 mA tap leg makes up slowly. Longer tails
 chain's bias is therefore missed for the gate biases, though not for the
 mirrors, and the whole-circuit settle bench has not been run with this
 chain.
+
+With the third limiter stage the taps feed sixteen gates and take 28 to 29 ns
+(``chain_enable.sp`` at tt and both slow corners), while the output phase is
+within 2 degrees after 5.5 to 6.9 ns. Three scratch runs at tt show where the
+time goes:
+
+- With both taps held by ideal sources at their operating level through
+  enable, the first-stage gate and output settle within about 10 ns, as
+  fast as the tail diode. The taps alone are slow.
+- The taps, parked at vdd, are pulled 0.13 V below their level when the
+  limiter outputs fall after enable and drag the gates down through the
+  couplings, and crawl back (vbl from 0.78 V at 10 ns to 0.88 V at 39 ns,
+  against 0.91 V). An AC probe on vbl, with a 0.55 mA tap leg and 0.3 and 0.6 pF couplings, showed
+  740 ohm with a pole at 20 MHz, which is about 11 pF, because the limiter
+  outputs fall as the gates rise and so double the couplings' effect.
+  That variant cost 0.33 mA and 0.5 dB and still took 23 ns, so it was
+  dropped.
+- Replacing the divider's lower resistor by a diode-connected NMOS lowers
+  the tap's resistance but not its recovery, which is set by the tap leg's
+  current, and at ss_1p14V_m40C it raised vbl by 0.14 V and put the driver
+  in triode.
+
+Not fixed. A tap that meets the 3 ns needs either a driver with much more
+pull-up than the 0.22 mA leg (a buffer amplifier, with its own stability
+row) or limiter outputs that do not step at enable, and neither is built.
+

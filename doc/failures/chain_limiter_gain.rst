@@ -36,6 +36,18 @@ chain gains more from the stage with the smaller input. The budget's 6.4 mA
 for the limiters is not all used, because the whole circuit's supply row
 left no room.
 
-Not fixed. Reaching -6 dBm needs about 6 dB more gain before the pairs. A
-third stage, inductive peaking (the kit has no inductor model), or current
-taken from elsewhere are the choices, and each is a change to the plan.
+A third stage. Each path now has a first stage (16 um, 1.2 mA), a middle
+stage (16 um, 0.95 mA) and a driver (24 um, 1.4 mA), and the pair tails
+grow from 4.45 to 4.9 mA. At tt the stages gain 1.70, 1.28 and 1.51, the
+pair gates get 0.14 V, and the block bench gives -10.5 dBm (-14.4 dBm at
+ss_1p14V_105C). The lock bench gives -9.6 dBm at tt, 3.0 dB more than with
+two stages, for 2.4 mA more in the selector. Self-biased inverter stages and
+a PMOS first stage were tried on the way and dropped
+(chain_inverter_limiter.rst, chain_pmos_first_stage.rst).
+
+Not fixed. Every stage still works into the 1 kohm gate bias of the next,
+its own load and about 40 fF, so none gains more than about 1.7 on a
+milliampere, and the output node (30 ohm with the 50 ohm load) would cap a
+fully switched pair at -7.6 dBm at tt anyway. Reaching -6 dBm at every
+corner needs more limiter gain and a different output node (doc/chain.rst,
+Output power is not met).

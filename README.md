@@ -89,9 +89,10 @@ ss_1p14V_m40C, 0.42 to 0.65 at ss_1p14V_105C and 0.13 to 0.25 at
 ff_1p26V_m40C, so the fast corner is still short of the 0.2 that the plan
 asks for. There the prediction's outer states pull in too slowly for the
 lock criterion, the high Vtune end is held at 40 MHz, and the span and
-overlap fail. The level chain is the other weak part: its limiter stages stay
-linear (`doc/failures/chain_limiter_gain.rst`), and its gate-bias taps take
-22 to 23 ns after enable (`doc/failures/chain_bias_settling.rst`).
+overlap fail. The level chain is the other weak part: its three limiter
+stages stay linear (`doc/failures/chain_limiter_gain.rst`), so out_p reaches
+-9.6 dBm at tt on the lock bench, and its gate-bias taps take 28 to 29 ns
+after enable (`doc/failures/chain_bias_settling.rst`).
 
 The hot corner runs on a kit overlay: `make` builds `build/pdk` from the
 installed kit, with links for every file except the two sg13_hv_svaricap
