@@ -178,8 +178,8 @@ step error at tt is 0.18 degrees.
 Levels
 ------
 
-Peak values on one side, code 11, from ``chain.sp`` at each corner on the
-tree of commit f89a418 (the netlist is the same as the branch head's). The
+Peak values on one side, code 11, from ``chain.sp`` at each corner with the
+selector netlist of commit f89a418. The
 tank stand-in swings at half the lower of the two differential tank levels
 that the lock bench printed for code 11 at that corner in the two-stage cut:
 0.454 V at tt, 0.409 V at ss_1p14V_m40C, 0.415 V at ss_1p14V_105C and
@@ -239,7 +239,7 @@ Whole circuit
 
 The lock bench at tt, nominal, schematic, run by ``signoff sim
 signoff/phase_shifter.toml lock --corner tt_1p20V_27C --samples 0 -j 1 --out
-build/sim_lock_tt`` on the tree of commit f89a418:
+build/sim_lock_tt`` with the selector netlist of commit f89a418:
 
 ==============  ======  =========  =========  ========  =========  =====================
 corner          locked  pout_min   spread     power     span       tank, V diff (low, high)
