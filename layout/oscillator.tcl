@@ -1,13 +1,15 @@
-# Oscillator core (coil outside): cross-coupled pair, varactors, top current source
+# Oscillator core (coil outside): cross-coupled pair on an NMOS tail, varactors, tap feed
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/oscillator.tcl
 
 # Device sizes, as in xschem/oscillator.sch (w per finger, um)
 set pair_w 5.0;       set pair_l 0.13;   set pair_units 4    ;# M1, M2: 4 units of 2 fingers each
-set source_w 10.0;    set source_l 0.25; set source_nf 26   ;# M3: four parts of 26 fingers
+set tail_w 9.0;       set tail_l 0.25;   set tail_nf 22      ;# M6
+set tdiode_nf 3                                              ;# M7, fingers as M6
+set source_w 10.0;    set source_l 0.25; set source_nf 2    ;# M3: four parts of 2 fingers
 set diode_w 10.0;     set diode_l 0.25;  set diode_nf 4      ;# M4
 set sink_w 4.0;       set sink_l 0.5                         ;# M5
-set var_w 9.74;       set var_l 0.8;     set var_nx 9; set var_count 3
-set tail_w 8.0;       set tail_l 1.11                        ;# R1, rppd
+set var_w 9.74;       set var_l 0.8;     set var_nx 8; set var_count 3
+set feed_w 16.0;      set feed_l 1.11                        ;# R1, rppd
 
 set here [file dirname [file normalize [info script]]]
 file mkdir build/layout/tmp
@@ -17,7 +19,7 @@ snap internal
 
 # Drawing helpers (um)
 proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
 }
 
@@ -65,7 +67,9 @@ set unit  [define sg13g2::sg13_lv_nmos w $pair_w l $pair_l nf 2 conn_gates 1]
 set part  [define sg13g2::sg13_lv_pmos w $source_w l $source_l nf $source_nf conn_gates 1 guard 1]
 set diode [define sg13g2::sg13_lv_pmos w $diode_w l $diode_l nf $diode_nf conn_gates 1 guard 1]
 set sink  [define sg13g2::sg13_lv_nmos w $sink_w l $sink_l nf 1 guard 1]
-set tail  [define sg13g2::rppd w $tail_w l $tail_l bar 0]
+set tail  [define sg13g2::sg13_lv_nmos w $tail_w l $tail_l nf $tail_nf conn_gates 1 guard 1]
+set tdiode [define sg13g2::sg13_lv_nmos w $tail_w l $tail_l nf $tdiode_nf conn_gates 1 guard 1]
+set feed  [define sg13g2::rppd w $feed_w l $feed_l bar 0 guard 0]
 # Magic's own SVaricap fails the kit's DRC deck, so the kit's PCell is drawn by KLayout and read
 # in as it is. The PCell library writes temporary modules, so it gets a folder of its own.
 set env(TMPDIR) [file normalize tmp]
@@ -164,38 +168,67 @@ foreach x $b_x {
     rect m3 [expr {$x - 0.3}] -$track_y [expr {$x + 0.3}] [expr {-$gate_y + 0.2}]
 }
 
-# Tail resistor and bias sink below the pair
-# The generator puts the contact rows 0.28 um beyond the body and its guard ring's metal
-# 0.91 um to 1.07 um beyond it, on both ends.
-set head [expr {$tail_l / 2.0 + 0.28}]
-set guard [expr {$tail_l / 2.0 + 0.91}]
-set tail_y [expr {-$track_y - $track_height / 2 - 3.0 - $head}]
+# Tail M6 on the axis below the pair, its diode M7 to the left and the bias sink M5 to the right
+# The generator puts the gate bars w/2 + 0.22 um from the centre in m1 and m2, and the guard
+# ring's metal 0.69 um beyond the outer strips.
+set tail_half [expr {$tail_nf / 2.0 * [pitch $tail_l] + 0.69}]
+set tdiode_half [expr {$tdiode_nf / 2.0 * [pitch $tail_l] + 0.69}]
+set tail_gate_y [expr {$tail_w / 2.0 + 0.22}]
+set tail_y [expr {-$track_y - $track_height / 2 - 3.0 - $tail_w / 2.0 - 0.8}]
+set tdiode_x [expr {-$tail_half - 2.2 - $tdiode_half}]
+set upper [expr {$tail_y + 2.2}]
+set lower [expr {$tail_y - 2.2}]
 place $tail tail 0 $tail_y
-# R2 end joined to the guard ring (vss)
-rect m1 [expr {-$tail_w / 2 + 0.1}] [expr {$tail_y - $guard - 0.09}] [expr {$tail_w / 2 - 0.1}] [expr {$tail_y - $head + 0.14}]
-# R1 end up to pair_source through m4 in the centre
-centred via2 0 [expr {$tail_y + $head}] 1.0 0.2
-rect m3 -0.6 [expr {$tail_y + $head - 0.2}] 0.6 [expr {$tail_y + $head + 2.1}]
-centred via3 0 [expr {$tail_y + $head + 1.7}] 1.0 0.4
-rect m4 -0.6 [expr {$tail_y + $head + 1.4}] 0.6 0.4
-centred via3 0 0 1.0 0.4
-# pair ring to the resistor guard
-foreach x [list [expr {-$tail_w / 2 + 1.0}] [expr {$tail_w / 2 - 1.0}]] {
-    rect m1 [expr {$x - 0.4}] [expr {$tail_y + $guard + 0.03}] [expr {$x + 0.4}] [expr {-$ring_y - 0.2}]
+place $tdiode tdiode $tdiode_x $tail_y
+
+# drains: pair_source over the tail, tail_gate over the diode; sources of both on one vss bar
+rect m3 [expr {-$tail_half + 0.4}] [expr {$upper - 0.6}] [expr {$tail_half - 0.4}] [expr {$upper + 0.6}]
+rect m3 [expr {$tdiode_x - $tdiode_half + 0.4}] [expr {$upper - 0.6}] [expr {$tdiode_x + $tdiode_half - 0.4}] [expr {$upper + 0.6}]
+rect m3 [expr {$tdiode_x - $tdiode_half + 0.4}] [expr {$lower - 0.6}] [expr {$tail_half - 0.4}] [expr {$lower + 0.6}]
+for {set i 0} {$i <= $tail_nf} {incr i} {
+    strip_via 0 $i $tail_nf $tail_l [expr {$i % 2 ? $upper : $lower}] 1.0
+}
+for {set i 0} {$i <= $tdiode_nf} {incr i} {
+    strip_via $tdiode_x $i $tdiode_nf $tail_l [expr {$i % 2 ? $upper : $lower}] 1.0
 }
 
-set sink_x [expr {$tail_w / 2 + 5.0}]
+# gate bars of tail and diode joined in m2 at both ends, the diode's drain up to the upper one
+foreach side {-1 1} {
+    set y [expr {$tail_y + $side * $tail_gate_y}]
+    rect m2 [expr {$tdiode_x - $tdiode_nf / 2.0 * [pitch $tail_l]}] [expr {$y - 0.145}] [expr {-$tail_half + 1.0}] [expr {$y + 0.145}]
+}
+rect m3 [expr {$tdiode_x - 0.3}] $upper [expr {$tdiode_x + 0.3}] [expr {$tail_y + $tail_gate_y + 0.2}]
+centred via2 $tdiode_x [expr {$tail_y + $tail_gate_y}] 0.4 0.2
+
+# vss bar down to both guard rings between the devices
+set tie_x [expr {-$tail_half - 1.1}]
+centred via2 $tie_x $lower 0.4 0.4
+centred m2 $tie_x $lower 0.9 0.9
+centred via1 $tie_x $lower 0.4 0.4
+rect m1 [expr {$tdiode_x + $tdiode_half - 0.2}] [expr {$lower - 0.45}] [expr {-$tail_half + 0.2}] [expr {$lower + 0.45}]
+
+# pair_source: the tail's drain bar up to the pair's source bar in m4 on the axis
+centred via3 0 $upper 1.0 0.4
+rect m4 -0.6 [expr {$upper - 0.4}] 0.6 0.4
+centred via3 0 0 1.0 0.4
+# tail guard ring up to the pair's tap ring
+set tail_ring [expr {$tail_w / 2.0 + 0.55}]
+foreach x [list [expr {-$tail_half + 2.0}] [expr {$tail_half - 2.0}]] {
+    rect m1 [expr {$x - 0.4}] [expr {$tail_y + $tail_ring}] [expr {$x + 0.4}] [expr {-$ring_y - 0.2}]
+}
+
+set sink_x [expr {$tail_half + 4.0}]
 place $sink sink $sink_x $tail_y
 set sink_d [expr {$sink_x + [column 0 1 $sink_l]}]
 set sink_s [expr {$sink_x + [column 1 1 $sink_l]}]
 set sink_gate [expr {$sink_w / 2.0 + 0.22}]
 # source to the guard ring (its metal 0.43 um to 0.59 um outside the outer strips),
-# guard ring to the resistor guard
+# guard ring to the tail's guard
 set sink_ring [expr {$sink_s - $sink_x + 0.45}]
 rect m2 [expr {$sink_s - 0.1}] [expr {$tail_y - 0.3}] [expr {$sink_x + $sink_ring + 1.2}] [expr {$tail_y + 0.3}]
 rect m1 [expr {$sink_x + $sink_ring}] [expr {$tail_y - 0.3}] [expr {$sink_x + $sink_ring + 1.2}] [expr {$tail_y + 0.3}]
 centred via1 [expr {$sink_x + $sink_ring + 0.85}] $tail_y 0.4 0.4
-rect m1 [expr {$tail_w / 2 + 0.5}] [expr {$tail_y - 0.3}] [expr {$sink_x - $sink_ring}] [expr {$tail_y + 0.3}]
+rect m1 [expr {$tail_half - 0.2}] [expr {$tail_y - 0.3}] [expr {$sink_x - $sink_ring}] [expr {$tail_y + 0.3}]
 # the unused upper gate contact alone is below the m2 minimum area
 rect m2 [expr {$sink_x - 0.1}] [expr {$tail_y + $sink_w / 2.0 + 0.075}] [expr {$sink_x + 0.1}] [expr {$tail_y + $sink_w / 2.0 + 0.85}]
 # gate out to the bias_n pin
@@ -247,7 +280,7 @@ rect m3 0.25 [expr {[lindex $var_y 0] + $well_offset + 0.7}] 0.85 [expr {$vtune_
 rect m3 -$bus_x [expr {$vtune_y - 0.3}] 0.85 [expr {$vtune_y + 0.3}]
 pin vtune m3 [expr {-$bus_x + 0.5}] $vtune_y
 
-# Top current source: M3 in four parts, the diode M4 between the lower two
+# Tail mirror: M3 in four parts, the diode M4 between the lower two
 set part_nf $source_nf
 set part_half [expr {$part_nf / 2.0 * [pitch $source_l] + 0.97}]
 set diode_half [expr {$diode_nf / 2.0 * [pitch $diode_l] + 0.97}]
@@ -261,7 +294,7 @@ place $part source1 $part_x $row1
 place $part source2 -$part_x $row2
 place $part source3 $part_x $row2
 
-# m3 bars over each row: vdd on even columns, tap on odd ones, source_gate on the diode's odd ones
+# m3 bars over each row: vdd on even columns, tail_gate on odd ones, source_gate on the diode's odd ones
 set edge [expr {$part_x + $part_half}]
 set p_gate [expr {$source_w / 2.0 + 0.22}]
 set levels {-3.6 vdd -1.2 tap 1.2 vdd 3.6 tap}
@@ -313,7 +346,7 @@ foreach side {-1 1} {
 rect m3 -0.3 [expr {$row1 + 3.6}] 0.3 [expr {$row1 + $p_gate + 0.2}]
 centred via2 0 [expr {$row1 + $p_gate}] 0.4 0.2
 
-# vdd spines at both sides, tap straps in m4 at the inner ends of the parts
+# vdd spines at both sides, tail_gate straps in m4 at the inner ends of the parts
 foreach side {-1 1} {
     set x [expr {$side * ($edge + 0.6)}]
     rect m3 [expr {$x - 0.6}] [expr {$row1 - 4.3}] [expr {$x + 0.6}] [expr {$row2 + 4.3}]
@@ -326,12 +359,33 @@ foreach side {-1 1} {
 set tap_x [expr {$part_x - $part_half + 1.5}]
 set tap_y [expr {$row2 + $p_half + 1.4}]
 rect m4 [expr {-$tap_x - 0.6}] [expr {$tap_y - 0.6}] [expr {$tap_x + 0.6}] [expr {$tap_y + 0.6}]
-pin tap m4 0 $tap_y
+
+# tail_gate down the left side in m4 to the diode M7
+rect m4 [expr {$tdiode_x - 0.4}] [expr {$tap_y - 0.6}] [expr {-$tap_x}] [expr {$tap_y + 0.6}]
+rect m4 [expr {$tdiode_x - 0.4}] [expr {$upper - 0.4}] [expr {$tdiode_x + 0.4}] [expr {$tap_y + 0.6}]
+centred via3 $tdiode_x $upper 0.4 0.4
+
+# Feed R1 above the mirror: vdd spines to its lower contacts, tap from its upper ones
+set head [expr {$feed_l / 2.0 + 0.28}]
+set feed_y [expr {$tap_y + 2.6 + $head}]
+place $feed feed 0 $feed_y
+set feed_low [expr {$feed_y - $head}]
+set feed_high [expr {$feed_y + $head}]
+foreach side {-1 1} {
+    set x [expr {$side * ($edge + 0.6)}]
+    rect m3 [expr {$x - 0.6}] [expr {$row2 + 4.3}] [expr {$x + 0.6}] [expr {$feed_low + 0.3}]
+}
+rect m3 [expr {-$edge - 1.2}] [expr {$feed_low - 0.3}] [expr {$edge + 1.2}] [expr {$feed_low + 0.3}]
+centred via2 0 $feed_low [expr {$feed_w - 1.0}] 0.2
+rect m3 [expr {-$feed_w / 2.0 + 0.3}] [expr {$feed_high - 0.3}] [expr {$feed_w / 2.0 - 0.3}] [expr {$feed_high + 0.3}]
+centred via2 0 $feed_high [expr {$feed_w - 1.0}] 0.2
+pin tap m3 0 $feed_high
 pin vdd m3 [expr {-$edge - 0.6}] [expr {$row2 + 3.0}]
 
-# source_gate: gate lines of both rows and the sink's drain, m4 at the right
-set gate_x [expr {$part_x + 4.0}]
+# source_gate: gate lines of both rows and the sink's drain, m4 outside the right spine
+set gate_x [expr {$edge + 2.6}]
 foreach y [list [expr {$row1 - $p_gate}] [expr {$row1 + $p_gate}] [expr {$row2 - $p_gate}] [expr {$row2 + $p_gate}]] {
+    rect m2 [expr {$edge - 1.0}] [expr {$y - 0.1}] [expr {$gate_x - 0.2}] [expr {$y + 0.1}]
     centred via2 [expr {$gate_x - 0.5}] $y 0.4 0.2
     rect m3 [expr {$gate_x - 0.8}] [expr {$y - 0.2}] [expr {$gate_x + 0.8}] [expr {$y + 0.2}]
     centred via3 [expr {$gate_x + 0.45}] $y 0.4 0.2
@@ -340,13 +394,15 @@ rect m4 [expr {$gate_x + 0.05}] [expr {$tail_y - 0.4}] [expr {$gate_x + 0.85}] [
 centred via2 $sink_d [expr {$tail_y + 0.5}] 0.2 0.6
 rect m3 [expr {$sink_d - 0.3}] [expr {$tail_y + 0.1}] [expr {$sink_d + 0.3}] [expr {$tail_y + 2.2}]
 centred via3 $sink_d [expr {$tail_y + 1.9}] 0.4 0.4
-rect m4 [expr {$sink_d - 0.3}] [expr {$tail_y + 1.5}] [expr {$gate_x + 0.85}] [expr {$tail_y + 2.3}]
+rect m4 [expr {$gate_x + 0.05}] [expr {$tail_y + 1.5}] [expr {$sink_d + 0.3}] [expr {$tail_y + 2.3}]
 
 # inner nets named for the extraction
 box values -3.6um 0um -3.6um 0um
 label pair_source c m3
 box values [expr {$gate_x + 0.45}]um [expr {$tail_y + 5.0}]um [expr {$gate_x + 0.45}]um [expr {$tail_y + 5.0}]um
 label source_gate c m4
+box values [expr {$tdiode_x}]um [expr {$tail_y + 6.0}]um [expr {$tdiode_x}]um [expr {$tail_y + 6.0}]um
+label tail_gate c m4
 
 # vss pin on the pair's tap ring
 pin vss m1 0 [expr {-$ring_y - $ring_width / 2}]

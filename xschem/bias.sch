@@ -371,7 +371,7 @@ C {lab_pin.sym} 730 6000 0 0 {name=l252 sig_type=std_logic lab=en_d}
 C {lab_pin.sym} 770 6030 0 1 {name=l253 sig_type=std_logic lab=npd}
 C {lab_pin.sym} 770 6000 0 1 {name=l254 sig_type=std_logic lab=vss}
 T {same current density as Msnp} 710 6060 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 6000 0 0 {name=Mdp model=sg13_lv_pmos spiceprefix=X w=8u l=0.5u ng=4 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 6000 0 0 {name=Mdp model=sg13_lv_pmos spiceprefix=X w=16u l=0.5u ng=8 m=1}
 C {lab_pin.sym} 1520 6030 0 1 {name=l255 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1480 6000 0 0 {name=l256 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1520 5970 0 1 {name=l257 sig_type=std_logic lab=vdd}
@@ -398,7 +398,7 @@ C {lab_pin.sym} 20 6420 0 1 {name=l269 sig_type=std_logic lab=mp}
 C {lab_pin.sym} -20 6450 0 0 {name=l270 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 20 6480 0 1 {name=l271 sig_type=std_logic lab=nbd}
 C {lab_pin.sym} 20 6450 0 1 {name=l272 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 6450 0 0 {name=Mdpb model=sg13_lv_pmos spiceprefix=X w=160u l=0.5u ng=80 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 6450 0 0 {name=Mdpb model=sg13_lv_pmos spiceprefix=X w=320u l=0.5u ng=160 m=1}
 C {lab_pin.sym} 770 6480 0 1 {name=l273 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 730 6450 0 0 {name=l274 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 770 6420 0 1 {name=l275 sig_type=std_logic lab=vdd}

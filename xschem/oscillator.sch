@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Cross-coupled NMOS LC oscillator, top-fed, tuned by MOS varactors} -420 -520 0 0 0.4 0.4 {}
+T {Cross-coupled NMOS LC oscillator on an NMOS tail, tap fed from vdd, tuned by MOS varactors} -420 -520 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -440 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -400 -410 0 0 {name=p2 lab=vtune}
 C {iopin.sym} -400 -380 0 0 {name=p3 lab=tank_p}
@@ -17,51 +17,62 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tank_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_n}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=pair_source}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {gm about 15 mS at 1.3 mA, three times the tank loss} 40 40 0 0 0.2 0.2 {}
+T {gm about 20 mS at 1.5 mA, three times the tank loss} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=tank_n}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=tank_p}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=pair_source}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
 T {matched to M1} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=0.25u w=1040u ng=104 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=source_gate}
-C {lab_pin.sym} 20 -270 0 0 {name=l11 lab=tap}
-C {lab_pin.sym} 20 -300 0 0 {name=l12 lab=vdd}
-T {26 x M4, 5.2 mA into the tap, 3 mA of it to the injector; wide for a small Vdsat under the raised tank} 40 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M4 l=0.25u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 -330 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} -220 -300 0 0 {name=l14 lab=source_gate}
-C {lab_pin.sym} -180 -270 0 0 {name=l15 lab=source_gate}
-C {lab_pin.sym} -180 -300 0 0 {name=l16 lab=vdd}
-T {local diode, low overdrive} -300 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -150 0 0 {name=M5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -180 0 0 {name=l17 lab=source_gate}
-C {lab_pin.sym} -220 -150 0 0 {name=l18 lab=bias_n}
-C {lab_pin.sym} -180 -120 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} -180 -150 0 0 {name=l20 lab=vss}
-T {four sink units, 200 uA} -300 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M6 l=0.25u w=198u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 170 0 0 {name=l9 lab=pair_source}
+C {lab_pin.sym} 80 200 0 0 {name=l10 lab=tail_gate}
+C {lab_pin.sym} 120 230 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 120 200 0 0 {name=l12 lab=vss}
+T {tail, 22/3 x M7, 2.9 mA; wide so that it keeps its margin at the common source's 2f trough} 140 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M7 l=0.25u w=27u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 170 0 0 {name=l13 lab=tail_gate}
+C {lab_pin.sym} -220 200 0 0 {name=l14 lab=tail_gate}
+C {lab_pin.sym} -180 230 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} -180 200 0 0 {name=l16 lab=vss}
+T {tail diode, 400 uA, so the tail gate charges within about 1 ns} -300 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M3 l=0.25u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 -330 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} -220 -300 0 0 {name=l18 lab=source_gate}
+C {lab_pin.sym} -180 -270 0 0 {name=l19 lab=tail_gate}
+C {lab_pin.sym} -180 -300 0 0 {name=l20 lab=vdd}
+T {2 x M4, 400 uA into M7} -160 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -150 0 0 {name=M4 l=0.25u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -180 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} -420 -150 0 0 {name=l22 lab=source_gate}
+C {lab_pin.sym} -380 -120 0 0 {name=l23 lab=source_gate}
+C {lab_pin.sym} -380 -150 0 0 {name=l24 lab=vdd}
+T {local diode at low density, so that M5 keeps its margin at 1.14 V} -360 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 50 0 0 {name=M5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 20 0 0 {name=l25 lab=source_gate}
+C {lab_pin.sym} -420 50 0 0 {name=l26 lab=bias_n}
+C {lab_pin.sym} -380 80 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} -380 50 0 0 {name=l28 lab=vss}
+T {four sink units, 200 uA} -360 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R1 w=16e-6 l=1.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -330 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 600 -270 0 0 {name=l30 lab=tap}
+T {about 22 ohm, drops 0.11 V of the 4.7 mA of tank and injector, so the tank peak stays near 1.6 V at ff} 620 -310 0 0 0.2 0.2 {}
 T {The kit symbol's pins netlist in the model's order G1 W G2 bn as left, top, right, bottom,
 so the top pin carries the well (vtune) and the bottom pin the substrate.} 380 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_svaricap.sym} 440 0 0 0 {name=C1 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=9 spiceprefix=X}
-C {lab_pin.sym} 400 0 0 0 {name=l21 lab=tank_p}
-C {lab_pin.sym} 440 -30 0 0 {name=l22 lab=vtune}
-C {lab_pin.sym} 480 0 0 0 {name=l23 lab=tank_n}
-C {lab_pin.sym} 440 30 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_svaricap.sym} 440 150 0 0 {name=C2 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=9 spiceprefix=X}
-C {lab_pin.sym} 400 150 0 0 {name=l25 lab=tank_p}
-C {lab_pin.sym} 440 120 0 0 {name=l26 lab=vtune}
-C {lab_pin.sym} 480 150 0 0 {name=l27 lab=tank_n}
-C {lab_pin.sym} 440 180 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_svaricap.sym} 440 300 0 0 {name=C3 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=9 spiceprefix=X}
-C {lab_pin.sym} 400 300 0 0 {name=l29 lab=tank_p}
-C {lab_pin.sym} 440 270 0 0 {name=l30 lab=vtune}
-C {lab_pin.sym} 480 300 0 0 {name=l31 lab=tank_n}
-C {lab_pin.sym} 440 330 0 0 {name=l32 lab=vss}
-T {three devices, about half the tank capacitance; Nx = 9 puts vcentre near 0.6 V at tt} 500 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 120 150 0 0 {name=R1 w=8e-6 l=1.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 120 120 0 0 {name=l37 lab=pair_source}
-C {lab_pin.sym} 120 180 0 0 {name=l38 lab=vss}
-T {45 ohm lifts the tank by 0.12 V so the tank trough stays above the injector's source;
-the common source is a virtual ground for the tank signal} 140 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_svaricap.sym} 440 0 0 0 {name=C1 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=8 spiceprefix=X}
+C {lab_pin.sym} 400 0 0 0 {name=l33 lab=tank_p}
+C {lab_pin.sym} 440 -30 0 0 {name=l34 lab=vtune}
+C {lab_pin.sym} 480 0 0 0 {name=l35 lab=tank_n}
+C {lab_pin.sym} 440 30 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_svaricap.sym} 440 150 0 0 {name=C2 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=8 spiceprefix=X}
+C {lab_pin.sym} 400 150 0 0 {name=l37 lab=tank_p}
+C {lab_pin.sym} 440 120 0 0 {name=l38 lab=vtune}
+C {lab_pin.sym} 480 150 0 0 {name=l39 lab=tank_n}
+C {lab_pin.sym} 440 180 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_svaricap.sym} 440 300 0 0 {name=C3 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=8 spiceprefix=X}
+C {lab_pin.sym} 400 300 0 0 {name=l41 lab=tank_p}
+C {lab_pin.sym} 440 270 0 0 {name=l42 lab=vtune}
+C {lab_pin.sym} 480 300 0 0 {name=l43 lab=tank_n}
+C {lab_pin.sym} 440 330 0 0 {name=l44 lab=vss}
+T {three devices; Nx = 8 centres f0 over Vtune with the tank near vdd} 500 340 0 0 0.2 0.2 {}
