@@ -10,6 +10,7 @@ set diode_w 10.0;     set diode_l 0.25;  set diode_nf 4      ;# M4
 set sink_w 4.0;       set sink_l 0.5                         ;# M5
 set var_w 9.74;       set var_l 0.8;     set var_nx 8; set var_count 3
 set feed_w 16.0;      set feed_l 1.11                        ;# R1, rppd
+set decap_w 20.0;     set decap_l 0.25;  set decap_nf 20     ;# M8
 
 set here [file dirname [file normalize [info script]]]
 file mkdir build/layout/tmp
@@ -70,6 +71,7 @@ set sink  [define sg13g2::sg13_lv_nmos w $sink_w l $sink_l nf 1 guard 1]
 set tail  [define sg13g2::sg13_lv_nmos w $tail_w l $tail_l nf $tail_nf conn_gates 1 guard 1]
 set tdiode [define sg13g2::sg13_lv_nmos w $tail_w l $tail_l nf $tdiode_nf conn_gates 1 guard 1]
 set feed  [define sg13g2::rppd w $feed_w l $feed_l bar 0 guard 0]
+set decap [define sg13g2::sg13_lv_nmos w $decap_w l $decap_l nf $decap_nf conn_gates 1 guard 1]
 # Magic's own SVaricap fails the kit's DRC deck, so the kit's PCell is drawn by KLayout and read
 # in as it is. The PCell library writes temporary modules, so it gets a folder of its own.
 set env(TMPDIR) [file normalize tmp]
@@ -380,6 +382,27 @@ centred via2 0 $feed_low [expr {$feed_w - 1.0}] 0.2
 rect m3 [expr {-$feed_w / 2.0 + 0.3}] [expr {$feed_high - 0.3}] [expr {$feed_w / 2.0 - 0.3}] [expr {$feed_high + 0.3}]
 centred via2 0 $feed_high [expr {$feed_w - 1.0}] 0.2
 pin tap m3 0 $feed_high
+
+# Decoupling M8 above the feed: gates on tap, drains, sources and ring on vss, which comes up
+# the left side in m1 from the pair's tap ring
+set decap_half [expr {$decap_nf / 2.0 * [pitch $decap_l] + 0.69}]
+set decap_gate [expr {$decap_w / 2.0 + 0.22}]
+set decap_y [expr {$feed_high + 2.2 + $decap_w / 2.0 + 0.8}]
+place $decap decap 0 $decap_y
+rect m3 -0.3 $feed_high 0.3 [expr {$decap_y - $decap_gate + 0.2}]
+centred via2 0 [expr {$decap_y - $decap_gate}] 0.4 0.2
+set vss_x [expr {-$bus_x - 2.5}]
+foreach offset {-2.4 0.0 2.4} {
+    set y [expr {$decap_y + $offset}]
+    rect m3 $vss_x [expr {$y - 0.6}] [expr {$decap_half - 0.4}] [expr {$y + 0.6}]
+    for {set i 0} {$i <= $decap_nf} {incr i} { strip_via 0 $i $decap_nf $decap_l $y 1.0 }
+    centred via2 [expr {$vss_x + 0.4}] $y 0.4 0.4
+    centred m2 [expr {$vss_x + 0.4}] $y 0.8 0.8
+    centred via1 [expr {$vss_x + 0.4}] $y 0.4 0.4
+}
+rect m1 [expr {$vss_x - 0.1}] [expr {-0.4}] [expr {$vss_x + 0.9}] [expr {$decap_y + 3.0}]
+rect m1 [expr {$vss_x}] -0.4 [expr {-$ring_x - $ring_width + 0.3}] 0.4
+rect m1 [expr {$vss_x}] [expr {$decap_y - 0.4}] [expr {-$decap_half + 0.2}] [expr {$decap_y + 0.4}]
 pin vdd m3 [expr {-$edge - 0.6}] [expr {$row2 + 3.0}]
 
 # source_gate: gate lines of both rows and the sink's drain, m4 outside the right spine

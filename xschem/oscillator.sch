@@ -58,6 +58,12 @@ C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R1 w=16e-6 l=1.11e-6 model=rppd body=v
 C {lab_pin.sym} 600 -330 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 600 -270 0 0 {name=l30 lab=tap}
 T {about 22 ohm, drops 0.11 V of the 4.7 mA of tank and injector, so the tank peak stays near 1.6 V at ff} 620 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -250 0 0 {name=M8 l=0.25u w=400u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -280 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 780 -250 0 0 {name=l32 lab=tap}
+C {lab_pin.sym} 820 -220 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 820 -250 0 0 {name=l46 lab=vss}
+T {decoupling, about 1.4 pF of gate: returns the injector's and the pair's common-mode current at the tap} 840 -240 0 0 0.2 0.2 {}
 T {The kit symbol's pins netlist in the model's order G1 W G2 bn as left, top, right, bottom,
 so the top pin carries the well (vtune) and the bottom pin the substrate.} 380 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_svaricap.sym} 440 0 0 0 {name=C1 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=8 spiceprefix=X}

@@ -19,17 +19,19 @@ xden enable en_src vddl 0 sg13g2_buf_2
 
 xdut vddb enable bias_n bias_p 0 bias
 
-* the blocks' sinks and sources as two real devices, drains held at their working level
+* The blocks' gates on each line as one real device, drains held at their working level.
+* bias_n carries about 12 um2 of gate (local mirror legs of injector, oscillator, buffer and
+* selector, the selector's tap switch and pull-up), bias_p the injector's sink source alone.
 vdln dln 0 0.4
-xnl dln bias_n 0 0 sg13_lv_nmos w=480u l=0.5u ng=48
+xnl dln bias_n 0 0 sg13_lv_nmos w=24u l=0.5u ng=4
 vdlp vddl dlp 0.6
-xpl dlp bias_p vddl vddl sg13_lv_pmos w=660u l=0.5u ng=66
+xpl dlp bias_p vddl vddl sg13_lv_pmos w=24u l=0.5u ng=12
 
 * one unit of each
 vdun dun 0 0.4
 xnu dun bias_n 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 vdup vddl dup 0.6
-xpu dup bias_p vddl vddl sg13_lv_pmos w=2u l=0.5u ng=1
+xpu dup bias_p vddl vddl sg13_lv_pmos w=4u l=0.5u ng=2
 
 * estimated wire load of each line
 xcwn bias_n 0 cparasitic C=120f
