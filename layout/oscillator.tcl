@@ -8,7 +8,7 @@ set tdiode_nf 3                                              ;# M7, fingers as M
 set source_w 10.0;    set source_l 0.25; set source_nf 2    ;# M3: four parts of 2 fingers
 set diode_w 10.0;     set diode_l 0.25;  set diode_nf 4      ;# M4
 set sink_w 4.0;       set sink_l 0.5                         ;# M5
-set var_w 9.74;       set var_l 0.8;     set var_nx 8; set var_count 3
+set var_w 9.0;        set var_l 0.8;     set var_nx 9; set var_count 3
 set feed_w 16.0;      set feed_l 1.11                        ;# R1, rppd
 set decap_w 20.0;     set decap_l 0.25;  set decap_nf 20     ;# M8
 

@@ -66,19 +66,19 @@ C {lab_pin.sym} 820 -250 0 0 {name=l46 lab=vss}
 T {decoupling, about 1.4 pF of gate: returns the injector's and the pair's common-mode current at the tap} 840 -240 0 0 0.2 0.2 {}
 T {The kit symbol's pins netlist in the model's order G1 W G2 bn as left, top, right, bottom,
 so the top pin carries the well (vtune) and the bottom pin the substrate.} 380 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_svaricap.sym} 440 0 0 0 {name=C1 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=8 spiceprefix=X}
+C {sg13g2_pr/sg13_svaricap.sym} 440 0 0 0 {name=C1 model=sg13_hv_svaricap w=9.0u l=0.8u Nx=9 spiceprefix=X}
 C {lab_pin.sym} 400 0 0 0 {name=l33 lab=tank_p}
 C {lab_pin.sym} 440 -30 0 0 {name=l34 lab=vtune}
 C {lab_pin.sym} 480 0 0 0 {name=l35 lab=tank_n}
 C {lab_pin.sym} 440 30 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_svaricap.sym} 440 150 0 0 {name=C2 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=8 spiceprefix=X}
+C {sg13g2_pr/sg13_svaricap.sym} 440 150 0 0 {name=C2 model=sg13_hv_svaricap w=9.0u l=0.8u Nx=9 spiceprefix=X}
 C {lab_pin.sym} 400 150 0 0 {name=l37 lab=tank_p}
 C {lab_pin.sym} 440 120 0 0 {name=l38 lab=vtune}
 C {lab_pin.sym} 480 150 0 0 {name=l39 lab=tank_n}
 C {lab_pin.sym} 440 180 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_svaricap.sym} 440 300 0 0 {name=C3 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=8 spiceprefix=X}
+C {sg13g2_pr/sg13_svaricap.sym} 440 300 0 0 {name=C3 model=sg13_hv_svaricap w=9.0u l=0.8u Nx=9 spiceprefix=X}
 C {lab_pin.sym} 400 300 0 0 {name=l41 lab=tank_p}
 C {lab_pin.sym} 440 270 0 0 {name=l42 lab=vtune}
 C {lab_pin.sym} 480 300 0 0 {name=l43 lab=tank_n}
 C {lab_pin.sym} 440 330 0 0 {name=l44 lab=vss}
-T {three devices; Nx = 8 centres f0 over Vtune with the tank near vdd} 500 340 0 0 0.2 0.2 {}
+T {three devices; Nx = 9 keeps vcentre out of the flat low end of the C-V curve at the slow corners} 500 340 0 0 0.2 0.2 {}
