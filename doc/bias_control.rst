@@ -77,16 +77,20 @@ the gate lines ``pm`` (static source) and ``pmb`` (boost source), so the switchi
 of the boost source never disturbs the static leg.
 
 The static legs set the lines. ``Mpn`` puts 115 uA into ``Mdn``, two NMOS load
-units diode-connected on bias_n. ``Mdp``, four PMOS load units diode-connected
-on bias_p, is drawn down by ``Mnp``, whose gate is bias_n. These legs alone would
-need more than 10 ns to charge the roughly 1.6 pF of NMOS gate and 2.5 pF of
-PMOS gate that the blocks hang on the lines. For the first few nanoseconds after
-enable, a copy of each leg that is 20 times wider, built on its own node (mn and
-mp), is therefore joined to its line through a transmission gate. The copy runs
-at the same current density as the static leg, so the line sits at the same
-voltage with or without it, and removing it leaves no step. The copy of the
-bias_p sink takes its gate from mn, which settles within about half a
-nanosecond, so both lines charge together.
+units diode-connected on bias_n. ``Mdp``, four PMOS load units
+diode-connected on bias_p, is drawn down by ``Mnp``, whose gate is bias_n.
+The PMOS unit is 4 um by 0.5 um at 50 uA. The first unit was 2 um wide and
+needed 0.93 V of source-gate voltage, which left bias_p so low that Mnp fell
+out of saturation (``failures/bias_p_unit_density.rst``). The lines now carry
+only the local mirror legs of the blocks: about 12 um2 of NMOS gate on
+bias_n (injector, oscillator, buffer and selector) and the injector's sink
+source (24 um by 0.5 um) on bias_p, besides about 100 fF of wire each. For
+the first few nanoseconds after enable, a copy of each leg that is 20 times
+wider, built on its own node (mn and mp), is joined to its line through a
+transmission gate. The copy runs at the same current density as the static
+leg, so the line sits at the same voltage with or without it, and removing
+it leaves no step. The copy of the bias_p sink takes its gate from mn,
+which settles within about half a nanosecond, so both lines charge together.
 
 Two rppd and MIM sections from enable time the boost. The first ends the
 transmission gates about 10 ns after enable at tt, and the second ends the
@@ -120,16 +124,18 @@ present, because the PMOS master would have to travel about 0.7 V through a diod
      - gate of NMOS sinks, 50 uA per unit of w=1u l=0.5u
    * - bias_p
      - output
-     - gate of PMOS sources, 50 uA per unit of w=2u l=0.5u
+     - gate of PMOS sources, 50 uA per unit of w=4u l=0.5u
    * - vss
      - supply
      - ground
 
 The testbench ``benches/blocks/bias_settle.sp`` ramps the supply with enable low,
 raises enable through a kit buffer at 160 ns, and later ramps the supply again
-with enable high. The lines carry one NMOS of w=480u (drain at 0.4 V), one PMOS
-of w=660u (0.6 V across), a unit device of each and 120 fF of estimated wire
-each. ``settle_ns`` runs from enable at 50 % to the last time the worse of the
+with enable high. Each line carries one device that stands for the blocks'
+gates on it (an NMOS of w=24u l=0.5u with its drain at 0.4 V, a PMOS of
+w=24u l=0.5u with 0.6 V across it), a unit device of each and 120 fF of
+estimated wire.
+``settle_ns`` runs from enable at 50 % to the last time the worse of the
 two load currents leaves the 5 % band around its value 85 ns after enable.
 ``late_err_pct`` is the largest load error from 5 ns after enable on, which
 includes the end of the boost. The unit currents are read 85 ns after enable,

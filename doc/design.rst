@@ -19,42 +19,103 @@ differential inductor of 1.2 nH with Q = 12 at 5.8 GHz. Two coupled halves
 of 0.4 nH (k = 0.5) carry series resistors for Q = 20, and a shunt resistor
 across the ends gives Q = 30, which together make 12. It is not drawn.
 
-The tank is top fed: a PMOS source of 5.2 mA drives the centre tap, and the
-cross-coupled NMOS pair (40 um each at 0.13 um) sits at the bottom on a
-45 ohm rppd from its common source to vss. The tank's DC level is the pair's
-Vgs plus the 0.12 V across that resistor, about 0.7 V at tt. The common
-source is a virtual ground for the differential signal, so the pair keeps
-its gm of about 15 mS a device, three times what the tank loss needs. The
-resistor is there for the injector: without it the tank trough fell below
-the injector's source and the lock lost its strong-injection character
-(``failures/injector_triode.rst``). The PMOS source is mirrored 26:1 from a
-local diode fed by four bias_n units; both are wide, so the source keeps
-its current with the 0.3 V that is left above the tank at 1.14 V.
+The tank is fed from vdd through the centre tap and sits near vdd. The tap
+is fed by R1, a 16 um by 1.11 um rppd of about 22 ohm, which drops 0.1 V of
+the 4.7 mA that the pair and the injector's sinks draw, and M8, 100 um2 of
+NMOS gate (about 1.4 pF), returns the common-mode current at the tap to vss.
+The tank's DC level is about 1.03 V at tt. The cross-coupled NMOS pair
+(40 um each at 0.13 um) stands on an NMOS tail M6 (198 um / 0.25 um) of
+2.9 mA. The tail is mirrored 22:3 from the diode M7, which gets 400 uA
+from the PMOS mirror M3 and M4 (2:1), whose diode is pulled by four bias_n
+units in M5. Each mirror leg carries at least 200 uA, so the tail is up
+about a nanosecond after bias_n.
 
-Tuning uses three sg13_hv_svaricap (w = 9.74 um, l = 0.8 um, Nx = 9), with
+The tank sits high for the injector. The first cut fed the tank from a PMOS
+source at the tap and lifted the pair's common source by a resistor, which
+put the tank near 0.7 V. Its trough then fell to the injector's source, and
+the driven device ran in triode for part of every cycle
+(``failures/injector_triode.rst``). Near vdd the trough stays at 0.55 V or
+more at every corner, while the tank's peak stays under 1.65 V, so no
+sg13_lv device sees more than 1.5 V from drain to source.
+
+Tuning uses three sg13_hv_svaricap (w = 9.0 um, l = 0.8 um, Nx = 9), with
 their gates on the tank and their wells on vtune. Under the tank swing the
-widest device (Nx = 10) gives 393 fF at Vtune = 0 and 233 fF at 1.2 V at
-tt, a ratio of 1.69 (``benches/blocks/varactor_cv.sp``; 1.68 at
-ss_1p14V_m40C and 1.76 at ff_1p26V_m40C). Nx = 9 rather than 10 puts
-vcentre near 0.6 V at tt. The kit's symbol for the varactor netlists its
-pins in a different order than its labels suggest, see
-``failures/varactor_symbol.rst``, and its model aborts transients above
-52 C, see ``failures/varactor_hot_model.rst``.
+widest device (Nx = 10, w = 9.74 um) gives 393 fF at Vtune = 0 and 233 fF
+at 1.2 V at tt, a ratio of 1.69 (``benches/blocks/varactor_cv.sp``; 1.68 at
+ss_1p14V_m40C and 1.76 at ff_1p26V_m40C). With the tank near vdd, the
+gate-to-well voltage stays positive over most of the Vtune range, so the
+varactors sit in accumulation at low Vtune and f0 moves only about
+20 MHz over the lowest 0.3 V. The varactor size therefore puts vcentre in
+the upper half of the range, where the slope is steeper, so that the low
+Vtune end keeps room at the slow corners (``failures/vcentre_low_end.rst``).
+The kit's symbol for the varactor netlists its pins in a different order
+than its labels suggest, see ``failures/varactor_symbol.rst``, and its model
+aborts transients above 52 C, see ``failures/varactor_hot_model.rst``.
 
 Injector
 --------
 
-The reference drives a 40 um common-source NMOS on tank_p through 1 pF of
-cap_cmim; an identical device on tank_n is a dummy with its gate at AC
-ground, so both tank sides carry the same load. Each source sits on its own
-1.5 mA sink (30 um / 0.5 um, 30 units of bias_n) with 1.9 pF of bypass, so
-the DC current does not move when the reference is applied (the sink fixes
-it), and the lock centre stays where the free-running trim put it. The gates
-are biased through 2.6 kohm of rppd from a replica of the injector at 0.267
-scale (10.67 um), whose source stands on 425 ohm and whose drain is fed by a
-400 uA PMOS source (eight units of bias_p). These values are read from the
-netlist; the first cut's note on the injector's triode region is in
-``failures/injector_triode.rst``.
+The reference drives an 80 um common-source NMOS (M1) on tank_p through
+0.8 pF of cap_cmim; an identical device (M2) on tank_n is a dummy with its
+gate at AC ground through a matched capacitor, so both tank sides carry the
+same load. Each source sits on its own sink of 0.9 mA (M3 and M4, 120 um /
+0.25 um) with 2 pF of bypass, so the DC current does not move when the
+reference is applied, and the lock centre stays where the free-running
+trim put it. The sinks run at about 7.5 uA/um, where their vdss is about
+0.12 V. Their gate comes from a local diode M7 (40 um / 0.25 um) at
+300 uA, fed by six bias_p units (M8), so the 0.5 pF of sink gate charges
+within about a nanosecond.
+
+The gates of M1 and M2 are biased through 1 kohm of rppd from a replica
+M6 at 9/80 of M1, at the same current density, whose source stands on
+2.3 kohm. The replica's 100 uA comes from a local mirror (M9 from two
+bias_n units into the PMOS diode M10, copied by M5), because a bias_p unit
+would need more voltage than the replica leaves above it. The replica's
+source sits at about 0.23 V, and so do the sinks' drains.
+
+.. list-table:: Core devices, from the schematic netlists
+   :header-rows: 1
+
+   * - Block
+     - Device
+     - Size (um)
+     - Current
+     - Function
+   * - oscillator
+     - M1, M2
+     - 40 / 0.13
+     - 1.45 mA each
+     - cross-coupled pair
+   * - oscillator
+     - M6, M7
+     - 198 / 0.25, 27 / 0.25
+     - 2.9 mA, 0.4 mA
+     - tail and its diode
+   * - oscillator
+     - M3, M4, M5
+     - 80 / 0.25, 40 / 0.25, 4 / 0.5
+     - 0.4 mA, 0.2 mA, 0.2 mA
+     - PMOS mirror and bias_n sink
+   * - oscillator
+     - R1, M8
+     - 16 / 1.11 rppd, 400 / 0.25
+     - 4.7 mA
+     - tap feed and decoupling
+   * - injector
+     - M1, M2
+     - 80 / 0.13
+     - 0.9 mA each
+     - driven device and dummy
+   * - injector
+     - M3, M4, M7, M8
+     - 120 / 0.25, 40 / 0.25, 24 / 0.5
+     - 0.9 mA, 0.3 mA
+     - sinks, their diode and its bias_p source
+   * - injector
+     - M6, M5, M10, M9, R3
+     - 9 / 0.13, 8 / 0.25, 8 / 0.25, 2 / 0.5, 2.3 kohm
+     - 0.1 mA
+     - gate-bias replica and its mirror
 
 Locking law
 -----------
