@@ -69,25 +69,31 @@ Xp_buffer_m10 xdut.xbuffer.vbg xdut.xbuffer.pref vdd vdd twin_p w=108u l=0.25u n
 
 * selector: tails and bleeds of both paths, and the shared reference legs (Mts is a switch)
 Xn_selector_mt1i xdut.xselector.t1i xdut.xselector.ntb 0 0 twin_n w=200u l=0.13u ng=50
-Xn_selector_mt2i xdut.xselector.t2i xdut.xselector.ntb 0 0 twin_n w=256u l=0.13u ng=64
-Xn_selector_mt3i xdut.xselector.t3i xdut.xselector.ntb 0 0 twin_n w=712u l=0.13u ng=178
+Xn_selector_mtmi xdut.xselector.tmi xdut.xselector.ntb 0 0 twin_n w=152u l=0.13u ng=38
+Xn_selector_mt2i xdut.xselector.t2i xdut.xselector.ntb 0 0 twin_n w=220u l=0.13u ng=55
+Xn_selector_mt3i xdut.xselector.t3i xdut.xselector.ntb 0 0 twin_n w=800u l=0.13u ng=200
 Xn_selector_mt1q xdut.xselector.t1q xdut.xselector.ntb 0 0 twin_n w=200u l=0.13u ng=50
-Xn_selector_mt2q xdut.xselector.t2q xdut.xselector.ntb 0 0 twin_n w=256u l=0.13u ng=64
-Xn_selector_mt3q xdut.xselector.t3q xdut.xselector.ntb 0 0 twin_n w=712u l=0.13u ng=178
-Xp_selector_mbuip xdut.xselector.ui_p xdut.xselector.pbl vdd vdd twin_p w=28u l=0.13u ng=7
-Xp_selector_mbuin xdut.xselector.ui_n xdut.xselector.pbl vdd vdd twin_p w=28u l=0.13u ng=7
-Xp_selector_mbvip xdut.xselector.vi_p xdut.xselector.pbl vdd vdd twin_p w=36u l=0.13u ng=9
-Xp_selector_mbvin xdut.xselector.vi_n xdut.xselector.pbl vdd vdd twin_p w=36u l=0.13u ng=9
-Xp_selector_mbuqp xdut.xselector.uq_p xdut.xselector.pbl vdd vdd twin_p w=28u l=0.13u ng=7
-Xp_selector_mbuqn xdut.xselector.uq_n xdut.xselector.pbl vdd vdd twin_p w=28u l=0.13u ng=7
-Xp_selector_mbvqp xdut.xselector.vq_p xdut.xselector.pbl vdd vdd twin_p w=36u l=0.13u ng=9
-Xp_selector_mbvqn xdut.xselector.vq_n xdut.xselector.pbl vdd vdd twin_p w=36u l=0.13u ng=9
+Xn_selector_mtmq xdut.xselector.tmq xdut.xselector.ntb 0 0 twin_n w=152u l=0.13u ng=38
+Xn_selector_mt2q xdut.xselector.t2q xdut.xselector.ntb 0 0 twin_n w=220u l=0.13u ng=55
+Xn_selector_mt3q xdut.xselector.t3q xdut.xselector.ntb 0 0 twin_n w=800u l=0.13u ng=200
+Xp_selector_mbuip xdut.xselector.ui_p xdut.xselector.pbl vdd vdd twin_p w=16u l=0.13u ng=8
+Xp_selector_mbuin xdut.xselector.ui_n xdut.xselector.pbl vdd vdd twin_p w=16u l=0.13u ng=8
+Xp_selector_mbwip xdut.xselector.wi_p xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
+Xp_selector_mbwin xdut.xselector.wi_n xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
+Xp_selector_mbvip xdut.xselector.vi_p xdut.xselector.pbl vdd vdd twin_p w=12u l=0.13u ng=6
+Xp_selector_mbvin xdut.xselector.vi_n xdut.xselector.pbl vdd vdd twin_p w=12u l=0.13u ng=6
+Xp_selector_mbuqp xdut.xselector.uq_p xdut.xselector.pbl vdd vdd twin_p w=16u l=0.13u ng=8
+Xp_selector_mbuqn xdut.xselector.uq_n xdut.xselector.pbl vdd vdd twin_p w=16u l=0.13u ng=8
+Xp_selector_mbwqp xdut.xselector.wq_p xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
+Xp_selector_mbwqn xdut.xselector.wq_n xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
+Xp_selector_mbvqp xdut.xselector.vq_p xdut.xselector.pbl vdd vdd twin_p w=12u l=0.13u ng=6
+Xp_selector_mbvqn xdut.xselector.vq_n xdut.xselector.pbl vdd vdd twin_p w=12u l=0.13u ng=6
 Xp_selector_mblp xdut.xselector.dp xdut.xselector.pbl vdd vdd twin_p w=176u l=0.13u ng=44
 Xp_selector_mbln xdut.xselector.dn xdut.xselector.pbl vdd vdd twin_p w=176u l=0.13u ng=44
 Xn_selector_mbls xdut.xselector.pbl xdut.bias_n 0 0 twin_n w=4u l=0.5u ng=4
 Xn_selector_mrs xdut.xselector.pref xdut.bias_n 0 0 twin_n w=4u l=0.5u ng=4
 Xp_selector_mrf xdut.xselector.ntb xdut.xselector.pref vdd vdd twin_p w=248u l=0.25u ng=62
-Xp_selector_mrg xdut.xselector.vb2 xdut.xselector.pref vdd vdd twin_p w=100u l=0.25u ng=25
+Xp_selector_mrg xdut.xselector.vbp xdut.xselector.pref vdd vdd twin_p w=100u l=0.25u ng=25
 
 * driven injector device over the cycle
 Xn_cycle_m1 xdut.tank_p xdut.xinjector.gate_p xdut.xinjector.source_p 0 twin_n w=80u l=0.13u ng=16
@@ -218,7 +224,7 @@ end
 
 * selector
 let least_selector = sentinel
-foreach dev selector_mt1i selector_mt2i selector_mt3i selector_mt1q selector_mt2q selector_mt3q selector_mbls selector_mrs
+foreach dev selector_mt1i selector_mtmi selector_mt2i selector_mt3i selector_mt1q selector_mtmq selector_mt2q selector_mt3q selector_mbls selector_mrs
   set twin = xn_$dev
   let m = sentinel
   let m = 1000 * (v({$twin}.dt) - abs(@n.{$twin}.xm.nsg13_lv_nmos[vdss]))
@@ -231,7 +237,7 @@ foreach dev selector_mt1i selector_mt2i selector_mt3i selector_mt1q selector_mt2
     let least_selector = m
   end
 end
-foreach dev selector_mbuip selector_mbuin selector_mbvip selector_mbvin selector_mbuqp selector_mbuqn selector_mbvqp selector_mbvqn selector_mblp selector_mbln selector_mrf selector_mrg
+foreach dev selector_mbuip selector_mbuin selector_mbwip selector_mbwin selector_mbvip selector_mbvin selector_mbuqp selector_mbuqn selector_mbwqp selector_mbwqn selector_mbvqp selector_mbvqn selector_mblp selector_mbln selector_mrf selector_mrg
   set twin = xp_$dev
   let m = sentinel
   let m = 1000 * (-v({$twin}.dt) - abs(@n.{$twin}.xm.nsg13_lv_pmos[vdss]))
