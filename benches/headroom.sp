@@ -80,20 +80,19 @@ Xp_selector_mbuip xdut.xselector.ui_p xdut.xselector.pbl vdd vdd twin_p w=16u l=
 Xp_selector_mbuin xdut.xselector.ui_n xdut.xselector.pbl vdd vdd twin_p w=16u l=0.13u ng=8
 Xp_selector_mbwip xdut.xselector.wi_p xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
 Xp_selector_mbwin xdut.xselector.wi_n xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
-Xp_selector_mbvip xdut.xselector.vi_p xdut.xselector.pbl vdd vdd twin_p w=12u l=0.13u ng=6
-Xp_selector_mbvin xdut.xselector.vi_n xdut.xselector.pbl vdd vdd twin_p w=12u l=0.13u ng=6
+Xp_selector_mbvip xdut.xselector.vi_p xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
+Xp_selector_mbvin xdut.xselector.vi_n xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
 Xp_selector_mbuqp xdut.xselector.uq_p xdut.xselector.pbl vdd vdd twin_p w=16u l=0.13u ng=8
 Xp_selector_mbuqn xdut.xselector.uq_n xdut.xselector.pbl vdd vdd twin_p w=16u l=0.13u ng=8
 Xp_selector_mbwqp xdut.xselector.wq_p xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
 Xp_selector_mbwqn xdut.xselector.wq_n xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
-Xp_selector_mbvqp xdut.xselector.vq_p xdut.xselector.pbl vdd vdd twin_p w=12u l=0.13u ng=6
-Xp_selector_mbvqn xdut.xselector.vq_n xdut.xselector.pbl vdd vdd twin_p w=12u l=0.13u ng=6
+Xp_selector_mbvqp xdut.xselector.vq_p xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
+Xp_selector_mbvqn xdut.xselector.vq_n xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
 Xp_selector_mblp xdut.xselector.dp xdut.xselector.pbl vdd vdd twin_p w=176u l=0.13u ng=44
 Xp_selector_mbln xdut.xselector.dn xdut.xselector.pbl vdd vdd twin_p w=176u l=0.13u ng=44
 Xn_selector_mbls xdut.xselector.pbl xdut.bias_n 0 0 twin_n w=4u l=0.5u ng=4
 Xn_selector_mrs xdut.xselector.pref xdut.bias_n 0 0 twin_n w=4u l=0.5u ng=4
-Xp_selector_mrf xdut.xselector.ntb xdut.xselector.pref vdd vdd twin_p w=248u l=0.25u ng=62
-Xp_selector_mrg xdut.xselector.vbp xdut.xselector.pref vdd vdd twin_p w=100u l=0.25u ng=25
+Xp_selector_mrf xdut.xselector.ntb xdut.xselector.pref vdd vdd twin_p w=124u l=0.25u ng=31
 
 * driven injector device over the cycle
 Xn_cycle_m1 xdut.tank_p xdut.xinjector.gate_p xdut.xinjector.source_p 0 twin_n w=80u l=0.13u ng=16
@@ -237,7 +236,7 @@ foreach dev selector_mt1i selector_mtmi selector_mt2i selector_mt3i selector_mt1
     let least_selector = m
   end
 end
-foreach dev selector_mbuip selector_mbuin selector_mbwip selector_mbwin selector_mbvip selector_mbvin selector_mbuqp selector_mbuqn selector_mbwqp selector_mbwqn selector_mbvqp selector_mbvqn selector_mblp selector_mbln selector_mrf selector_mrg
+foreach dev selector_mbuip selector_mbuin selector_mbwip selector_mbwin selector_mbvip selector_mbvin selector_mbuqp selector_mbuqn selector_mbwqp selector_mbwqn selector_mbvqp selector_mbvqn selector_mblp selector_mbln selector_mrf
   set twin = xp_$dev
   let m = sentinel
   let m = 1000 * (-v({$twin}.dt) - abs(@n.{$twin}.xm.nsg13_lv_pmos[vdss]))

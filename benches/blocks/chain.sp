@@ -7,13 +7,13 @@ Level chain of buffer, polyphase filter and selector at 5.8 GHz
 .include build/netlist/polyphase.spice
 .include build/netlist/selector.spice
 
-* Models, temperature and vdd come from the corner (run.tcl or sign-off)
-.param vdd=1.2
+* Models, temperature and vdd come from the corner (run.tcl or sign-off). The deck sets no vdd of
+* its own, because a later .param would override the corner's.
 
-* Tank peak a side, from the lock bench's differential tank_*_v at each
-* corner (half the lower of its two Vtune ends).
-.param amp_tt=0.454 amp_cold=0.409 amp_hot=0.415 amp_ff=0.480
-.param tank_dc=0.8
+* Tank peak a side, half the differential tank_*_v that the lock bench prints at each corner, and
+* the tank's DC level from the whole circuit's operating point at that corner
+.param amp_tt=0.49 amp_cold=0.47 amp_hot=0.43 amp_ff=0.555
+.param dc_tt=1.081 dc_cold=1.032 dc_hot=1.034 dc_ff=1.130
 
 * supplies, measured apart
 vbuf vdd_buf 0 {vdd}
@@ -21,8 +21,8 @@ vsel vdd_sel 0 {vdd}
 vaux vdd 0 {vdd}
 
 * tank
-btp tank_p 0 v = tank_dc + (vdd > 1.23 ? amp_ff : (vdd > 1.17 ? amp_tt : (temper > 50 ? amp_hot : amp_cold))) * sin(2*pi*5.8e9*time)
-btn tank_n 0 v = tank_dc - (vdd > 1.23 ? amp_ff : (vdd > 1.17 ? amp_tt : (temper > 50 ? amp_hot : amp_cold))) * sin(2*pi*5.8e9*time)
+btp tank_p 0 v = (vdd > 1.23 ? dc_ff : (vdd > 1.17 ? dc_tt : (temper > 50 ? dc_hot : dc_cold))) + (vdd > 1.23 ? amp_ff : (vdd > 1.17 ? amp_tt : (temper > 50 ? amp_hot : amp_cold))) * sin(2*pi*5.8e9*time)
+btn tank_n 0 v = (vdd > 1.23 ? dc_ff : (vdd > 1.17 ? dc_tt : (temper > 50 ? dc_hot : dc_cold))) - (vdd > 1.23 ? amp_ff : (vdd > 1.17 ? amp_tt : (temper > 50 ? amp_hot : amp_cold))) * sin(2*pi*5.8e9*time)
 
 * bias
 ibn vdd bias_n 50u
@@ -110,7 +110,6 @@ save @n.xsel.xmbvip.nsg13_lv_pmos[vds] @n.xsel.xmbvip.nsg13_lv_pmos[vdss]
 save @n.xsel.xmblp.nsg13_lv_pmos[vds] @n.xsel.xmblp.nsg13_lv_pmos[vdss]
 save @n.xsel.xmbln.nsg13_lv_pmos[vds] @n.xsel.xmbln.nsg13_lv_pmos[vdss]
 save @n.xsel.xmrf.nsg13_lv_pmos[vds] @n.xsel.xmrf.nsg13_lv_pmos[vdss]
-save @n.xsel.xmrg.nsg13_lv_pmos[vds] @n.xsel.xmrg.nsg13_lv_pmos[vdss]
 save @n.xsel.xmrs.nsg13_lv_nmos[vds] @n.xsel.xmrs.nsg13_lv_nmos[vdss]
 save @n.xsel.xmbls.nsg13_lv_nmos[vds] @n.xsel.xmbls.nsg13_lv_nmos[vdss]
 tran $&ts 20.2n 0 4p
@@ -301,8 +300,6 @@ let x = vecmin(@n.xsel.xmbln.nsg13_lv_pmos[vds] - @n.xsel.xmbln.nsg13_lv_pmos[vd
 echo sat_xsel_xmbln = $&x
 let x = vecmin(@n.xsel.xmrf.nsg13_lv_pmos[vds] - @n.xsel.xmrf.nsg13_lv_pmos[vdss] + 10*(1 - inside))
 echo sat_xsel_xmrf = $&x
-let x = vecmin(@n.xsel.xmrg.nsg13_lv_pmos[vds] - @n.xsel.xmrg.nsg13_lv_pmos[vdss] + 10*(1 - inside))
-echo sat_xsel_xmrg = $&x
 let x = vecmin(@n.xsel.xmrs.nsg13_lv_nmos[vds] - @n.xsel.xmrs.nsg13_lv_nmos[vdss] + 10*(1 - inside))
 echo sat_xsel_xmrs = $&x
 let x = vecmin(@n.xsel.xmbls.nsg13_lv_nmos[vds] - @n.xsel.xmbls.nsg13_lv_nmos[vdss] + 10*(1 - inside))

@@ -1,7 +1,6 @@
 Level chain settling from enable, with the bias block
 * The tank, the switch drives and the other blocks' mirror gates on the bias
-* lines are ideal stand-ins. The bias block is the real one. The tank runs
-* at the lock bench's typical level before enable.
+* lines are ideal stand-ins. The bias block is the real one.
 
 .include build/netlist/bias.spice
 .include build/netlist/buffer.spice
@@ -20,9 +19,12 @@ vbuf vdd_buf 0 {vdd}
 vsel vdd_sel 0 {vdd}
 vaux vdd 0 {vdd}
 
-* tank, running before enable
-vtp tank_p 0 sin(0.8 0.45 5.8g 0 0 0)
-vtn tank_n 0 sin(0.8 -0.45 5.8g 0 0 0)
+* Tank running before enable, at half the lock bench's differential tank_*_v and at the DC level
+* of the whole circuit's operating point, each at the corner
+.param amp_tt=0.49 amp_cold=0.47 amp_hot=0.43 amp_ff=0.555
+.param dc_tt=1.081 dc_cold=1.032 dc_hot=1.034 dc_ff=1.130
+btp tank_p 0 v = (vdd > 1.23 ? dc_ff : (vdd > 1.17 ? dc_tt : (temper > 50 ? dc_hot : dc_cold))) + (vdd > 1.23 ? amp_ff : (vdd > 1.17 ? amp_tt : (temper > 50 ? amp_hot : amp_cold))) * sin(2*pi*5.8e9*time)
+btn tank_n 0 v = (vdd > 1.23 ? dc_ff : (vdd > 1.17 ? dc_tt : (temper > 50 ? dc_hot : dc_cold))) - (vdd > 1.23 ? amp_ff : (vdd > 1.17 ? amp_tt : (temper > 50 ? amp_hot : amp_cold))) * sin(2*pi*5.8e9*time)
 
 * enable from a kit buffer, rising at 2 ns
 ven enable_source 0 pwl(0 0 2n 0 2.05n {vdd})

@@ -12,8 +12,8 @@ Added noise of buffer, polyphase filter and selector, .noise at the bias point
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vdd=1.2
-* tank level from the lock bench at tt
-.param tank_amp=0.45
+* tank level from the lock bench at tt, DC from the whole circuit's operating point at tt
+.param tank_amp=0.49 tank_dc=1.081
 
 * supplies, measured apart
 vbuf vdd_buf 0 {vdd}
@@ -21,8 +21,8 @@ vsel vdd_sel 0 {vdd}
 vaux vdd 0 {vdd}
 
 * tank
-vtp tank_p 0 dc 0.8 ac 1 sin(0.8 {tank_amp} 5.8g 0 0 0)
-vtn tank_n 0 sin(0.8 {-tank_amp} 5.8g 0 0 0)
+vtp tank_p 0 dc {tank_dc} ac 1 sin({tank_dc} {tank_amp} 5.8g 0 0 0)
+vtn tank_n 0 sin({tank_dc} {-tank_amp} 5.8g 0 0 0)
 
 * bias
 ibn vdd bias_n 50u
