@@ -71,11 +71,11 @@ Xp_buffer_m10 xdut.xbuffer.vbg xdut.xbuffer.pref vdd vdd twin_p w=108u l=0.25u n
 Xn_selector_mt1i xdut.xselector.t1i xdut.xselector.ntb 0 0 twin_n w=200u l=0.13u ng=50
 Xn_selector_mtmi xdut.xselector.tmi xdut.xselector.ntb 0 0 twin_n w=152u l=0.13u ng=38
 Xn_selector_mt2i xdut.xselector.t2i xdut.xselector.ntb 0 0 twin_n w=220u l=0.13u ng=55
-Xn_selector_mt3i xdut.xselector.t3i xdut.xselector.ntb 0 0 twin_n w=800u l=0.13u ng=200
+Xn_selector_mt3i xdut.xselector.t3i xdut.xselector.ntb 0 0 twin_n w=640u l=0.13u ng=160
 Xn_selector_mt1q xdut.xselector.t1q xdut.xselector.ntb 0 0 twin_n w=200u l=0.13u ng=50
 Xn_selector_mtmq xdut.xselector.tmq xdut.xselector.ntb 0 0 twin_n w=152u l=0.13u ng=38
 Xn_selector_mt2q xdut.xselector.t2q xdut.xselector.ntb 0 0 twin_n w=220u l=0.13u ng=55
-Xn_selector_mt3q xdut.xselector.t3q xdut.xselector.ntb 0 0 twin_n w=800u l=0.13u ng=200
+Xn_selector_mt3q xdut.xselector.t3q xdut.xselector.ntb 0 0 twin_n w=640u l=0.13u ng=160
 Xp_selector_mbuip xdut.xselector.ui_p xdut.xselector.pbl vdd vdd twin_p w=16u l=0.13u ng=8
 Xp_selector_mbuin xdut.xselector.ui_n xdut.xselector.pbl vdd vdd twin_p w=16u l=0.13u ng=8
 Xp_selector_mbwip xdut.xselector.wi_p xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
@@ -88,8 +88,8 @@ Xp_selector_mbwqp xdut.xselector.wq_p xdut.xselector.pbl vdd vdd twin_p w=8u l=0
 Xp_selector_mbwqn xdut.xselector.wq_n xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
 Xp_selector_mbvqp xdut.xselector.vq_p xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
 Xp_selector_mbvqn xdut.xselector.vq_n xdut.xselector.pbl vdd vdd twin_p w=8u l=0.13u ng=4
-Xp_selector_mblp xdut.xselector.dp xdut.xselector.pbl vdd vdd twin_p w=176u l=0.13u ng=44
-Xp_selector_mbln xdut.xselector.dn xdut.xselector.pbl vdd vdd twin_p w=176u l=0.13u ng=44
+Xp_selector_mblp xdut.xselector.dp xdut.xselector.pbl vdd vdd twin_p w=132u l=0.13u ng=33
+Xp_selector_mbln xdut.xselector.dn xdut.xselector.pbl vdd vdd twin_p w=132u l=0.13u ng=33
 Xn_selector_mbls xdut.xselector.pbl xdut.bias_n 0 0 twin_n w=4u l=0.5u ng=4
 Xn_selector_mrs xdut.xselector.pref xdut.bias_n 0 0 twin_n w=4u l=0.5u ng=4
 Xp_selector_mrf xdut.xselector.ntb xdut.xselector.pref vdd vdd twin_p w=124u l=0.25u ng=31

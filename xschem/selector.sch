@@ -264,12 +264,12 @@ C {lab_pin.sym} -20 2080 0 1 {name=l146 lab=gi_n}
 C {lab_pin.sym} 20 2110 0 0 {name=l147 lab=t3i}
 C {lab_pin.sym} 20 2080 0 0 {name=l148 lab=vss}
 T {as Mpip} -20 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 2080 0 0 {name=Mt3i l=0.13u w=800u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2080 0 0 {name=Mt3i l=0.13u w=640u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 2050 0 0 {name=l149 lab=t3i}
 C {lab_pin.sym} 300 2080 0 1 {name=l150 lab=ntb}
 C {lab_pin.sym} 340 2110 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 340 2080 0 0 {name=l152 lab=vss}
-T {pair tail, 5.1 mA, 20:1 of Mtd} 300 2130 0 0 0.2 0.2 {}
+T {pair tail, 4.3 mA, 16:1 of Mtd: 5.1 mA gave 0.6 dB more and missed the supply row} 300 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 2080 0 0 {name=Rsqp w=0.5u l=18.97u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 2050 0 0 {name=l153 lab=sq_p}
 C {lab_pin.sym} 640 2110 0 0 {name=l154 lab=vss}
@@ -468,7 +468,7 @@ C {lab_pin.sym} -20 3900 0 1 {name=l266 lab=gq_n}
 C {lab_pin.sym} 20 3930 0 0 {name=l267 lab=t3q}
 C {lab_pin.sym} 20 3900 0 0 {name=l268 lab=vss}
 T {as Mpip} -20 3950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 3900 0 0 {name=Mt3q l=0.13u w=800u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3900 0 0 {name=Mt3q l=0.13u w=640u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 3870 0 0 {name=l269 lab=t3q}
 C {lab_pin.sym} 300 3900 0 1 {name=l270 lab=ntb}
 C {lab_pin.sym} 340 3930 0 0 {name=l271 lab=vss}
@@ -482,13 +482,13 @@ C {sg13g2_pr/rppd.sym} 960 3900 0 0 {name=Rln w=12u l=11.28u model=rppd body=vss
 C {lab_pin.sym} 960 3870 0 0 {name=l275 lab=vdd}
 C {lab_pin.sym} 960 3930 0 0 {name=l276 lab=dn}
 T {as Rlp} 940 3950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3900 0 0 {name=Mblp l=0.13u w=176u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3900 0 0 {name=Mblp l=0.13u w=132u ng=33 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 3870 0 0 {name=l277 lab=vdd}
 C {lab_pin.sym} 1260 3900 0 1 {name=l278 lab=pbl}
 C {lab_pin.sym} 1300 3930 0 0 {name=l279 lab=dp}
 C {lab_pin.sym} 1300 3900 0 0 {name=l280 lab=vdd}
-T {short bleed, 3.1 mA: 0.13 um for the least drain capacitance} 1260 3950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3900 0 0 {name=Mbln l=0.13u w=176u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {short bleed, 2.4 mA: 0.13 um for the least drain capacitance} 1260 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3900 0 0 {name=Mbln l=0.13u w=132u ng=33 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 3870 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} 1580 3900 0 1 {name=l282 lab=pbl}
 C {lab_pin.sym} 1620 3930 0 0 {name=l283 lab=dn}
