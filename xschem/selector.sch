@@ -77,16 +77,16 @@ T {as Rsip} 940 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 260 0 0 {name=Caip model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 0 {name=l37 lab=si_p}
 C {lab_pin.sym} 1280 290 0 0 {name=l38 lab=ai_p}
-T {0.3 pF, 10 x the first-stage gate, 0.9 ns with Raip} 1260 310 0 0 0.2 0.2 {}
+T {0.3 pF, 10 x the first-stage gate, 0.33 ns with Raip} 1260 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 260 0 0 {name=Cain model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 230 0 0 {name=l39 lab=si_n}
 C {lab_pin.sym} 1600 290 0 0 {name=l40 lab=ai_n}
 T {as Caip} 1580 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=Raip w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=Raip w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 490 0 0 {name=l41 lab=ai_p}
 C {lab_pin.sym} 0 550 0 0 {name=l42 lab=vbl}
-T {gate bias from vbl, 3 kohm: 1 kohm took a third of the stage gain} -20 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=Rain w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate bias from vbl, 1 kohm: 3 kohm gains 3 dB but lets the output phase follow the slow taps} -20 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=Rain w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 490 0 0 {name=l43 lab=ai_n}
 C {lab_pin.sym} 320 550 0 0 {name=l44 lab=vbl}
 T {as Raip} 300 570 0 0 0.2 0.2 {}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 660 490 0 0 {name=l45 lab=ui_n}
 C {lab_pin.sym} 620 520 0 1 {name=l46 lab=ai_p}
 C {lab_pin.sym} 660 550 0 0 {name=l47 lab=t1i}
 C {lab_pin.sym} 660 520 0 0 {name=l48 lab=vss}
-T {first stage, 16 um: 27 fF through Caip, gain 2.0, sets the noise floor} 620 570 0 0 0.2 0.2 {}
+T {first stage, 16 um: 27 fF through Caip, gain 1.7, sets the noise floor} 620 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=Mfin l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 0 {name=l49 lab=ui_p}
 C {lab_pin.sym} 940 520 0 1 {name=l50 lab=ai_n}
@@ -111,7 +111,7 @@ T {first-stage tail, 1.2 mA} 1260 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=Ruip w=1u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 490 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1600 550 0 0 {name=l58 lab=ui_p}
-T {1.5 kohm beside the next 3 kohm gate bias} 1580 570 0 0 0.2 0.2 {}
+T {1.5 kohm: the 1 kohm gate bias behind it sets the load anyway} 1580 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=Ruin w=1u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 0 810 0 0 {name=l60 lab=ui_n}
@@ -131,16 +131,16 @@ T {as Mbuip} 620 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 780 0 0 {name=Ccip model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 750 0 0 {name=l69 lab=ui_p}
 C {lab_pin.sym} 960 810 0 0 {name=l70 lab=ci_p}
-T {0.6 pF, 1.8 ns with Rcip} 940 830 0 0 0.2 0.2 {}
+T {0.6 pF, 0.6 ns with Rcip} 940 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 780 0 0 {name=Ccin model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 750 0 0 {name=l71 lab=ui_n}
 C {lab_pin.sym} 1280 810 0 0 {name=l72 lab=ci_n}
 T {as Ccip} 1260 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 780 0 0 {name=Rcip w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 780 0 0 {name=Rcip w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 750 0 0 {name=l73 lab=ci_p}
 C {lab_pin.sym} 1600 810 0 0 {name=l74 lab=vbl}
-T {gate bias from vbl, 3 kohm} 1580 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=Rcin w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate bias from vbl, 1 kohm} 1580 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=Rcin w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1010 0 0 {name=l75 lab=ci_n}
 C {lab_pin.sym} 0 1070 0 0 {name=l76 lab=vbl}
 T {as Rcip} -20 1090 0 0 0.2 0.2 {}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 340 1010 0 0 {name=l77 lab=wi_n}
 C {lab_pin.sym} 300 1040 0 1 {name=l78 lab=ci_p}
 C {lab_pin.sym} 340 1070 0 0 {name=l79 lab=tmi}
 C {lab_pin.sym} 340 1040 0 0 {name=l80 lab=vss}
-T {middle stage, 16 um, gain 1.4} 300 1090 0 0 0.2 0.2 {}
+T {middle stage, 16 um, gain 1.3} 300 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1040 0 0 {name=Mmin l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1010 0 0 {name=l81 lab=wi_p}
 C {lab_pin.sym} 620 1040 0 1 {name=l82 lab=ci_n}
@@ -190,11 +190,11 @@ C {sg13g2_pr/cap_cmim.sym} 960 1300 0 0 {name=Cbin model=cap_cmim w=20u l=20u m=
 C {lab_pin.sym} 960 1270 0 0 {name=l103 lab=wi_n}
 C {lab_pin.sym} 960 1330 0 0 {name=l104 lab=bi_n}
 T {as Ccip} 940 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 1300 0 0 {name=Rbip w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 1300 0 0 {name=Rbip w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 1270 0 0 {name=l105 lab=bi_p}
 C {lab_pin.sym} 1280 1330 0 0 {name=l106 lab=vbl}
 T {as Rcip} 1260 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=Rbin w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=Rbin w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1270 0 0 {name=l107 lab=bi_n}
 C {lab_pin.sym} 1600 1330 0 0 {name=l108 lab=vbl}
 T {as Rcip} 1580 1350 0 0 0.2 0.2 {}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 20 1530 0 0 {name=l109 lab=vi_n}
 C {lab_pin.sym} -20 1560 0 1 {name=l110 lab=bi_p}
 C {lab_pin.sym} 20 1590 0 0 {name=l111 lab=t2i}
 C {lab_pin.sym} 20 1560 0 0 {name=l112 lab=vss}
-T {driver, 24 um, gain 1.5 into the pair gate, in triode at its output trough} -20 1610 0 0 0.2 0.2 {}
+T {driver, 24 um, gain 1.5 into the pair gate} -20 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1560 0 0 {name=Mdin l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1530 0 0 {name=l113 lab=vi_p}
 C {lab_pin.sym} 300 1560 0 1 {name=l114 lab=bi_n}
@@ -219,7 +219,7 @@ T {driver tail, 1.4 mA} 620 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 1560 0 0 {name=Rvip w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1530 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 960 1590 0 0 {name=l122 lab=vi_p}
-T {driver load, 1 kohm beside the 3 kohm gate bias} 940 1610 0 0 0.2 0.2 {}
+T {driver load, 1 kohm beside the 1 kohm gate bias} 940 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 1560 0 0 {name=Rvin w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 1530 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 1280 1590 0 0 {name=l124 lab=vi_n}
@@ -244,11 +244,11 @@ C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=Cgin model=cap_cmim w=25u l=25u m=
 C {lab_pin.sym} 640 1790 0 0 {name=l135 lab=vi_n}
 C {lab_pin.sym} 640 1850 0 0 {name=l136 lab=gi_n}
 T {as Cgip} 620 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 1820 0 0 {name=Rgip w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 1820 0 0 {name=Rgip w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1790 0 0 {name=l137 lab=gi_p}
 C {lab_pin.sym} 960 1850 0 0 {name=l138 lab=vbp}
-T {gate bias from vbp, 3 kohm} 940 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 1820 0 0 {name=Rgin w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate bias from vbp, 1 kohm} 940 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 1820 0 0 {name=Rgin w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 1790 0 0 {name=l139 lab=gi_n}
 C {lab_pin.sym} 1280 1850 0 0 {name=l140 lab=vbp}
 T {as Rgip} 1260 1870 0 0 0.2 0.2 {}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 340 2050 0 0 {name=l149 lab=t3i}
 C {lab_pin.sym} 300 2080 0 1 {name=l150 lab=ntb}
 C {lab_pin.sym} 340 2110 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 340 2080 0 0 {name=l152 lab=vss}
-T {pair tail, 4.3 mA, 16:1 of Mtd: 5.1 mA gave 0.6 dB more and missed the supply row} 300 2130 0 0 0.2 0.2 {}
+T {pair tail, 4.3 mA, 16:1 of Mtd: 4.9 mA gave 0.6 dB more and missed the supply row} 300 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 2080 0 0 {name=Rsqp w=0.5u l=18.97u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 2050 0 0 {name=l153 lab=sq_p}
 C {lab_pin.sym} 640 2110 0 0 {name=l154 lab=vss}
@@ -286,11 +286,11 @@ C {sg13g2_pr/cap_cmim.sym} 1600 2080 0 0 {name=Caqn model=cap_cmim w=14.1u l=14.
 C {lab_pin.sym} 1600 2050 0 0 {name=l159 lab=sq_n}
 C {lab_pin.sym} 1600 2110 0 0 {name=l160 lab=aq_n}
 T {as Caip} 1580 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2340 0 0 {name=Raqp w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2340 0 0 {name=Raqp w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2310 0 0 {name=l161 lab=aq_p}
 C {lab_pin.sym} 0 2370 0 0 {name=l162 lab=vbl}
 T {as Raip} -20 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 2340 0 0 {name=Raqn w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 2340 0 0 {name=Raqn w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 2310 0 0 {name=l163 lab=aq_n}
 C {lab_pin.sym} 320 2370 0 0 {name=l164 lab=vbl}
 T {as Raip} 300 2390 0 0 0.2 0.2 {}
@@ -340,11 +340,11 @@ C {sg13g2_pr/cap_cmim.sym} 1280 2600 0 0 {name=Ccqn model=cap_cmim w=20u l=20u m
 C {lab_pin.sym} 1280 2570 0 0 {name=l191 lab=uq_n}
 C {lab_pin.sym} 1280 2630 0 0 {name=l192 lab=cq_n}
 T {as Ccip} 1260 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 2600 0 0 {name=Rcqp w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 2600 0 0 {name=Rcqp w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2570 0 0 {name=l193 lab=cq_p}
 C {lab_pin.sym} 1600 2630 0 0 {name=l194 lab=vbl}
 T {as Rcip} 1580 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2860 0 0 {name=Rcqn w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2860 0 0 {name=Rcqn w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2830 0 0 {name=l195 lab=cq_n}
 C {lab_pin.sym} 0 2890 0 0 {name=l196 lab=vbl}
 T {as Rcip} -20 2910 0 0 0.2 0.2 {}
@@ -394,11 +394,11 @@ C {sg13g2_pr/cap_cmim.sym} 960 3120 0 0 {name=Cbqn model=cap_cmim w=20u l=20u m=
 C {lab_pin.sym} 960 3090 0 0 {name=l223 lab=wq_n}
 C {lab_pin.sym} 960 3150 0 0 {name=l224 lab=bq_n}
 T {as Ccip} 940 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 3120 0 0 {name=Rbqp w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 3120 0 0 {name=Rbqp w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 3090 0 0 {name=l225 lab=bq_p}
 C {lab_pin.sym} 1280 3150 0 0 {name=l226 lab=vbl}
 T {as Rcip} 1260 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 3120 0 0 {name=Rbqn w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 3120 0 0 {name=Rbqn w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 3090 0 0 {name=l227 lab=bq_n}
 C {lab_pin.sym} 1600 3150 0 0 {name=l228 lab=vbl}
 T {as Rcip} 1580 3170 0 0 0.2 0.2 {}
@@ -448,11 +448,11 @@ C {sg13g2_pr/cap_cmim.sym} 640 3640 0 0 {name=Cgqn model=cap_cmim w=25u l=25u m=
 C {lab_pin.sym} 640 3610 0 0 {name=l255 lab=vq_n}
 C {lab_pin.sym} 640 3670 0 0 {name=l256 lab=gq_n}
 T {as Cgip} 620 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 3640 0 0 {name=Rgqp w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 3640 0 0 {name=Rgqp w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 3610 0 0 {name=l257 lab=gq_p}
 C {lab_pin.sym} 960 3670 0 0 {name=l258 lab=vbp}
 T {as Rgip} 940 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 3640 0 0 {name=Rgqn w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 3640 0 0 {name=Rgqn w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 3610 0 0 {name=l259 lab=gq_n}
 C {lab_pin.sym} 1280 3670 0 0 {name=l260 lab=vbp}
 T {as Rgip} 1260 3690 0 0 0.2 0.2 {}

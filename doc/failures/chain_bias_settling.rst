@@ -58,3 +58,36 @@ Not fixed. A tap that meets the 3 ns needs either a driver with much more
 pull-up than the 0.22 mA leg (a buffer amplifier, with its own stability
 row) or limiter outputs that do not step at enable, and neither is built.
 
+
+Later trials on the same taps, each with ``chain_enable.sp`` at tt (tank at
+0.49 V a side on 1.081 V):
+
+- Couplings halved (0.3 and 0.33 pF) behind 3 kohm gate biases, so that
+  each gate-bias RC is under 1 ns: the taps still took 28.4 ns.
+- The tap leg fed from vdd through about 750 ohm of rppd instead of the PMOS
+  source: 25.2 ns, because the leg's pull-up conductance is only that of
+  the resistor.
+
+A trace of vbl explains the time. The taps are parked at vdd, fall to
+0.83 V by 10 ns as the limiter outputs drop at enable and drag the gates
+down through the couplings, and then recover with a time constant of
+about 12 ns. The tap sees about 0.6 kohm, and through the sixteen gate
+resistors it sees the couplings, about 20 pF once the limiter outputs
+fall as their gates rise (the tails, at 0.13 um, have little output
+resistance). No leg of a few tenths of a milliampere can charge that in
+3 ns.
+
+The charge would not need to move at all if the coupling capacitors held
+the same voltage disabled and enabled. Disabled, both sides sit at vdd.
+Enabled, a coupling holds the drain's level less the tap's. Every stage
+whose load drops vdd less the tap (0.22 to 0.28 V) would therefore start
+at its bias. At the present swings that leaves the bleeds too little
+voltage, so it is a change of the stage design and was not tried.
+
+The 3 kohm gate biases make it worse for the phase. With 1 kohm the output
+phase settled within 2 degrees 5.5 ns after enable although the taps
+crawled, because the linear chain's phase hardly depends on its bias. With
+3 kohm the driver and pairs reach the edge of triode, their phase follows
+the taps, and the output phase takes 23 to 24 ns. A code step also leaves a
+slower phase tail (0.28 degrees between 2 and 7 ns after the step, against
+0.15 degrees with 1 kohm).
