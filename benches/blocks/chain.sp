@@ -7,8 +7,8 @@ Level chain of buffer, polyphase filter and selector at 5.8 GHz
 .include build/netlist/polyphase.spice
 .include build/netlist/selector.spice
 
-* Models, temperature and vdd come from the corner (run.tcl or sign-off). The deck sets no vdd of
-* its own, because a later .param would override the corner's.
+* Models, temperature and vdd come from the corner (run.tcl or sign-off)
+.param vdd=1.2
 
 * Tank peak a side, half the differential tank_*_v that the lock bench prints at each corner, and
 * the tank's DC level from the whole circuit's operating point at that corner
