@@ -10,26 +10,28 @@ switches at the filter's vss level, a three-stage limiter (a small first
 stage, a middle stage and a driver), and an output pair. The two output
 pairs share their loads and drive out_p and out_n through 5.8 pF DC blocks.
 
-This cut does not reach the output power row. It gives -9.6 dBm at tt on
-the lock bench where the specification asks for -6 dBm, and the block bench
-gives -14.4 dBm at ss_1p14V_105C (`Output power is not met`_). It also draws
-3.1 mW more than the last cut, so the whole circuit misses the 36 mW supply
-row at tt until the oscillator and injector come down to their budgets
-(`Supply current`_).
+This cut meets the supply row and keeps all eight states locked, but it
+does not reach the output power row. The lock bench gives -10.7 dBm at tt
+and -16.3 dBm at ss_1p14V_105C where the specification asks for -6 dBm
+(`Output power is not met`_), and the whole circuit draws 35.24 mW at tt
+against 36 mW. Every selector mirror output keeps at least 50 mV over the
+model's vdss at every corner. The gate-bias taps still take about 27 ns to
+settle after enable (`Settling from enable`_).
 
 Every figure below comes from the schematic netlists. Block figures are from
 ``benches/blocks/chain.sp``, ``chain_enable.sp`` or ``chain_noise.sp`` run
-through ``tclsh benches/blocks/run.tcl DECK CORNER``, and whole-circuit
-figures from ``signoff sim signoff/phase_shifter.toml BENCH --corner CORNER
---samples 0`` with PDK_ROOT on the kit overlay. Scratch runs are marked and
-were made with copies of the decks on modified netlists.
+through ``tclsh benches/blocks/run.tcl DECK CORNER`` on commit e22d735's
+selector, and whole-circuit figures from ``signoff sim
+signoff/phase_shifter.toml BENCH --corner CORNER --samples 0 -j 1`` with
+PDK_ROOT on the kit overlay. Scratch runs are marked and were made with
+copies of the decks on modified netlists.
 
 Buffer
 ------
 
 The tank drives a cascoded NMOS pair through 0.25 pF on each side, so about
-0.36 V of the 0.45 V tank swing reaches each gate and the 3.4 mA tail is
-steered fully from side to side. The cascode gates sit at vdd. The cascode
+0.40 V of the 0.49 V tank swing reaches each gate at tt and the 3.4 mA tail
+is steered fully from side to side. The cascode gates sit at vdd. The cascode
 keeps the selector off the tank (the tank load changes by less than 0.01 fF
 over the four codes), which some codes need in order to start. The loads are
 200 ohm of rppd with no bleed, because the filter's input of about 140 ohm
@@ -86,42 +88,40 @@ of overdrive over the whole swing at every corner. Behind the switches the
 signal goes through four AC-coupled stages, each a diff pair on a mirrored
 tail:
 
-- The first stage is a 16 um pair on a 1.2 mA tail, behind 0.3 pF. Its gate
-  shows the filter about 27 fF through the coupling capacitor. Its loads
-  are 1.5 kohm, and 16 um PMOS bleeds carry 0.28 mA of each drain's 0.6 mA.
-- The middle stage is a 16 um pair on 0.95 mA behind 0.6 pF, with the same
+- The first stage is a 16 um pair on a 1.26 mA tail, behind 0.3 pF. Its
+  gate shows the filter about 27 fF through the coupling capacitor. Its
+  loads are 1.5 kohm, and 16 um PMOS bleeds carry 0.29 mA of each drain's
+  0.63 mA.
+- The middle stage is a 16 um pair on 0.99 mA behind 0.6 pF, with the same
   loads and 8 um bleeds.
-- The driver is a 24 um pair on 1.4 mA behind 0.6 pF, with 1 kohm loads and
-  12 um bleeds.
-- The output pair is 40 um on a 4.9 mA tail behind 0.94 pF. The I and Q
-  pairs share the 250 ohm loads, and 176 um short-channel bleeds carry
-  3.1 mA of each drain's 4.9 mA.
+- The driver is a 24 um pair on 1.43 mA behind 0.6 pF, with 1 kohm loads and
+  8 um bleeds (0.15 mA).
+- The output pair is 40 um on a 4.19 mA tail behind 0.94 pF. The I and Q
+  pairs share the 250 ohm loads, and 132 um short-channel bleeds carry
+  2.33 mA of each drain's 4.19 mA.
 
-Every gate is biased through 1 kohm of rppd, the limiter gates from the tap
-vbl and the pair gates from vbp, so each gate-bias RC is 0.33 to 0.94 ns.
-With the stage's drain labelled on the side of the opposite gate, each stage
-passes its input's sign on, so the pair gates follow the switch outputs and
-the code table below is the same as in the two-stage cut.
+The currents are the block bench's at tt. Every gate is biased through
+1 kohm of rppd, the limiter gates from the tap vbl and the pair gates from
+vbp, so each gate-bias RC is 0.33 to 0.94 ns. With the stage's drain
+labelled on the side of the opposite gate, each stage passes its input's
+sign on, so the pair gates follow the switch outputs.
 
 The middle stage is a change of the plan, which has a two-stage limiter.
 At 5.8 GHz each stage stays linear, and its gain is its gm against the
 1 kohm gate bias of the next stage, its own load and the capacitance on its
-drains, so no stage of about a milliampere gains more than 1.3 to 1.7. Two
-such stages leave the pair gates at 0.10 V at tt. The third stage, with
-1 mA a path, and 10% more pair current bring 3.3 dB at tt. We looked at other ways to the same gain and dropped
-them: self-biased CMOS inverters lose their gain at ss_1p14V_m40C
-(doc/failures/chain_inverter_limiter.rst), and a PMOS first stage DC coupled
-to the switches has a gain below one (doc/failures/chain_pmos_first_stage.rst).
-Larger loads (2 and 1.5 kohm) with larger bleeds pushed the middle stage and
-driver into triode already at tt and gave 0.2 dB less (scratch run).
+drains, so no stage of about a milliampere gains more than 1.3 to 1.7
+(doc/failures/chain_limiter_gain.rst). A 3 kohm gate bias gains about 3 dB
+but ties the output phase to the slow taps, so it is not used
+(doc/failures/chain_gate_bias_load.rst).
 
-The tails mirror one tail diode (20 x 4 um at 0.13 um), fed with 0.65 mA from
-a local PMOS mirror whose diode takes 200 uA from four bias_n sink units.
-Each tail is at most 10:1 of the diode. The gate taps are a separate leg:
-0.22 mA from the same PMOS mirror runs down a rppd divider (vbp, then vbl)
+The tails mirror one tail diode (40 / 0.13 um), fed with 0.33 mA from a
+local PMOS mirror whose diode takes 200 uA from four bias_n sink units.
+Each tail is at most 16:1 of the diode. The gate taps are a separate leg:
+about 0.25 mA from vdd through Rtu runs down a rppd divider (vbp, then vbl)
 into a replica of the tail diode, so that each tap sits a fixed shift above
-the tails' gate voltage. Two small devices park the taps at vdd while enable
-is low (Mtp pulls up, Mts opens the leg).
+the tails' gate voltage. Mts opens the leg while enable is low, and Rtu then
+parks both taps at vdd. Rtu replaces a PMOS mirror output that ran in
+triode at the slow corners (doc/failures/chain_tap_leg.rst).
 
 =================  ================================  =========================================
 device             size                              purpose
@@ -132,264 +132,268 @@ Ca (4)             cap_cmim 14.1 um (0.3 pF)         coupling to the first stage
 Ra, Rc, Rb (12)    rppd 1 / 3.58 um (1 kohm)         limiter gate bias from vbl
 Rg (4)             rppd 1 / 3.58 um (1 kohm)         pair gate bias from vbp
 Mf (4)             16 / 0.13 um, 4 fingers           first stage
-Mt1i, Mt1q         200 / 0.13 um, 50 fingers         first-stage tails, 1.2 mA
+Mt1i, Mt1q         200 / 0.13 um, 50 fingers         first-stage tails
 Ru, Rw (8)         rppd 1 / 5.5 um (1.5 kohm)        first and middle-stage loads
-Mbu (4)            PMOS 16 / 0.13 um                 first-stage bleeds, 0.28 mA
+Mbu (4)            PMOS 16 / 0.13 um                 first-stage bleeds
 Cc (4)             cap_cmim 20 um (0.6 pF)           coupling to the middle stage
 Mm (4)             16 / 0.13 um, 4 fingers           middle stage
-Mtmi, Mtmq         152 / 0.13 um, 38 fingers         middle-stage tails, 0.95 mA
-Mbw (4)            PMOS 8 / 0.13 um                  middle-stage bleeds, 0.14 mA
+Mtmi, Mtmq         152 / 0.13 um, 38 fingers         middle-stage tails
+Mbw (4)            PMOS 8 / 0.13 um                  middle-stage bleeds
 Cb (4)             cap_cmim 20 um (0.6 pF)           coupling to the driver
 Md (4)             24 / 0.13 um, 6 fingers           driver
-Mt2i, Mt2q         220 / 0.13 um, 55 fingers         driver tails, 1.4 mA
+Mt2i, Mt2q         220 / 0.13 um, 55 fingers         driver tails
 Rv (4)             rppd 1 / 3.58 um (1 kohm)         driver loads
-Mbv (4)            PMOS 12 / 0.13 um                 driver bleeds, 0.21 mA
+Mbv (4)            PMOS 8 / 0.13 um                  driver bleeds
 Cg (4)             cap_cmim 25 um (0.94 pF)          coupling to the pair
 Mp (4)             40 / 0.13 um, 8 fingers           I and Q output pairs
-Mt3i, Mt3q         800 / 0.13 um, 200 fingers        pair tails, 4.9 mA
+Mt3i, Mt3q         640 / 0.13 um, 160 fingers        pair tails
 Rlp, Rln           rppd 12 / 11.28 um (250 ohm)      shared loads
-Mblp, Mbln         PMOS 176 / 0.13 um, 44 fingers    output bleeds, 3.1 mA
+Mblp, Mbln         PMOS 132 / 0.13 um, 33 fingers    output bleeds
 Cop, Con           cap_cmim 62.2 um (5.8 pF)         DC blocks to out_p and out_n
 Mbld, Mbls         PMOS 10 um diode, 4 sink units    bleed reference, 200 uA
 Mrs, Mrd           4 sink units, PMOS 80 / 0.25 um   local reference, 200 uA
-Mrf, Mtd           PMOS 248 / 0.25 um, 80 / 0.13 um  tail diode and its 0.65 mA feed
-Mrg                PMOS 100 / 0.25 um                tap leg, 0.22 mA
-Rta, Rtb, Mtr      rppd 4 / 3.73 and 4 / 26.6 um,    vbp 58 mV above vbl, vbl 0.4 V above
-                   32 / 0.13 um replica              the replica
-Mts, Mtp           20 / 0.13 um, PMOS 0.3 / 4 um     tap leg off and parked while disabled
+Mrf, Mtd           PMOS 124 / 0.25 um, 40 / 0.13 um  tail diode and its 0.33 mA feed
+Rtu                rppd 1 / 2.5 um (about 750 ohm)   tap leg from vdd, 0.25 mA
+Rta, Rtb, Mtr      rppd 4 / 3.73 and 4 / 26.6 um,    vbp 63 mV above vbl, vbl about 0.45 V
+                   32 / 0.13 um replica              above the replica
+Mts                20 / 0.13 um                      opens the tap leg while disabled
 =================  ================================  =========================================
 
 The code table, with the output phase of each code on the lock bench at tt
-and the low Vtune end (run ``sim_lock_tt`` below):
+and the low Vtune end (run ``sim_lock_a0_tt`` below):
 
 =======  =========  ==========  =========  ==================
 code     I pair     Q pair      step q     out_p phase, deg
 =======  =========  ==========  =========  ==================
-11       straight   straight    +45        -90.0
-01       crossed    straight    +135       0.1
-00       crossed    crossed     -135       90.1
-10       straight   crossed     -45        -179.7
+11       straight   straight    +45        -73.0
+01       crossed    straight    +135       17.3
+00       crossed    crossed     -135       107.3
+10       straight   crossed     -45        -162.6
 =======  =========  ==========  =========  ==================
 
-The quadrant steps in the order 11, 01, 00, 10 are +90 degrees within
-0.2 degrees on the block bench at every corner, and the lock bench's largest
-step error at tt is 0.18 degrees.
+The lock bench's largest quadrant step error is 0.36 degrees at tt and
+0.43 degrees at ss_1p14V_105C.
 
 Levels
 ------
 
-Peak values on one side, code 11, from ``chain.sp`` at each corner with the
-selector netlist of commit f89a418. The
-tank stand-in swings at half the lower of the two differential tank levels
-that the lock bench printed for code 11 at that corner in the two-stage cut:
-0.454 V at tt, 0.409 V at ss_1p14V_m40C, 0.415 V at ss_1p14V_105C and
-0.480 V at ff_1p26V_m40C. The new lock run at tt gives 0.42 to 0.45 V
-(0.842 and 0.903 V differential). The plan's targets are in the last two
-columns.
+Peak values on one side, code 11, from ``chain.sp`` at each corner. The
+tank stand-in swings at half the differential tank level that the lock
+bench printed for code 11 at the low Vtune end (0.98, 0.94, 0.86 and
+1.11 V), and sits at the tank's DC level from an operating point of the
+whole circuit at that corner (1.081, 1.032, 1.034 and 1.130 V, so near vdd
+and not at the 0.8 V of the first cut). The lock bench's high Vtune end
+runs a lower tank (0.81 V at tt, 0.70 V at ss_1p14V_105C), which is why
+its worst code is lower than the block bench's. The plan's targets are in
+the last two columns.
 
 ============================  =====  =============  =============  =============  ==========  ==========
 node, V peak                  tt     ss_1p14V_m40C  ss_1p14V_105C  ff_1p26V_m40C  target tt   target ss
 ============================  =====  =============  =============  =============  ==========  ==========
-tank                          0.453  0.408          0.414          0.479          0.45        0.40
-buffer gate                   0.367  0.336          0.342          0.378
-buffer output                 0.174  0.139          0.148          0.198          0.20        0.18
-filter output (I)             0.066  0.053          0.058          0.073          0.09        0.08
-switch output                 0.058  0.047          0.049          0.065
-first-stage gate              0.052  0.042          0.045          0.057
-first-stage output            0.088  0.073          0.069          0.105          0.18        0.16
-middle-stage gate             0.084  0.070          0.066          0.099
-middle-stage output           0.108  0.092          0.079          0.133
-driver gate                   0.101  0.087          0.075          0.123
-driver output                 0.152  0.132          0.106          0.193
-pair gate (I)                 0.142  0.125          0.100          0.178          0.25        0.22
-pair gate (Q)                 0.136  0.120          0.097          0.169
-selector drain                0.097  0.084          0.061          0.127
-out_p, dBm, worst code        -10.5  -11.6          -14.4          -8.1           -4.5        -5.5
-spread over codes, dB         0.07   0.05           0.06           0.20           1.0         1.0
-out_p against out_n, dB       0.004  0.017          0.008          0.005
-output node with 50 ohm, ohm  30.2   30.6           31.0           29.5
-selector, mA                  18.3   15.8           16.8           20.4
-buffer and selector, mA       22.3   19.0           20.3           24.9
+tank                          0.489  0.469          0.429          0.554          0.45        0.40
+buffer gate                   0.397  0.388          0.355          0.439
+buffer output                 0.177  0.142          0.150          0.203          0.20        0.18
+filter output (I)             0.067  0.054          0.058          0.075          0.09        0.08
+switch output                 0.058  0.047          0.049          0.067
+first-stage gate              0.052  0.043          0.045          0.058
+first-stage output            0.089  0.075          0.069          0.106          0.18        0.16
+middle-stage gate             0.085  0.071          0.067          0.100
+middle-stage output           0.109  0.093          0.079          0.133
+driver gate                   0.102  0.087          0.075          0.123
+driver output                 0.155  0.136          0.108          0.187
+pair gate (I)                 0.145  0.128          0.102          0.173          0.25        0.22
+pair gate (Q)                 0.138  0.123          0.098          0.165
+selector drain                0.091  0.078          0.057          0.114
+out_p, dBm, worst code        -11.0  -12.2          -14.9          -9.0           -4.5        -5.5
+spread over codes, dB         0.06   0.06           0.07           0.17           1.0         1.0
+out_p against out_n, dB       0.007  0.019          0.009          0.017
+output node with 50 ohm, ohm  31.7   32.3           32.6           30.7
+selector, mA                  16.9   13.8           14.9           19.5
+buffer and selector, mA       20.9   17.1           18.4           24.1
 ============================  =====  =============  =============  =============  ==========  ==========
 
-At tt the stages gain 1.70, 1.28 and 1.51, and each coupling passes 0.90
-(switch to first gate) and 0.94 to 0.95 (the others). The two-stage cut gave
--13.8, -15.6, -18.0 and -11.1 dBm at the same corners, so the third stage
-and the larger pair tails bring 3.3 to 4.0 dB. The filter still delivers
-only 0.066 V at tt against 0.09 V, because the switches and the 1 kohm gate
-bias load its 400 ohm outputs.
-
-Block bench against the lock bench
-----------------------------------
-
-==============  ================  =================
-corner          chain.sp, dBm     lock bench, dBm
-==============  ================  =================
-tt_1p20V_27C    -10.48            -9.63
-==============  ================  =================
-
-The block bench takes its bias from ideal 50 uA units. With the real bias
-block (``chain_enable.sp``, final values after 40 ns) the chain gives
--9.65 dBm at tt and the selector draws 18.8 mA, within 0.1 dB of the lock
-bench, as in the two-stage cut. The other corners were not run on the lock
-bench with this chain.
+At tt the stages gain 1.71, 1.28 and 1.52, and each coupling passes 0.90
+(switch to first gate) and 0.93 to 0.95 (the others). The filter delivers
+0.067 V at tt against 0.09 V, because the switches and the 1 kohm gate bias
+load its 400 ohm outputs. The selector configuration's balance row, run by
+``signoff run signoff/selector.toml -j 2``, gives at most 0.020 dB over the
+four corners, and its planted DC-block fault raises it to 1.4 to 1.9 dB.
 
 Whole circuit
 -------------
 
-The lock bench at tt, nominal, schematic, run by ``signoff sim
-signoff/phase_shifter.toml lock --corner tt_1p20V_27C --samples 0 -j 1 --out
-build/sim_lock_tt`` with the selector netlist of commit f89a418:
+The lock bench, nominal, schematic, run by ``signoff sim
+signoff/phase_shifter.toml lock --corner CORNER --samples 0 -j 1 --out
+build/sim_lock_a0_tt`` (and ``build/sim_lock_a0_hot`` at ss_1p14V_105C):
 
-==============  ======  =========  =========  ========  =========  =====================
-corner          locked  pout_min   spread     power     span       tank, V diff (low, high)
-==============  ======  =========  =========  ========  =========  =====================
-tt_1p20V_27C    8       -9.63      0.19       37.49     142.5      0.903, 0.842
-==============  ======  =========  =========  ========  =========  =====================
+==============  ======  =========  ======  ========  =====  =======  ==========================
+corner          locked  pout_min   spread  power     span   overlap  tank, V diff (low, high)
+==============  ======  =========  ======  ========  =====  =======  ==========================
+tt_1p20V_27C    8       -10.68     0.30    35.24     122.7  32.5     0.982, 0.812
+ss_1p14V_105C   8       -16.25     0.57    27.13     117.7  27.4     0.863, 0.696
+==============  ======  =========  ======  ========  =====  =======  ==========================
 
-Power is in mW, the span in degrees and pout in dBm. The coverage is
-52.5 degrees and the largest quadrant step error 0.18 degrees. The two-stage
-cut gave -12.68 dBm and 34.39 mW on the same bench. Mismatch samples and the
-other three corners were not run with this chain.
+Power is in mW, the span and overlap in degrees and pout in dBm. Every
+state drifts at most 0.52 degrees in the last 5 ns of its hold at tt and
+0.15 degrees at ss_1p14V_105C. The merged three-stage chain gave -9.6 dBm
+and 37.6 mW at tt on the same bench. The block bench gives 0.3 dB less than
+the lock bench at tt and 1.3 dB more at ss_1p14V_105C, where the high Vtune
+end's tank is 19% lower than the level the block bench is driven with.
+ss_1p14V_m40C, ff_1p26V_m40C and the mismatch samples were not run on the
+lock bench with this chain.
 
 Headroom
 --------
 
 Each margin is the least of Vds - vdss over the four code windows of
 ``chain.sp``, where vdss is the saturation voltage that the kit's PSP model
-reports in its operating point (``@n.xsel.xmt3i.nsg13_lv_nmos[vdss]``, saved
-over the transient, so it follows the swing). PMOS values are magnitudes.
-Mirror outputs (tails, feeds, sink units) need 50 mV.
+reports in its operating point, saved over the transient, so it follows the
+swing. PMOS values are magnitudes. Mirror outputs (tails, bleeds, reference
+legs) need 50 mV.
 
 ========================  ======  =============  =============  =============
 margin, V                 tt      ss_1p14V_m40C  ss_1p14V_105C  ff_1p26V_m40C
 ========================  ======  =============  =============  =============
-buffer pair M1            -0.26   -0.27          -0.27          -0.23
-buffer cascode M3         -0.06   0.094          -0.02          -0.10
-buffer tail M5            0.098   0.108          0.068          0.115
-buffer sink units M6      0.375   0.297          0.239          0.507
-buffer feed M10           0.115   0.036          0.009          0.223
-first stage Mfip          0.12    0.17           0.10           0.13
-first-stage tail Mt1i     0.080   0.089          0.059          0.092
-middle stage Mmip         0.080   0.127          0.060          0.095
-middle-stage tail Mtmi    0.112   0.116          0.086          0.130
-driver Mdip               0.046   0.100          0.052          0.032
-driver tail Mt2i          0.115   0.120          0.091          0.129
-output pair Mpip          0.066   0.114          0.095          0.028
-pair tail Mt3i            0.087   0.097          0.061          0.100
-first-stage bleed Mbuip   0.162   0.176          0.148          0.192
-middle bleed Mbwip        0.152   0.170          0.160          0.158
-driver bleed Mbvip        0.091   0.112          0.114          0.084
-output bleed Mblp         0.127   0.135          0.120          0.150
-tail-diode feed Mrf       0.53    0.41           0.43           0.62
-tap feed Mrg              0.059   -0.006         -0.033         0.156
-reference sinks Mrs       0.375   0.297          0.239          0.507
+first-stage tail Mt1i     0.110   0.080          0.056          0.164
+middle-stage tail Mtmi    0.143   0.107          0.083          0.202
+driver tail Mt2i          0.141   0.108          0.084          0.196
+pair tail Mt3i            0.143   0.108          0.083          0.200
+first-stage bleed Mbuip   0.189   0.167          0.145          0.250
+middle bleed Mbwip        0.175   0.164          0.158          0.206
+driver bleed Mbvip        0.170   0.159          0.173          0.189
+output bleed Mblp         0.148   0.119          0.112          0.197
+tail-diode feed Mrf       0.527   0.414          0.435          0.621
+reference sinks Mrs       0.376   0.297          0.239          0.507
 bleed sinks Mbls          0.225   0.135          0.061          0.373
+first stage Mfip          0.053   0.184          0.109          -0.017
+middle stage Mmip         0.019   0.143          0.065          -0.038
+driver Mdip               -0.070  0.057          -0.004         -0.139
+output pair Mpip          0.002   0.139          0.100          -0.099
 ========================  ======  =============  =============  =============
 
-The switches keep at least 0.55 V of overdrive over the whole swing at
-ss_1p14V_m40C (vdd less the highest switch terminal less Vth), and the phase
-lag across the switch puts its pole at 35 GHz there.
-
-Every selector device stays in saturation at every corner. The tightest are
-the output pair and the driver at ff_1p26V_m40C (28 and 32 mV), where the
-swings are largest. Three rows of the buffer miss as before, because the
-buffer is unchanged: its pair is in triode at the peak of its 0.37 V gate
-swing, its cascode goes into triode by 20 to 100 mV at the trough of the
-output, and its feed M10 has 9 mV at ss_1p14V_105C. The selector's tap feed
-Mrg runs into triode by 6 and 33 mV at the slow corners, because vbp has to
-sit about 1.0 V above vss to keep the tails out of triode, which leaves a
-PMOS with a vdss of 0.13 to 0.19 V too little. Its current then falls with
-the supply, and with it the gate biases.
+Every selector mirror output keeps at least 56 mV at every corner (the
+merged chain had the tap feed Mrg at -6 and -33 mV at the slow corners).
+The whole-circuit headroom deck (``signoff sim signoff/phase_shifter.toml
+headroom --corner CORNER --samples 0 -j 1``), which takes the selector's
+quiescent margins, gives a least selector margin of 106 mV at tt, 79 mV at
+ss_1p14V_m40C, 64 mV at ss_1p14V_105C and 147 mV at ff_1p26V_m40C. The
+signal devices are not mirror outputs. Because the taps now follow vdd,
+the driver and the pairs run into triode at the peaks of their swings at tt
+and ff_1p26V_m40C (by up to 139 mV at ff), which limits their gain there
+but is not a headroom row. The buffer is unchanged and keeps its own
+misses (pair M1 about -0.28 V, cascode M3 down to -0.11 V, feed M10 9 mV at
+ss_1p14V_105C). The switches keep at least 0.55 V of overdrive over the
+whole swing at ss_1p14V_m40C, and their pole is at 29 to 40 GHz.
 
 Settling from enable
 --------------------
 
 ``chain_enable.sp`` runs the real bias block, enables it at 2 ns with the
-tank already swinging at the typical level, and reports when each bias node
-(mean over a period) last left a 2% band of its final value, and when out_p
-last left 2% in amplitude and 2 degrees in phase, all counted from enable.
-The deck gives the floating nodes of the disabled chain a 1e12 ohm shunt
-(rshunt), without which its operating point does not converge at
-ss_1p14V_m40C.
+tank already swinging, and reports when each bias node (mean over a period)
+last left a 2% band of its final value, and when out_p last left 2% in
+amplitude and 2 degrees in phase, all counted from enable. The deck gives
+the floating nodes of the disabled chain a 1e12 ohm shunt (rshunt), without
+which its operating point does not converge at ss_1p14V_m40C.
 
 ====================  ======  =============  =============
 settled after, ns     tt      ss_1p14V_m40C  ss_1p14V_105C
 ====================  ======  =============  =============
 bias_n                1.36    1.00           1.00
 buffer tail diode     5.50    5.83           6.52
-buffer vbg            7.57    8.24           8.93
-buffer gates          8.61    9.28           10.14
-selector tail diode   5.67    6.17           6.35
-bleed gate pbl        5.33    2.90           5.66
-taps vbl, vbp         29.1    29.1           27.7
-pair gates            29.3    29.3           27.9
-out_p phase (2 deg)   5.50    6.86           6.86
-out_p amplitude (2%)  26.5    30.0           31.7
+buffer vbg            7.74    8.24           9.10
+buffer gates          8.78    9.45           10.14
+selector tail diode   7.74    8.24           8.59
+bleed gate pbl        2.05    2.38           2.55
+taps vbl, vbp         27.1    27.9           27.4
+pair gates            26.9    27.7           27.0
+out_p phase (2 deg)   18.3    7.0            6.7
+out_p amplitude (2%)  28.6    23.9           24.1
 ====================  ======  =============  =============
 
-The output phase is within 2 degrees 5.5 to 6.9 ns after enable (8.6 to
-10.7 ns in the two-stage cut), but the gate-bias taps still miss the plan's
-3 ns by far, and the amplitude follows them
-(doc/failures/chain_bias_settling.rst). With enable low the chain draws 8 uA
-at tt.
+The taps still miss the plan's 3 ns by far, and the amplitude follows them
+(doc/failures/chain_bias_settling.rst). The taps are parked at vdd while
+enable is low, are dragged down when the limiter outputs fall at enable,
+and recover through about 0.6 kohm into some 20 pF of coupling network.
+The tail diode now takes 7.7 to 8.6 ns, 2 ns more than on its old 0.65 mA
+feed. At tt the output phase takes 18.3 ns against 5.5 ns in the merged
+chain, because the resistor-fed tap sits higher and the phase follows it
+(doc/failures/chain_tap_leg.rst). With enable low the chain draws 4.4 to
+13.6 uA.
 
 Supply current
 --------------
 
-On the block bench at tt the buffer draws 4.0 mA and the selector 18.3 mA:
-tails of 1.21, 0.95, 1.38 and 4.87 mA in each path, 0.65 mA into the tail
-diode, 0.22 mA in the tap leg, 0.2 mA each in the reference and the bleed
-reference. With the bias block's units the selector draws 18.8 mA. That is
-2.4 mA more than the two-stage cut (15.9 mA on the block bench), and the
-whole circuit draws 37.49 mW at tt on the lock bench against 34.39 mW, over
-the specification's 36 mW. The plan's budgets for the oscillator (3.5 mA) and
-the injector (2.2 mA) free 2 to 3 mA, which covers it. Until they land, the
-pair tails can go back to 712 um (4.45 mA): the selector then draws 17.4 mA
-and loses 0.37 dB (-10.85 dBm on the block bench at tt, scratch run).
+On the block bench at tt the buffer draws 4.0 mA and the selector 16.9 mA:
+tails of 1.26, 0.99, 1.43 and 4.19 mA in each path, 0.33 mA into the tail
+diode, 0.24 mA in the tap leg, 0.2 mA each in the reference and the bleed
+reference. With the bias block's units (``chain_enable.sp``) the selector
+draws 17.8 mA, and the whole circuit draws 35.24 mW at tt on the lock bench.
+Against the merged chain, the pair tails fell from 4.87 to 4.19 mA and the
+tail diode's feed from 0.65 to 0.33 mA, while the higher taps raise every
+short-channel tail by about 4%.
+
+The pair tails trade directly against output power. On the block bench at
+tt (scratch runs, 3 kohm gate biases), 5.08, 4.45 and 4.19 mA tails gave
+-8.17, -8.52 and -8.85 dBm, so each milliampere of pair tail is worth only
+about 0.8 dB, because the output node, not the drive, limits the swing.
+The lock bench with 4.9 mA tails drew 37.65 mW at tt.
 
 Noise
 -----
 
 ``chain_noise.sp`` first checks that rppd makes thermal noise in .noise (two
 1 kohm rppd give 0.994 of 4kTR at their tap). At the bias point with code 11
-the output noise at out_p, 10 MHz above 5.8 GHz, is 5.18 nV/sqrt(Hz)
-(-152.7 dBm/Hz). Against the block bench's carrier of -10.4 dBm that is a
-floor of -145.3 dBc/Hz at tt. The sign-off noise bench (``signoff sim
-signoff/phase_shifter.toml noise --corner tt_1p20V_27C -j 1 --out
-build/sim_noise_tt``) gives -145.6 dBc/Hz at -9.5 dBm, against a limit of
--145. The first stage sets the floor: with a 12 um first stage on 0.9 mA
-the block bench gave -144.96 dBc/Hz (scratch run), so it was moved back to
-16 um on 1.2 mA.
+the output noise at out_p, 10 MHz above 5.8 GHz, is 4.92 nV/sqrt(Hz)
+(-153.1 dBm/Hz). Against the block bench's carrier of -10.95 dBm that is a
+floor of -145.2 dBc/Hz at tt, against a limit of -145. The sign-off noise
+bench was not run with this chain.
 
 Output power is not met
 -----------------------
 
-The lock bench gives -9.6 dBm at tt, and the block bench -11.6 dBm at
-ss_1p14V_m40C, -14.4 dBm at ss_1p14V_105C and -8.1 dBm at ff_1p26V_m40C,
+The lock bench gives -10.7 dBm at tt and -16.3 dBm at ss_1p14V_105C, and
+the block bench -12.2 dBm at ss_1p14V_m40C and -9.0 dBm at ff_1p26V_m40C,
 against -6 dBm at every corner (and the plan's -4.5 and -5.5 dBm). The pair
-gates get 0.14 V at tt and 0.10 V at ss_1p14V_105C, against 0.25 and 0.22 V.
+gates get 0.145 V at tt and 0.102 V at ss_1p14V_105C, against 0.25 and
+0.22 V.
 
 Two things are short. The limiter gains about 2.7 from the switch outputs to
 the pair gates at tt, where about 4.3 is needed, because its stages stay
-linear (`Selector`_). The output node also caps what full switching can give:
-with 30.2 ohm at tt, both pairs fully switched on 4.87 mA tails give
-(2/pi) x 4.87 mA x sqrt 2 = 4.4 mA, or -7.6 dBm. The plan's 37.5 ohm would
-need the output node's conductance to fall from about 11 mS to 4 mS beside
-the 50 ohm load. The node shows 44 - j45 ohm at tt without the load
-(chain.sp, small-signal), and its conductance is the 250 ohm load (4 mS),
-the bleed's output conductance (2.2 mS in a scratch operating point) and
-the two pair drains on the node (about 0.9 mS each). So -6 dBm at every corner needs
-both more limiter gain and a different output node (for example a longer,
-lower-current bleed with a larger load, or more tail current), and each is a
-further change of the plan. doc/failures/chain_limiter_gain.rst gives the
-figures.
+linear. The output node also caps what full switching can give: with
+31.7 ohm at tt, both pairs fully switched on 4.19 mA tails give
+(2/pi) x 4.19 mA x sqrt 2 = 3.8 mA, or -8.9 dBm. The node shows 49 - j50 ohm
+at tt without the load (chain.sp, small-signal). A bleed carrying more of
+the DC adds drain capacitance as fast as it removes load conductance, so
+within the plan's topology the node stays near 30 ohm. What was tried in
+this round, block bench, scratch runs, in dB. The first three rows are
+against the merged chain, the others against the chain with 3 kohm gates.
+
+==========================================================  =========  =============
+change                                                      tt         ss_1p14V_105C
+==========================================================  =========  =============
+3 kohm gate biases                                          +2.4       +3.0
+5 kohm gate biases                                          +2.5       +3.4
+two stages instead of three, 3 kohm                         -0.1       +0.2
+pair tails 12% wider                                        +0.15      +0.1
+couplings halved so that every RC is under 1 ns             -0.6       -0.7
+output loads 300 ohm, bleeds 200 um                         +0.1       +0.1
+pair 56 or 28 um instead of 40 um                           -0.5, 0    -0.3, -0.3
+driver loads 800 ohm                                        +0.1       0
+==========================================================  =========  =============
+
+The best of these, 3 kohm gates with 4.9 mA pair tails, gave -7.92 dBm at
+tt and -12.50 dBm at ss_1p14V_105C on the lock bench at 37.65 mW, so even
+it misses the row by 6.5 dB at the hot corner. -6 dBm at every corner needs
+more gain ahead of the pairs than linear stages of a milliampere give, and a
+pair current of about 5.7 mA at ss_1p14V_105C behind a 31 ohm node, which
+the supply row does not allow at tt.
 
 Not run
 -------
 
-The lock bench at the other three corners and with mismatch, the sign-off
-range and startup benches, and chain_enable at ff_1p26V_m40C have not been
-run with this chain. The cap_cmim model carries no bottom-plate capacitance,
-so the 0.3 to 0.94 pF couplings will load the limiter outputs more once
-drawn, and the selector's internal nets have no estimated wire loads.
+The lock bench at ss_1p14V_m40C and ff_1p26V_m40C and with mismatch, the
+sign-off settle, range, startup and noise benches, and chain_enable at
+ff_1p26V_m40C have not been run with this chain. The cap_cmim model carries
+no bottom-plate capacitance, so the 0.3 to 0.94 pF couplings will load the
+limiter outputs more once drawn, and the selector's internal nets have no
+estimated wire loads.

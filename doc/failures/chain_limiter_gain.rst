@@ -51,3 +51,8 @@ milliampere, and the output node (30 ohm with the 50 ohm load) would cap a
 fully switched pair at -7.6 dBm at tt anyway. Reaching -6 dBm at every
 corner needs more limiter gain and a different output node (doc/chain.rst,
 Output power is not met).
+
+Larger gate-bias resistors (3 kohm) lift every stage's gain and gave
+2.4 dB at tt on the block bench, but they tie the output phase to the slow
+gate-bias taps, so they are not in the schematic
+(chain_gate_bias_load.rst).

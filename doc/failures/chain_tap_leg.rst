@@ -29,7 +29,16 @@ the taps until the source is back at the edge of triode.
 
 Fix: the top of the tap leg is a rppd of about 750 ohm from vdd (Rtu,
 1 x 2.5 um), so the leg has no mirror output left to hold in saturation.
-The leg carries 0.25 mA at tt. The taps now follow vdd by about 0.6 of
-its change, so they sit higher at ff_1p26V_m40C (vbp 1.06 V), where the
-output pair runs 0.2 V into triode at the peak of its gate swing. The
-tails keep 55 mV or more at ss_1p14V_105C.
+The leg carries 0.25 mA at tt. The taps now follow vdd by about 0.6 of its
+change: vbl is 0.96 V at tt, 0.92 V at ss_1p14V_105C and 1.01 V at
+ff_1p26V_m40C. On the block bench every selector mirror output then keeps
+at least 56 mV at every corner, and at ff_1p26V_m40C the first stage,
+middle stage, driver and pairs run 17 to 139 mV into triode at the peak of
+their swings.
+
+The higher tap costs current and settling. The tails, at 0.13 um, draw
+about 1.2 mA more at tt than with the PMOS leg at its lower tap, which the
+smaller pair tails pay for (doc/chain.rst, Supply current). With the PMOS
+leg the output phase settled 6.2 ns after enable at tt (``chain_enable.sp``,
+scratch run); with the resistor it takes 18.3 ns, because the higher tap
+leaves the driver nearer triode and the phase then follows the slow taps.
