@@ -20,7 +20,8 @@ crawled as before, and it was dropped.
 Fix, in part: the tail diode has its own feed and settles in 5 to 5.7 ns.
 The taps are a separate leg into a replica of the tail diode, which is
 opened (Mts) while enable is low, and a weak PMOS (Mtp) parks the taps at
-vdd. Both sides of every coupling capacitor then start near vdd, and the
+vdd (the resistor at the top of the leg, Rtu, now does this and Mtp is
+gone). Both sides of every coupling capacitor then start near vdd, and the
 output phase settles within 2 degrees 8.6 to 10.7 ns after enable at tt and
 at both slow corners.
 
