@@ -10,8 +10,8 @@ switches at the filter's vss level, a three-stage limiter (a small first
 stage, a middle stage and a driver), and an output pair. The two output
 pairs share their loads and drive out_p and out_n through 5.8 pF DC blocks.
 
-This cut meets the supply row and keeps all eight states locked, but it
-does not reach the output power row. The lock bench gives -10.7 dBm at tt
+This cut meets the supply row and keeps all eight states locked at tt and
+at both slow corners, but it does not reach the output power row. The lock bench gives -10.7 dBm at tt
 and -16.3 dBm at ss_1p14V_105C where the specification asks for -6 dBm
 (`Output power is not met`_), and the whole circuit draws 35.24 mW at tt
 against 36 mW. Every selector mirror output keeps at least 50 mV over the
@@ -224,13 +224,16 @@ Whole circuit
 
 The lock bench, nominal, schematic, run by ``signoff sim
 signoff/phase_shifter.toml lock --corner CORNER --samples 0 -j 1 --out
-build/sim_lock_a0_tt`` (and ``build/sim_lock_a0_hot`` at ss_1p14V_105C):
+build/sim_lock_a0_tt`` (``sim_lock_a0_cold``, ``sim_lock_a0_hot`` and
+``sim_lock_a0_ff`` at the other corners):
 
 ==============  ======  =========  ======  ========  =====  =======  ==========================
 corner          locked  pout_min   spread  power     span   overlap  tank, V diff (low, high)
 ==============  ======  =========  ======  ========  =====  =======  ==========================
 tt_1p20V_27C    8       -10.68     0.30    35.24     122.7  32.5     0.982, 0.812
+ss_1p14V_m40C   8       -12.04     0.26    27.27     112.6  22.3     0.939, 0.777
 ss_1p14V_105C   8       -16.25     0.57    27.13     117.7  27.4     0.863, 0.696
+ff_1p26V_m40C   4       -8.27      0.00    45.02                    1.114, 0.885
 ==============  ======  =========  ======  ========  =====  =======  ==========================
 
 Power is in mW, the span and overlap in degrees and pout in dBm. Every
@@ -239,8 +242,14 @@ state drifts at most 0.52 degrees in the last 5 ns of its hold at tt and
 and 37.6 mW at tt on the same bench. The block bench gives 0.3 dB less than
 the lock bench at tt and 1.3 dB more at ss_1p14V_105C, where the high Vtune
 end's tank is 19% lower than the level the block bench is driven with.
-ss_1p14V_m40C, ff_1p26V_m40C and the mismatch samples were not run on the
-lock bench with this chain.
+At ff_1p26V_m40C the four states of the high Vtune end drift 1.66 to
+2.87 degrees in their last 5 ns and count as unlocked, so the bench prints
+no span or overlap there, and its pout figures cover the low end only. The
+same drift shows in the prediction staircase before any code step (1.20
+degrees at +40 MHz, 2.91 at +80 MHz), and the merged chain gives 1.27 and
+3.07 degrees at the same points (``build/sim_lock_merged_ff``, scratch run
+with the merged selector netlist), so it is the lock at ff and not this
+chain. The mismatch samples were not run.
 
 Headroom
 --------
@@ -391,8 +400,7 @@ the supply row does not allow at tt.
 Not run
 -------
 
-The lock bench at ss_1p14V_m40C and ff_1p26V_m40C and with mismatch, the
-sign-off settle, range, startup and noise benches, and chain_enable at
+The lock bench with mismatch, the sign-off settle, range, startup and noise benches, and chain_enable at
 ff_1p26V_m40C have not been run with this chain. The cap_cmim model carries
 no bottom-plate capacitance, so the 0.3 to 0.94 pF couplings will load the
 limiter outputs more once drawn, and the selector's internal nets have no
