@@ -245,11 +245,16 @@ end's tank is 19% lower than the level the block bench is driven with.
 At ff_1p26V_m40C the four states of the high Vtune end drift 1.66 to
 2.87 degrees in their last 5 ns and count as unlocked, so the bench prints
 no span or overlap there, and its pout figures cover the low end only. The
-same drift shows in the prediction staircase before any code step (1.20
-degrees at +40 MHz, 2.91 at +80 MHz), and the merged chain gives 1.27 and
-3.07 degrees at the same points (``build/sim_lock_merged_ff``, scratch run
-with the merged selector netlist), so it is the lock at ff and not this
-chain. The mismatch samples were not run.
+prediction staircase drifts as much before any code step (1.20 degrees at
++40 MHz, 2.91 at +80 MHz), as it does with the merged chain (1.27 and 3.07
+degrees), but the merged chain still locks 7 of 8 states at ff, with its
+code states at the high end drifting only 0.14 to 0.22 degrees
+(``build/sim_lock_merged_ff``, scratch run with the merged selector
+netlist). The resistor-fed tap sits at 1.07 V at ff, where the driver and
+the pairs run 100 to 140 mV into triode, and the output phase then follows
+the slowly settling taps after every code step. This is a regression of
+the vtune_ends_locked row at ff (doc/failures/chain_tap_leg.rst).
+The mismatch samples were not run.
 
 Headroom
 --------

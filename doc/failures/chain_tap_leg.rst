@@ -42,3 +42,11 @@ smaller pair tails pay for (doc/chain.rst, Supply current). With the PMOS
 leg the output phase settled 6.2 ns after enable at tt (``chain_enable.sp``,
 scratch run); with the resistor it takes 18.3 ns, because the higher tap
 leaves the driver nearer triode and the phase then follows the slow taps.
+
+At ff_1p26V_m40C the cost is larger. There the taps sit highest, and the
+lock bench finds only 4 of 8 states locked (the four high-end states drift
+1.66 to 2.87 degrees in their last 5 ns), where the merged chain with the
+PMOS leg locks 7 of 8 (lock bench, schematic, ff_1p26V_m40C). Not fixed: a
+tap that holds the tails' margin at ss_1p14V_105C without rising with vdd
+needs a source that keeps saturation within 0.19 V of the supply, or tails
+of lower vdss so that the tap can come down.
