@@ -9,6 +9,8 @@ set decks {
     benches/blocks/varactor_cv.sp 0
     benches/blocks/bias_settle.sp 0
     benches/blocks/control_table.sp 0
+    benches/blocks/buffer_alone.sp 1
+    benches/blocks/polyphase_alone.sp 1
     benches/blocks/chain.sp 0
     benches/blocks/oscillator_alone.sp 1
 }
