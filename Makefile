@@ -12,7 +12,7 @@ CORNER ?= tt_1p20V_27C
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all overlay netlists layout pictures demo test check signoff crossings pending clean
+.PHONY: all overlay netlists layout pictures demo test check signoff crossings results pending clean
 
 all: netlists demo
 
@@ -82,6 +82,11 @@ signoff: netlists layout
 JOBS ?= 4
 crossings: netlists
 	tclsh benches/blocks/crossings.tcl $(JOBS) | tee build/crossings.txt
+
+# README's results table from the last sign-off's values, named by RUN
+RUN ?= last make signoff
+results:
+	tclsh scripts/results_table.tcl "$(RUN)" $(foreach config,$(CONFIGS),$(config) build/signoff/$(basename $(notdir $(config)))/spec/values.csv)
 
 pending:
 	@cat signoff/pending

@@ -1,0 +1,2 @@
+include = "tests/cases/results_limits.toml"
+kind = "analog"
