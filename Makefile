@@ -37,7 +37,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(OVERLAY)/.built
 # removed first and the next step fails on it.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := oscillator buffer polyphase
-LAYOUT := $(DRAWN:%=build/layout/%.gds) build/layout/oscillator_extracted.spice
+LAYOUT := $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_extracted.spice)
 
 layout: $(LAYOUT)
 
@@ -50,8 +50,11 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py $(OVERLAY)/.built
 # the kit's PCell gives the oscillator's varactors, and its netlist is the project's own
 build/layout/oscillator.gds: layout/svaricap.py
 
-build/layout/oscillator_extracted.spice: build/layout/oscillator.gds layout/extract.tcl
-	tclsh layout/extract.tcl $< oscillator $@ svaricap
+build/layout/oscillator_extracted.spice: build/layout/oscillator.gds layout/extract.tcl build/netlist/oscillator.spice
+	tclsh layout/extract.tcl $< oscillator $@ -ports build/netlist/oscillator.spice svaricap
+
+build/layout/%_extracted.spice: build/layout/%.gds layout/extract.tcl build/netlist/%.spice
+	tclsh layout/extract.tcl $< $* $@ -merge -ports build/netlist/$*.spice
 
 # the committed pictures of the layouts (doc/layout.rst)
 pictures: $(DRAWN:%=build/layout/%.gds) layout/picture.py

@@ -1,6 +1,7 @@
 # Extracted netlist of a drawn block: devices from the kit's LVS deck, wiring capacitance from Magic
-#   tclsh layout/extract.tcl build/layout/oscillator.gds oscillator build/layout/oscillator_extracted.spice svaricap
+#   tclsh layout/extract.tcl LAYOUT.gds TOP TARGET.spice [-merge] [-ports SCHEMATIC.spice] [DEVICE_CELL ...]
 #
+# -ports puts the pins in the schematic's order, so that the level above can take the block.
 # Magic does not know sg13_hv_svaricap, so the devices, varactors included, are taken from the
 # kit's KLayout LVS deck, which reads their terminals, w, l and Nx from the drawn shapes. Magic
 # adds the capacitance of the wires between the labelled nets (no resistance). The cells named
@@ -8,8 +9,22 @@
 # knows, so they are emptied before Magic extracts.
 
 set device_cells [lassign $argv gds top target]
+set schematic ""
+set merge 0
+set usage "usage: tclsh layout/extract.tcl LAYOUT.gds TOP TARGET.spice \[-merge\] \[-ports SCHEMATIC.spice\] \[DEVICE_CELL ...\]"
+while {[string match -* [lindex $device_cells 0]]} {
+    set device_cells [lassign $device_cells option]
+    switch -- $option {
+        -merge { set merge 1 }
+        -ports {
+            set device_cells [lassign $device_cells schematic]
+            if {$schematic eq ""} { puts stderr $usage ; exit 2 }
+        }
+        default { puts stderr $usage ; exit 2 }
+    }
+}
 if {$target eq ""} {
-    puts stderr "usage: tclsh layout/extract.tcl LAYOUT.gds TOP TARGET.spice \[DEVICE_CELL ...\]"
+    puts stderr $usage
     exit 2
 }
 set gds [file normalize $gds]
@@ -42,6 +57,64 @@ set command [list klayout -b -r $deck]
 foreach option $options { lappend command -rd $option }
 run $work/deck.log {*}$command
 
+# With -merge, the parallel fingers of one MOS (same gate, bulk, length and pair of diffusions)
+# become one device of ng fingers, as LVS merges them, because ngspice's time grows with the
+# device count. Areas and perimeters add up, each on the side it is drawn on. The oscillator
+# keeps its fingers apart: merged, its tank ran 106 MHz faster at tt (doc/layout.rst).
+proc value {text} {
+    if {![regexp {^([0-9.eE+-]+)([munpf]?)$} $text -> number unit]} {
+        puts stderr "cannot read the value $text"
+        exit 1
+    }
+    return [expr {$number * [dict get {"" 1.0 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $unit]}]
+}
+
+proc si {number} {
+    return [format %.6g $number]
+}
+
+set fingers {}
+set finger_order {}
+set merged 0
+proc add_finger {nodes model parameters} {
+    global fingers finger_order
+    lassign $nodes drain gate source bulk
+    set sums {W 0.0 AS 0.0 AD 0.0 PS 0.0 PD 0.0}
+    set length ""
+    foreach parameter $parameters {
+        if {![regexp {^(\w+)=(\S+)$} $parameter -> name text]} {
+            puts stderr "cannot read the parameter $parameter of a $model"
+            exit 1
+        }
+        set name [string toupper $name]
+        if {$name eq "L"} {
+            set length [value $text]
+        } elseif {[dict exists $sums $name]} {
+            dict set sums $name [value $text]
+        } elseif {$parameter ne "rfmode=0"} {
+            puts stderr "unexpected parameter $parameter of a $model"
+            exit 1
+        }
+    }
+    if {$length eq ""} {
+        puts stderr "a $model without L"
+        exit 1
+    }
+    set key [list $model $length $gate $bulk [lsort [list $drain $source]]]
+    if {![dict exists $fingers $key]} {
+        lappend finger_order $key
+        dict set fingers $key [list $nodes $model $length 0 {W 0.0 AS 0.0 AD 0.0 PS 0.0 PD 0.0}]
+    }
+    lassign [dict get $fingers $key] first - - count total
+    # a finger drawn the other way round brings its source side to the merged drain
+    if {[lindex $first 0] ne $drain} {
+        set sums [dict create W [dict get $sums W] AS [dict get $sums AD] AD [dict get $sums AS] \
+                      PS [dict get $sums PD] PD [dict get $sums PS]]
+    }
+    dict for {name number} $sums { dict set total $name [expr {[dict get $total $name] + $number}] }
+    dict set fingers $key [list $first $model $length [incr count] $total]
+}
+
 set devices {}
 set nets {}
 set ports {}
@@ -55,8 +128,19 @@ foreach line [read_lines $work/deck.cir] {
     set count [expr {$kind eq "M" || $kind eq "C" ? 4 : 3}]
     set nodes [lrange $words 1 $count]
     set model [lindex $words [expr {$count + 1}]]
-    lappend devices "X$kind$number [join $nodes] $model [join [lrange $words [expr {$count + 2}] end]]"
+    set parameters [lrange $words [expr {$count + 2}] end]
     foreach node $nodes { dict set nets $node 1 }
+    if {$merge && $kind eq "M" && [string match sg13_*_?mos $model]} {
+        add_finger $nodes $model $parameters
+    } else {
+        lappend devices "X$kind$number [join $nodes] $model [join $parameters]"
+    }
+}
+foreach key $finger_order {
+    lassign [dict get $fingers $key] nodes model length count sums
+    set line "XM[incr merged] [join $nodes] $model L=[si $length] W=[si [dict get $sums W]] ng=$count"
+    foreach name {AS AD PS PD} { append line " $name=[si [dict get $sums $name]]" }
+    lappend devices $line
 }
 if {[llength $devices] == 0} {
     puts stderr "the LVS deck found no device in $top (see $work/deck.log)"
@@ -121,6 +205,35 @@ foreach line [read_lines $work/magic.spice] {
     } else {
         set dropped [expr {$dropped + $farads}]
     }
+}
+
+# The level above instantiates the block by the schematic's ports, so they come in its order,
+# and labelled inner nets that the deck brought out as pins stay inside.
+if {$schematic ne ""} {
+    set wanted ""
+    set inside 0
+    set used {}
+    foreach line [read_lines $schematic] {
+        if {[regexp -nocase "^\\.subckt\\s+$top\\s+(.*)$" $line -> wanted]} {
+            set inside 1
+        } elseif {$inside && [string match -nocase .ends* $line]} {
+            break
+        } elseif {$inside && [regexp {^[A-Za-z]} $line]} {
+            foreach word [regexp -all -inline {\S+} $line] { dict set used $word 1 }
+        }
+    }
+    if {$wanted eq ""} {
+        puts stderr "$schematic has no .subckt $top"
+        exit 1
+    }
+    # a port that no device of the schematic uses (the buffer's bias_p) has no pin to draw
+    foreach port $wanted {
+        if {$port ni $ports && [dict exists $used $port]} {
+            puts stderr "port $port of the schematic is not a pin of the drawn $top"
+            exit 1
+        }
+    }
+    set ports $wanted
 }
 
 set file [open $target w]
