@@ -51,14 +51,14 @@ Xp_bias_mpn xdut.xbias.pnd xdut.xbias.pm vdd vdd twin_p w=8u l=0.25u ng=2
 Xn_bias_mnp xdut.xbias.npd xdut.bias_n 0 0 twin_n w=4u l=0.35u ng=4
 
 * injector: sinks, the sink diode's source and the replica's mirror
-Xn_injector_m3 xdut.xinjector.source_p xdut.xinjector.sink_gate 0 0 twin_n w=120u l=0.25u ng=15
-Xn_injector_m4 xdut.xinjector.source_n xdut.xinjector.sink_gate 0 0 twin_n w=120u l=0.25u ng=15
+Xn_injector_m3 xdut.xinjector.source_p xdut.xinjector.sink_gate 0 0 twin_n w=147u l=0.25u ng=15
+Xn_injector_m4 xdut.xinjector.source_n xdut.xinjector.sink_gate 0 0 twin_n w=147u l=0.25u ng=15
 Xp_injector_m8 xdut.xinjector.sink_gate xdut.bias_p vdd vdd twin_p w=24u l=0.5u ng=12
 Xn_injector_m9 xdut.xinjector.mirror_gate xdut.bias_n 0 0 twin_n w=2u l=0.5u ng=1
-Xp_injector_m5 xdut.xinjector.gate_bias xdut.xinjector.mirror_gate vdd vdd twin_p w=8u l=0.25u ng=1
+Xp_injector_m5 xdut.xinjector.gate_bias xdut.xinjector.mirror_gate vdd vdd twin_p w=16u l=0.25u ng=2
 
 * oscillator: tail and its two mirror stages
-Xn_oscillator_m6 xdut.xoscillator.pair_source xdut.xoscillator.tail_gate 0 0 twin_n w=198u l=0.25u ng=22
+Xn_oscillator_m6 xdut.xoscillator.pair_source xdut.xoscillator.tail_gate 0 0 twin_n w=162u l=0.25u ng=18
 Xp_oscillator_m3 xdut.xoscillator.tail_gate xdut.xoscillator.source_gate vdd vdd twin_p w=80u l=0.25u ng=8
 Xn_oscillator_m5 xdut.xoscillator.source_gate xdut.bias_n 0 0 twin_n w=4u l=0.5u ng=1
 

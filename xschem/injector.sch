@@ -24,13 +24,13 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gate_n}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=source_n}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 T {dummy, loads tank_n like M1 loads tank_p} 340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.25u w=120u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.25u w=147u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l9 lab=source_p}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=sink_gate}
 C {lab_pin.sym} 20 230 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vss}
-T {3 x M7, 0.9 mA at low density for a small vdss} 40 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M4 l=0.25u w=120u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {147/40 x M7, 1.1 mA at low density for a small vdss} 40 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M4 l=0.25u w=147u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l13 lab=source_n}
 C {lab_pin.sym} 280 200 0 0 {name=l14 lab=sink_gate}
 C {lab_pin.sym} 320 230 0 0 {name=l15 lab=vss}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 620 170 0 0 {name=l17 lab=sink_gate}
 C {lab_pin.sym} 580 200 0 0 {name=l18 lab=sink_gate}
 C {lab_pin.sym} 620 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l20 lab=vss}
-T {sink diode, 300 uA, so the 0.6 pF of sink gate charges within about 1 ns} 640 210 0 0 0.2 0.2 {}
+T {sink diode, 300 uA, so the 0.7 pF of sink gate charges within about 1 ns} 640 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -50 0 0 {name=M8 l=0.5u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -80 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 580 -50 0 0 {name=l22 lab=bias_p}
@@ -78,24 +78,25 @@ C {lab_pin.sym} 1180 -150 0 0 {name=l48 lab=bias_n}
 C {lab_pin.sym} 1220 -120 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1220 -150 0 0 {name=l50 lab=vss}
 T {two sink units, 100 uA} 1240 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M10 l=0.25u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M10 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1180 -300 0 0 {name=l52 lab=mirror_gate}
 C {lab_pin.sym} 1220 -270 0 0 {name=l53 lab=mirror_gate}
 C {lab_pin.sym} 1220 -300 0 0 {name=l54 lab=vdd}
-T {local diode at low density; a bias_p unit would need 0.45 V across it, more than the replica leaves} 1240 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=M5 l=0.25u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {local diode at low density; a bias_p unit would need 0.45 V across it, more than the replica leaves.
+16 um so that M5 keeps 50 mV over its vdss at ss_1p14V_m40C} 1240 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=M5 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 880 -300 0 0 {name=l38 lab=mirror_gate}
 C {lab_pin.sym} 920 -270 0 0 {name=l39 lab=gate_bias}
 C {lab_pin.sym} 920 -300 0 0 {name=l40 lab=vdd}
 T {matched to M10, 100 uA into the replica} 940 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=M6 l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=M6 l=0.13u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 0 {name=l41 lab=gate_bias}
 C {lab_pin.sym} 880 -150 0 0 {name=l42 lab=gate_bias}
 C {lab_pin.sym} 920 -120 0 0 {name=l43 lab=replica_source}
 C {lab_pin.sym} 920 -150 0 0 {name=l44 lab=vss}
-T {M1 at 9/80, the same current density} 940 -160 0 0 0.2 0.2 {}
+T {M1 at 0.1/1.1, the same current density} 940 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 920 0 0 0 {name=R3 w=0.5e-6 l=4.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 -30 0 0 {name=l45 lab=replica_source}
 C {lab_pin.sym} 920 30 0 0 {name=l46 lab=vss}

@@ -24,12 +24,13 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=tank_p}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=pair_source}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
 T {matched to M1} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M6 l=0.25u w=198u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M6 l=0.25u w=162u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l9 lab=pair_source}
 C {lab_pin.sym} 80 200 0 0 {name=l10 lab=tail_gate}
 C {lab_pin.sym} 120 230 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 120 200 0 0 {name=l12 lab=vss}
-T {tail, 22/3 x M7, 2.9 mA; wide so that it keeps its margin at the common source's 2f trough} 140 210 0 0 0.2 0.2 {}
+T {tail, 18/3 x M7, 2.4 mA; wide so that it keeps its margin at the common source's 2f trough.
+Not more current: at 2.9 mA the lock at ff_1p26V_m40C settled too slowly to pass the lock test} 140 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M7 l=0.25u w=27u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 170 0 0 {name=l13 lab=tail_gate}
 C {lab_pin.sym} -220 200 0 0 {name=l14 lab=tail_gate}
