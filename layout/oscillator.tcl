@@ -417,7 +417,8 @@ rect m4 [expr {$gate_x + 0.05}] [expr {$tail_y - 0.4}] [expr {$gate_x + 0.85}] [
 centred via2 $sink_d [expr {$tail_y + 0.5}] 0.2 0.6
 rect m3 [expr {$sink_d - 0.3}] [expr {$tail_y + 0.1}] [expr {$sink_d + 0.3}] [expr {$tail_y + 2.2}]
 centred via3 $sink_d [expr {$tail_y + 1.9}] 0.4 0.4
-rect m4 [expr {$gate_x + 0.05}] [expr {$tail_y + 1.5}] [expr {$sink_d + 0.3}] [expr {$tail_y + 2.3}]
+# the sink sits left of the m4 line when the tail is narrow, so the bar spans both ways
+rect m4 [expr {min($gate_x + 0.05, $sink_d - 0.3)}] [expr {$tail_y + 1.5}] [expr {max($gate_x + 0.85, $sink_d + 0.3)}] [expr {$tail_y + 2.3}]
 
 # inner nets named for the extraction
 box values -3.6um 0um -3.6um 0um
