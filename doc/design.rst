@@ -21,14 +21,27 @@ across the ends gives Q = 30, which together make 12. It is not drawn.
 
 The tank is fed from vdd through the centre tap and sits near vdd. The tap
 is fed by R1, a 16 um by 1.11 um rppd of about 22 ohm, which drops 0.1 V of
-the 4.7 mA that the pair and the injector's sinks draw, and M8, 100 um2 of
+the 5.2 mA that the pair and the injector's sinks draw, and M8, 100 um2 of
 NMOS gate (about 1.4 pF), returns the common-mode current at the tap to vss.
-The tank's DC level is about 1.03 V at tt. The cross-coupled NMOS pair
-(40 um each at 0.13 um) stands on an NMOS tail M6 (198 um / 0.25 um) of
-2.9 mA. The tail is mirrored 22:3 from the diode M7, which gets 400 uA
-from the PMOS mirror M3 and M4 (2:1), whose diode is pulled by four bias_n
-units in M5. Each mirror leg carries at least 200 uA, so the tail is up
-about a nanosecond after bias_n.
+The tank's DC level is 1.08 V at the operating point at tt. The
+cross-coupled NMOS pair (40 um each at 0.13 um) stands on an NMOS tail M6
+(162 um / 0.25 um), mirrored 18:3 from the diode M7, which is fed by the
+PMOS mirror M3 and M4 (2:1), whose diode is pulled by four bias_n units in
+M5. The bias block's units deliver about 18% more than their nominal 50 uA
+at tt, so at the operating point M5 carries 236 uA, M7 487 uA and the tail
+2.80 mA (nominally 200 uA, 400 uA and 2.4 mA). Each mirror leg carries at
+least 200 uA, so the tail is up about a nanosecond after bias_n.
+
+The tail is set by the lock, not by the swing. With the tail at 22 fingers
+and the injector's sinks at 120 um, the lock at ff_1p26V_m40C settled too
+slowly for the lock bench's holds, and the high side of the prediction
+never counted as locked (``failures/ff_slow_lock.rst``). The tail now has
+18 fingers and the sinks 147 um, so the injected current is larger against
+the pair's and the locking range is 180 MHz a side at ff. The cost is 10
+to 15% of tank swing at ff (0.94 V and 0.80 V differential at the two ends,
+where the old sizes gave 1.11 V and 0.89 V). The output power at tt and at
+the slow corners should follow the tank, because the limiters stay linear
+there, but the old sizes were not rerun at those corners.
 
 The tank sits high for the injector. The first cut fed the tank from a PMOS
 source at the tap and lifted the pair's common source by a resistor, which
@@ -58,22 +71,33 @@ Injector
 The reference drives an 80 um common-source NMOS (M1) on tank_p through
 0.8 pF of cap_cmim; an identical device (M2) on tank_n is a dummy with its
 gate at AC ground through a matched capacitor, so both tank sides carry the
-same load. Each source sits on its own sink of 0.9 mA (M3 and M4, 120 um /
-0.25 um) with 2 pF of bypass, so the DC current does not move when the
-reference is applied, and the lock centre stays where the free-running
-trim put it. The sinks run at about 7.5 uA/um, where their vdss is about
-0.12 V. Their gate comes from a local diode M7 (40 um / 0.25 um) at
-300 uA, fed by six bias_p units (M8), so the 0.5 pF of sink gate charges
+same load. Each source sits on its own sink (M3 and M4, 147 um / 0.25 um)
+with 2 pF of bypass, so the DC current does not move when the reference is
+applied, and the lock centre stays where the free-running trim put it. The
+sinks are 147/40 of the local diode M7 (40 um / 0.25 um), which six bias_p
+units (M8) feed. That is 1.1 mA a sink and 300 uA in the diode nominally,
+and 1.20 mA and 348 uA at the operating point at tt. At about 8 uA/um the
+sinks' vdss is about 0.16 V at tt, and the 0.7 pF of sink gate charges
 within about a nanosecond.
 
-The gates of M1 and M2 are biased through 1 kohm of rppd from a replica
-M6 at 9/80 of M1, at the same current density, whose source stands on
-2.3 kohm. The replica's 100 uA comes from a local mirror (M9 from two
-bias_n units into the PMOS diode M10, copied by M5), because a bias_p unit
-would need more voltage than the replica leaves above it. The replica's
-source sits at about 0.23 V, and so do the sinks' drains.
+With 0.2 V on its gate, M1 swings most of its sink current, so the
+injected current is set by the sink rather than by M1's width, and the
+injection ratio by the sink current against the pair's tail.
 
-.. list-table:: Core devices, from the schematic netlists
+The gates of M1 and M2 are biased through 1 kohm of rppd from a replica
+M6 of 7.3 um, which carries about 100 uA at M1's current density and whose
+source stands on 2.3 kohm. The replica's 100 uA comes from a local mirror
+(M9 from two bias_n units into the PMOS diode M10, copied by M5), because
+a bias_p unit would need more voltage than the replica leaves above it.
+M5 and M10 are 16 um wide, so that M5 keeps 50 mV over its vdss at
+ss_1p14V_m40C, where the replica's gate sits highest. The replica's source
+sits at 0.26 V at tt, and so do the sinks' drains.
+
+The currents below come from an operating point of the whole circuit at
+tt, run by hand on the schematic netlists with Vtune at 0.6 V and the
+reference off.
+
+.. list-table:: Core devices, with their currents at the operating point at tt
    :header-rows: 1
 
    * - Block
@@ -84,36 +108,36 @@ source sits at about 0.23 V, and so do the sinks' drains.
    * - oscillator
      - M1, M2
      - 40 / 0.13
-     - 1.45 mA each
+     - 1.4 mA each
      - cross-coupled pair
    * - oscillator
      - M6, M7
-     - 198 / 0.25, 27 / 0.25
-     - 2.9 mA, 0.4 mA
+     - 162 / 0.25, 27 / 0.25
+     - 2.80 mA, 0.49 mA
      - tail and its diode
    * - oscillator
      - M3, M4, M5
      - 80 / 0.25, 40 / 0.25, 4 / 0.5
-     - 0.4 mA, 0.2 mA, 0.2 mA
+     - 0.49 mA, 0.24 mA, 0.24 mA
      - PMOS mirror and bias_n sink
    * - oscillator
      - R1, M8
      - 16 / 1.11 rppd, 400 / 0.25
-     - 4.7 mA
+     - 5.2 mA
      - tap feed and decoupling
    * - injector
      - M1, M2
      - 80 / 0.13
-     - 0.9 mA each
+     - 1.20 mA each
      - driven device and dummy
    * - injector
      - M3, M4, M7, M8
-     - 120 / 0.25, 40 / 0.25, 24 / 0.5
-     - 0.9 mA, 0.3 mA
+     - 147 / 0.25, 40 / 0.25, 24 / 0.5
+     - 1.20 mA, 0.35 mA
      - sinks, their diode and its bias_p source
    * - injector
      - M6, M5, M10, M9, R3
-     - 9 / 0.13, 8 / 0.25, 8 / 0.25, 2 / 0.5, 2.3 kohm
+     - 7.3 / 0.13, 16 / 0.25, 16 / 0.25, 2 / 0.5, 2.3 kohm
      - 0.1 mA
      - gate-bias replica and its mirror
 
@@ -121,12 +145,82 @@ Locking law
 -----------
 
 The lock follows the strong-injection law x = sqrt(1 - k^2) sin(theta) /
-(1 + k cos(theta)), with k the injected current over the oscillator's. With
-the oscillator and injector alone (stand-ins for the rest, run by hand) the
-fit gave k = 0.23 and dfL = 141 MHz at tt and k = 0.46, dfL = 190 MHz at
+(1 + k cos(theta)), with k the injected current over the oscillator's. On an
+earlier cut, with the oscillator and injector alone (stand-ins for the
+rest, run by hand), the fit gave k = 0.23 and dfL = 141 MHz at tt and k = 0.46, dfL = 190 MHz at
 ss_1p14V_m40C, and the tank moved 119 and 147 degrees between the Vtune ends
 at -+0.75 dfL. The weak-injection limit would give only 2 asin(0.75) =
 97 degrees, which is what the first oscillator showed.
+
+Lock at the four corners
+------------------------
+
+The lock bench gives these figures on the schematic netlists of commit
+940e67b, each from ``signoff sim signoff/phase_shifter.toml lock --corner
+CORNER --samples 0 -j 1`` (the buffer and the polyphase filter as drawn,
+the rest from schematics). Tank levels are differential peak values in V
+for code 11.
+
+=====================  =====  =============  =============  =============
+Figure                 tt     ss_1p14V_m40C  ss_1p14V_105C  ff_1p26V_m40C
+=====================  =====  =============  =============  =============
+vcentre, V             0.900  0.839          0.721          1.053
+dfL, MHz               190.5  209.8          224.5          180.8
+k                      0.335  0.468          0.544          0.329
+fit, deg rms           1.95   3.72           3.45           0.46
+Vtune ends, V          0.638  0.506          0.261          0.887
+                       1.059  1.011          0.939          1.173
+locked states          8      8              8              8
+span, deg              130.1  139.7          140.9          130.0
+overlap, deg           40.0   49.6           50.9           40.0
+tank at the low end    0.815  0.750          0.661          0.944
+tank at the high end   0.687  0.597          0.562          0.802
+out_p, worst, dBm      -10.2  -11.7          -16.4          -6.9
+supply, mW             37.5   29.6           29.0           47.7
+=====================  =====  =============  =============  =============
+
+Every state of the prediction staircase locks at every corner, so at tt
+and ff the ends sit at -+0.75 dfL, and at the slow corners they are held at
+the staircase's outermost state of 150 MHz. The high end at ff leaves
+37 mV to the top of the pin range.
+
+The headroom deck (``signoff sim signoff/phase_shifter.toml headroom
+--corner CORNER --samples 0 -j 1``, same netlists) gives the least margin
+over the model's vdss of the injector's and oscillator's devices, in mV:
+
+=================================  =====  =============  =============  =============
+Margin                             tt     ss_1p14V_m40C  ss_1p14V_105C  ff_1p26V_m40C
+=================================  =====  =============  =============  =============
+injector mirrors, operating point  100    73             68             129
+injector sinks, over the cycle     95     117            63             121
+driven M1, over the cycle          184    134            105            124
+oscillator tail and mirrors        220    149            155            286
+=================================  =====  =============  =============  =============
+
+At ss_1p14V_m40C the least injector figure is M5, which had 49 mV at 8 um
+and has 73 mV at 16 um. Over the cycle the tank runs from 0.60 V to 1.45 V
+at the slow corners and from 0.63 V to 1.63 V at ff.
+
+The startup bench at ss_1p14V_105C (``signoff sim ... startup --corner
+ss_1p14V_105C``, same netlists) starts all four codes with a small-signal
+margin of 1.44, against 1.64 with the 22-finger tail. The tank reaches
+0.96 V peak to peak 30 ns after the kT/C seed, against 1.28 V before. At
+a 50 ps step no code starts. With the 22-finger tail, code 11 did not
+start at 50 ps either (the same bench on the old netlists, run outside
+sign-off; the other codes were not run).
+
+Together the two blocks draw 6.5 mA at the operating point at tt, the
+oscillator 3.5 mA and the injector 3.0 mA, against 3.5 and 2.2 mA in the
+budget. We tried the budget: a 16-finger tail (2.5 mA), sinks of 128 um
+from a 27 um diode on four bias_p units (1.1 mA), and a replica of
+7.6 um. It locked all eight states at ff_1p26V_m40C (span 133.1 deg,
+k 0.345, 46.3 mW against 47.7 mW) and at ss_1p14V_105C (span 144.3 deg,
+k 0.44, 28.1 mW against 29.0 mW), but the fit at ss_1p14V_105C reached
+4.8 deg rms, just under the 5 deg at which the bench stops, the high end
+at ff came to within 27 mV of the pin range, and out_p fell by another
+0.5 dB at ss_1p14V_105C. It saves about 1 mW, which does not bring the
+supply under 36 mW, so the circuit keeps the 18-finger tail (same bench and
+command, schematic, sizes not committed).
 
 Benches
 -------

@@ -32,23 +32,26 @@ vcentre, 1.1 GHz/V between 1.04 V and 1.21 V), and the tank swing grows
 with Vtune there.
 
 Fix: a wider locking range, so that every state of the staircase sits at a
-smaller fraction of dfL and settles faster. The tail went from 2.9 mA to
-2.4 mA (M6 at 18 fingers) and the sinks from 0.9 mA to 1.1 mA, so the
-injected current grew relative to the pair's, while the two blocks together
-draw about the same. We tried each change alone first on a screening run of
-the same bench at ff (the same netlists, run outside sign-off):
+smaller fraction of dfL and settles faster. The tail went from 22 to 18
+fingers (2.9 to 2.4 mA nominal) and the sinks from 120 um to 147 um (0.9 to
+1.1 mA nominal), so the injected current grew relative to the pair's, while
+the two blocks together draw about the same. We tried each change alone
+first, running the same bench at ff on edited copies of the netlists,
+outside sign-off:
 
-=========================  ========  =====  =================  ==========
+=========================  ========  =====  =================  ==============
 Change                     dfL MHz   k      Prediction locked  Span (deg)
-=========================  ========  =====  =================  ==========
-none                       126       0.33   -80 to -40 MHz     7 of 8 states
-tail 2.4 mA                131       0.21   -115 to +115 MHz   117.8
-sinks 1.1 mA               156       0.36   -115 to +80 MHz    105.6
+=========================  ========  =====  =================  ==============
+none                       126       0.33   -80 to -40 MHz     none, 7 of 8
+tail at 18 fingers         131       0.21   -115 to +115 MHz   117.8
+sinks at 147 um            156       0.36   -115 to +80 MHz    105.6
 both                       179       0.32   -150 to +150 MHz   129.3
-=========================  ========  =====  =================  ==========
+=========================  ========  =====  =================  ==============
 
 The lower tail alone left the fitted k at 0.21, just over the 0.2 that the
 span needs at every corner, and the sinks alone still held the high end at
 +80 MHz. With both, every state of the staircase locked with at most
-0.3 deg of drift and the law fitted to 0.4 deg rms. The figures of the
-change at all four corners are in ``doc/design.rst``.
+0.3 deg of drift and the law fitted to 0.4 deg rms. On commit 940e67b,
+``signoff sim ... lock --corner ff_1p26V_m40C`` gives dfL = 180.8 MHz,
+k = 0.329, 8 of 8 states and a span of 130.0 deg. The figures at all four
+corners are in ``doc/design.rst``.
