@@ -3,7 +3,7 @@
 
 # Device sizes, as in xschem/oscillator.sch (w per finger, um)
 set pair_w 5.0;       set pair_l 0.13;   set pair_units 4    ;# M1, M2: 4 units of 2 fingers each
-set tail_w 9.0;       set tail_l 0.25;   set tail_nf 22      ;# M6
+set tail_w 9.0;       set tail_l 0.25;   set tail_nf 18      ;# M6
 set tdiode_nf 3                                              ;# M7, fingers as M6
 set source_w 10.0;    set source_l 0.25; set source_nf 2    ;# M3: four parts of 2 fingers
 set diode_w 10.0;     set diode_l 0.25;  set diode_nf 4      ;# M4
@@ -417,7 +417,8 @@ rect m4 [expr {$gate_x + 0.05}] [expr {$tail_y - 0.4}] [expr {$gate_x + 0.85}] [
 centred via2 $sink_d [expr {$tail_y + 0.5}] 0.2 0.6
 rect m3 [expr {$sink_d - 0.3}] [expr {$tail_y + 0.1}] [expr {$sink_d + 0.3}] [expr {$tail_y + 2.2}]
 centred via3 $sink_d [expr {$tail_y + 1.9}] 0.4 0.4
-rect m4 [expr {$gate_x + 0.05}] [expr {$tail_y + 1.5}] [expr {$sink_d + 0.3}] [expr {$tail_y + 2.3}]
+# the sink sits left of the m4 line when the tail is narrow, so the bar spans both ways
+rect m4 [expr {min($gate_x + 0.05, $sink_d - 0.3)}] [expr {$tail_y + 1.5}] [expr {max($gate_x + 0.85, $sink_d + 0.3)}] [expr {$tail_y + 2.3}]
 
 # inner nets named for the extraction
 box values -3.6um 0um -3.6um 0um
