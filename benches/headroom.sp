@@ -45,10 +45,12 @@ Xm dt gt 0 bt sg13_lv_pmos w={w} l={l} ng={ng}
 
 * bias
 Xn_bias_mm1 xdut.xbias.x xdut.xbias.s 0 0 twin_n w=1u l=0.5u ng=1
-Xp_bias_mpr xdut.xbias.d2 xdut.xbias.pmr vdd vdd twin_p w=2u l=0.25u ng=1
-Xp_bias_mp1 xdut.xbias.x xdut.xbias.pmr vdd vdd twin_p w=1.4u l=0.25u ng=1
-Xp_bias_mpn xdut.xbias.pnd xdut.xbias.pm vdd vdd twin_p w=8u l=0.25u ng=2
-Xn_bias_mnp xdut.xbias.npd xdut.bias_n 0 0 twin_n w=4u l=0.35u ng=4
+Xp_bias_mpr xdut.xbias.d2 xdut.xbias.pmr vdd vdd twin_p w=24u l=0.5u ng=2
+Xp_bias_mp1 xdut.xbias.x xdut.xbias.pmr vdd vdd twin_p w=16.8u l=0.5u ng=2
+Xp_bias_mpq xdut.xbias.nq xdut.xbias.pmr vdd vdd twin_p w=81.6u l=0.5u ng=12
+Xn_bias_mnq xdut.xbias.pp xdut.xbias.nq 0 0 twin_n w=10u l=0.5u ng=5
+Xp_bias_mpn xdut.xbias.pnd xdut.xbias.pp vdd vdd twin_p w=80u l=0.25u ng=16
+Xn_bias_mnp xdut.xbias.npd xdut.xbias.nq 0 0 twin_n w=40u l=0.5u ng=20
 
 * injector: sinks, the sink diode's source and the replica's mirror
 Xn_injector_m3 xdut.xinjector.source_p xdut.xinjector.sink_gate 0 0 twin_n w=120u l=0.25u ng=15
@@ -108,7 +110,7 @@ op
 
 * bias
 let least_bias = sentinel
-foreach dev bias_mm1 bias_mnp
+foreach dev bias_mm1 bias_mnq bias_mnp
   set twin = xn_$dev
   let m = sentinel
   let m = 1000 * (v({$twin}.dt) - abs(@n.{$twin}.xm.nsg13_lv_nmos[vdss]))
@@ -121,7 +123,7 @@ foreach dev bias_mm1 bias_mnp
     let least_bias = m
   end
 end
-foreach dev bias_mpr bias_mp1 bias_mpn
+foreach dev bias_mpr bias_mp1 bias_mpq bias_mpn
   set twin = xp_$dev
   let m = sentinel
   let m = 1000 * (-v({$twin}.dt) - abs(@n.{$twin}.xm.nsg13_lv_pmos[vdss]))

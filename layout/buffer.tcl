@@ -7,8 +7,8 @@ set cascode_w 5.0;   set cascode_l 0.13;  set cascode_nf 16     ;# M3, M4
 set tail_w 4.0;      set tail_l 0.13;     set tail_nf 55        ;# M5: two parts of 55 fingers
 set diode_w 4.0;     set diode_l 0.13;    set diode_nf 6        ;# M7
 set input_w 1.0;     set input_l 0.5;     set input_nf 2        ;# M6
-set mirror_w 4.0;    set mirror_l 0.25;   set mirror_nf 10      ;# M8
-set source_w 4.0;    set source_l 0.25;   set source_nf 27      ;# M10
+set mirror_w 4.0;    set mirror_l 0.18;   set mirror_nf 10      ;# M8
+set source_w 4.0;    set source_l 0.18;   set source_nf 28      ;# M10
 set load_w 4.0;      set load_l 2.82                            ;# R3, R4
 set gate_w 0.5;      set gate_l 4.55                            ;# R1, R2
 set drop_w 1.0;      set drop_l 5.89                            ;# Rtntb

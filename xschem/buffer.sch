@@ -86,18 +86,18 @@ C {lab_pin.sym} 620 520 0 1 {name=l42 lab=bias_n}
 C {lab_pin.sym} 660 550 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 660 520 0 0 {name=l44 lab=vss}
 T {two sink units, 100 uA} 620 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=M8 l=0.25u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=M8 l=0.18u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 550 0 0 {name=l45 lab=pref}
 C {lab_pin.sym} 940 520 0 1 {name=l46 lab=pref}
 C {lab_pin.sym} 980 490 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 980 520 0 0 {name=l48 lab=vdd}
-T {local PMOS diode, 2.5 uA/um} 940 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 520 0 0 {name=M10 l=0.25u w=108u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {local PMOS diode, short for a low vdss on M10} 940 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 520 0 0 {name=M10 l=0.18u w=112u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 550 0 0 {name=l49 lab=vbg}
 C {lab_pin.sym} 1260 520 0 1 {name=l50 lab=pref}
 C {lab_pin.sym} 1300 490 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1300 520 0 0 {name=l52 lab=vdd}
-T {feed of the tail diode through the vbg tap} 1260 570 0 0 0.2 0.2 {}
+T {feeds the tail diode through Rtntb, 2.8:1 to M8; sits under vbg, so short} 1260 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=Rtntb w=1u l=5.89u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 490 0 0 {name=l53 lab=vbg}
 C {lab_pin.sym} 1600 550 0 0 {name=l54 lab=ntb}

@@ -19,13 +19,25 @@ xden enable en_src vddl 0 sg13g2_buf_2
 
 xdut vddb enable bias_n bias_p 0 bias
 
-* The blocks' gates on each line as one real device, drains held at their working level.
-* bias_n carries about 12 um2 of gate (local mirror legs of injector, oscillator, buffer and
-* selector, the selector's tap switch and pull-up), bias_p the injector's sink source alone.
-vdln dln 0 0.4
-xnl dln bias_n 0 0 sg13_lv_nmos w=24u l=0.5u ng=4
+* The blocks' mirror legs on each line, one copy of each device as drawn in the netlists, with
+* the drains held near their working levels. The copies on bias_n that mirror a current share
+* one drain source, which gives the load current that the settling time follows.
+vdln dln 0 0.6
+xl_buffer_m6 dln bias_n 0 0 sg13_lv_nmos w=2u l=0.5u ng=2
+xl_injector_m9 dln bias_n 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+xl_oscillator_m5 dln bias_n 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xl_selector_mbls dln bias_n 0 0 sg13_lv_nmos w=4u l=0.5u ng=4
+xl_selector_mrs dln bias_n 0 0 sg13_lv_nmos w=4u l=0.5u ng=4
+
+* the selector's tap switch in triode and its pull-up
+vdts dts 0 0.05
+xl_selector_mts dts bias_n 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+vdtp dtp 0 0.9
+xl_selector_mtp dtp bias_n vddl vddl sg13_lv_pmos w=0.3u l=4u ng=1
+
+* bias_p: the injector's sink source
 vdlp vddl dlp 0.6
-xpl dlp bias_p vddl vddl sg13_lv_pmos w=24u l=0.5u ng=12
+xl_injector_m8 dlp bias_p vddl vddl sg13_lv_pmos w=24u l=0.5u ng=12
 
 * one unit of each
 vdun dun 0 0.4
@@ -96,13 +108,21 @@ let in_window = (time gt 160e-9) * (time lt 245e-9)
 let err_w = err * in_window
 meas tran t_last when err_w=0.05 fall=last
 
+* each line on its own
+let t_last_n = sentinel
+let t_last_p = sentinel
+let err_n_w = err_n * in_window
+let err_p_w = err_p * in_window
+meas tran t_last_n when err_n_w=0.05 fall=last
+meas tran t_last_p when err_p_w=0.05 fall=last
+
 * largest error from 5 ns after enable on, the margin left to the 5 % band
 let late_w = err * (time gt 165e-9) * (time lt 245e-9)
 let late = sentinel
 meas tran late max late_w
 
 let missing = 0
-foreach m t_en v_sup n_on p_on n_off p_off u_n u_p idd idd_off vbn_off vbp_off t_last late r_n r_p
+foreach m t_en v_sup n_on p_on n_off p_off u_n u_p idd idd_off vbn_off vbp_off t_last t_last_n t_last_p late r_n r_p
   if $m < -1e29
     echo "error: measure $m found nothing"
     let missing = missing + 1
@@ -111,6 +131,8 @@ end
 
 if missing = 0
   let settle_ns = (t_last - t_en) * 1e9
+  let settle_n_ns = (t_last_n - t_en) * 1e9
+  let settle_p_ns = (t_last_p - t_en) * 1e9
   let late_err_pct = late * 100
   let unit_n_ua = u_n * 1e6
   let unit_p_ua = u_p * 1e6
@@ -124,6 +146,8 @@ if missing = 0
   let ramp_unit_n_ua = r_n * 1e6
   let ramp_unit_p_ua = r_p * 1e6
   echo "settle_ns = $&settle_ns"
+  echo "settle_n_ns = $&settle_n_ns"
+  echo "settle_p_ns = $&settle_p_ns"
   echo "late_err_pct = $&late_err_pct"
   echo "unit_n_ua = $&unit_n_ua"
   echo "unit_p_ua = $&unit_p_ua"
