@@ -63,49 +63,43 @@ of each output.
 Bias
 ----
 
+The bias block gives the other blocks two gate lines, bias_n for NMOS sinks
+and bias_p for PMOS sources, each at 50 uA per unit device. Each line is a
+diode of eight units fed by a 400 uA leg, so the lines hold no large ratio
+and come up in about a nanosecond after enable without any boost.
+
 The reference forces the gate-source voltage of Mm1 across the rppd resistor
-Rrr. The follower Mm2 feeds Rrr, and Mp1 feeds Mm1 from the PMOS master, so the
-reference is self-biased and has a start-up leg (Mpk, Mnk, Mst) that pulls the
-master down until the source of Mm2 rises. Mm1 runs at about 19 uA/um, close to
-its zero-temperature-coefficient density, where its Vgs rises at the slow
-corners by about as much as rppd does. The reference current is 27.6 uA at
-tt_1p20V_27C and stays between 26.3 uA and 28.8 uA at the other three
-corners, against the 9 % fall of a current that rppd alone would define. The
-master Mpr has a beta helper (Mmf) so that its drain sits above its gate, which
-leaves Mm2 enough drain voltage at 1.14 V. Two more copies of the helper drive
-the gate lines ``pm`` (static source) and ``pmb`` (boost source), so the switching
-of the boost source never disturbs the static leg.
+Rrr. The follower Mm2 feeds Rrr, and Mp1 feeds Mm1 from the PMOS master Mpr,
+so the reference is self-biased and has a start-up leg (Mpk, Mnk, Mst) that
+pulls the master's gate down until the source of Mm2 rises. Mm1 runs close
+to its zero-temperature-coefficient density, where its Vgs rises at the slow
+corners by about as much as rppd does. The reference current is 27.9 uA
+at tt_1p20V_27C and stays between 26.9 uA and 29.1 uA at the other three
+corners (op of the bias block alone, schematic). A beta helper (Mmf) holds the master's drain one Vgs above its gate,
+which leaves Mm2 enough drain voltage at 1.14 V.
 
-The static legs set the lines. ``Mpn`` puts 115 uA into ``Mdn``, two NMOS load
-units diode-connected on bias_n. ``Mdp``, four PMOS load units
-diode-connected on bias_p, is drawn down by ``Mnp``, whose gate is bias_n.
-The PMOS unit is 4 um by 0.5 um at 50 uA. The first unit was 2 um wide and
-needed 0.93 V of source-gate voltage, which left bias_p so low that Mnp fell
-out of saturation (``failures/bias_p_unit_density.rst``). The lines now carry
-only the local mirror legs of the blocks: about 12 um2 of NMOS gate on
-bias_n (injector, oscillator, buffer and selector) and the injector's sink
-source (24 um by 0.5 um) on bias_p, besides about 100 fF of wire each. For
-the first few nanoseconds after enable, a copy of each leg that is 20 times
-wider, built on its own node (mn and mp), is joined to its line through a
-transmission gate. The copy runs at the same current density as the static
-leg, so the line sits at the same voltage with or without it, and removing
-it leaves no step. The copy of the bias_p sink takes its gate from mn,
-which settles within about half a nanosecond, so both lines charge together.
+The reference is built for headroom at 1.14 V. Node x sits at the Vgs of Mm1
+plus the Vgs of Mm2, close to 0.96 V at ss_1p14V_m40C, so Mp1 has less than
+0.2 V. We run the master and Mp1 at about 1.2 uA/um (L = 0.5 um) to keep
+their vdss low, give Mm2 L = 1 um, and make the helper wide (64 um) on a
+1 uA bias, so that the master's drain sits as close to its gate as Mm2
+allows (``failures/bias_reference_headroom.rst``).
 
-Two rppd and MIM sections from enable time the boost. The first ends the
-transmission gates about 10 ns after enable at tt, and the second ends the
-copies 6 ns to 10 ns later, depending on the corner. The gates turn off slowly through rppd in their drivers, so their
-channel charge drains into the copy side, and the MIM capacitors Ccn and Ccp
-cancel the step that the gate overlap would leave on the lines. The pair
-switches must open only after the gates are fully off. In a run with the second
-section as short as the first, the ff transistors with worst-case passives
-showed a 5 % dip at the end of the boost.
+The master drives Mpq, which feeds the NMOS diode Mdq (node nq) with
+100 uA. Mnq copies it into the PMOS diode Mdpp (node pp). Both diodes stay
+biased while enable is low. The bias_n leg is Mpn, four times Mdpp, through
+the PMOS switch Msn into the diode Mdn. The bias_p leg is Mnp, four times
+Mdq, through the NMOS switch Msp into the diode Mdp. Every mirror stage is
+4:1 or less. When a switch closes, the drain behind it moves by about
+0.5 V and kicks the gate line through the source's gate-drain capacitance.
+Because nq and pp are diodes of 100 uA, the kick decays in about 0.2 ns. An
+earlier version took Mpn's gate from the reference's helper, which runs at a
+few microamperes, and needed 2.4 ns to 3.1 ns (``failures/bias_boost_end.rst``).
 
-With enable low, Mon and Mop clamp the lines to the rails, the timer is emptied
-and both copies are off. The reference and its helpers stay up whenever vdd is
-present, because the PMOS master would have to travel about 0.7 V through a diode of
-28 uA, which does not fit in the 3 ns budget. This costs 0.085 mA to
-0.11 mA with enable low.
+With enable low, Msn and Msp are open, Mon holds bias_n at vss and Mop holds
+bias_p at vdd, so every mirror in the other blocks is off. The reference and
+the two gate diodes stay up whenever vdd is present. This costs 0.25 mA to
+0.31 mA with enable low, which buys the 3 ns budget.
 
 .. list-table:: Bias ports, in subcircuit order
    :header-rows: 1
@@ -129,131 +123,222 @@ present, because the PMOS master would have to travel about 0.7 V through a diod
      - supply
      - ground
 
-The testbench ``benches/blocks/bias_settle.sp`` ramps the supply with enable low,
-raises enable through a kit buffer at 160 ns, and later ramps the supply again
-with enable high. Each line carries one device that stands for the blocks'
-gates on it (an NMOS of w=24u l=0.5u with its drain at 0.4 V, a PMOS of
-w=24u l=0.5u with 0.6 V across it), a unit device of each and 120 fF of
-estimated wire.
-``settle_ns`` runs from enable at 50 % to the last time the worse of the
-two load currents leaves the 5 % band around its value 85 ns after enable.
-``late_err_pct`` is the largest load error from 5 ns after enable on, which
-includes the end of the boost. The unit currents are read 85 ns after enable,
-``idd_ma`` is the bias block's own supply current just before that, and
-``idd_off_ma`` is its current with enable low. ``off_leak_pct`` is the larger of
-the two load currents with enable low, as a share of its value with enable
-high. The ``ramp`` figures are the unit currents after the second supply ramp.
-Every measure starts from a sentinel, and the bench prints no figure if any
-measure found nothing.
+The lines carry these gates, counted in the schematic netlists
+(build/netlist/\*.spice). Together they are about 12 um2 of gate on each
+line, against 4 um2 (Mdn) and 16 um2 (Mdp) in the diodes.
 
-.. list-table:: Bias figures, from the schematic netlist (build/netlist/bias.spice)
+.. list-table:: Devices on the bias lines
+   :header-rows: 1
+
+   * - Line
+     - Block
+     - Devices
+   * - bias_n
+     - buffer
+     - M6, NMOS 2/0.5 um
+   * - bias_n
+     - injector
+     - M9, NMOS 2/0.5 um
+   * - bias_n
+     - oscillator
+     - M5, NMOS 4/0.5 um
+   * - bias_n
+     - selector
+     - Mbls and Mrs, NMOS 4/0.5 um each, the tap switch Mts (NMOS 20/0.13 um) and the tap pull-up Mtp (PMOS 0.3/4 um)
+   * - bias_p
+     - injector
+     - M8, PMOS 24/0.5 um
+
+The testbench ``benches/blocks/bias_settle.sp`` ramps the supply with enable
+low, raises enable through a kit buffer at 160 ns, and later ramps the
+supply again with enable high. Each device of the table above is copied
+onto its line with its drain held near its working level, together with a
+unit device of each kind and 120 fF of estimated wire. ``settle_ns`` runs
+from enable at 50 % to the last time the worse of the two load currents
+(the sum of the NMOS mirror copies, and the injector's PMOS) leaves the 5 %
+band around its value 85 ns after enable. ``settle_n_ns`` and
+``settle_p_ns`` are the same for each line alone. ``late_err_pct`` is the
+largest load error from 5 ns after enable on. The unit currents are read
+85 ns after enable, ``idd_ma`` is the bias block's own supply current just
+before that, and ``idd_off_ma`` is its current with enable low.
+``off_leak_pct`` is the larger of the two load currents with enable low, as
+a share of its value with enable high. The ``ramp`` figures are the unit
+currents after the second supply ramp. Every measure starts from a
+sentinel, and the bench prints no figure if any measure found nothing.
+
+.. list-table:: Bias figures, schematic netlist (build/netlist/bias.spice), ``tclsh benches/blocks/run.tcl benches/blocks/bias_settle.sp CORNER``
    :header-rows: 1
 
    * - Figure
-     - bias_settle.sp, tt_1p20V_27C
-     - bias_settle.sp, ss_1p14V_m40C
-     - bias_settle.sp, ss_1p14V_105C
-     - bias_settle.sp, ff_1p26V_m40C
+     - tt_1p20V_27C
+     - ss_1p14V_m40C
+     - ss_1p14V_105C
+     - ff_1p26V_m40C
    * - settle_ns
-     - 2.22
-     - 2.64
-     - 2.52
-     - 1.97
+     - 1.15
+     - 1.01
+     - 1.10
+     - 1.03
+   * - settle_n_ns
+     - 1.15
+     - 1.00
+     - 1.04
+     - 1.03
+   * - settle_p_ns
+     - 0.87
+     - 1.01
+     - 1.10
+     - 0.64
    * - late_err_pct
-     - 1.5
-     - 2.0
-     - 1.4
-     - 1.5
+     - 0.49
+     - 0.34
+     - 0.50
+     - 0.20
    * - unit_n_ua
-     - 49.9
-     - 48.0
-     - 43.4
-     - 55.8
+     - 50.1
+     - 45.0
+     - 42.7
+     - 60.1
    * - unit_p_ua
-     - 50.6
-     - 44.7
-     - 39.3
-     - 59.3
+     - 50.8
+     - 47.9
+     - 45.0
+     - 59.0
    * - idd_ma
-     - 0.414
-     - 0.385
-     - 0.344
-     - 0.475
+     - 1.12
+     - 1.05
+     - 0.99
+     - 1.30
    * - idd_off_ma
-     - 0.097
-     - 0.096
-     - 0.085
-     - 0.111
+     - 0.27
+     - 0.27
+     - 0.25
+     - 0.31
    * - off_leak_pct
-     - 0.0006
+     - 0.0004
      - 0.000001
-     - 0.0045
-     - 0.00007
+     - 0.0027
+     - 0.00004
    * - off_bias_n_mv
-     - 0.0002
+     - 0.0005
      - 0.00001
      - 0.0025
      - 0.0002
    * - off_bias_p_mv
-     - 0.001
      - 0.000
-     - 0.001
+     - 0.000
+     - 0.002
      - 0.000
    * - ramp_unit_n_ua
-     - 49.9
-     - 48.0
-     - 43.4
-     - 55.8
+     - 50.1
+     - 44.9
+     - 42.7
+     - 60.0
    * - ramp_unit_p_ua
-     - 50.6
-     - 44.7
-     - 39.3
-     - 59.2
+     - 50.8
+     - 47.9
+     - 45.0
+     - 59.0
 
-The boost draws about 6 mA on average for 18 ns after each rising edge of
-enable (0.11 nC at tt), with peaks of 9 mA to 19 mA. The static figure above
-excludes it, and the supply network has to carry it.
+The unit currents stay within -15 % and +20 % of 50 uA. The spread is wider
+than the reference's own, because each of the four mirror
+stages between the master and a unit sees a different drain voltage from
+its diode, and the difference grows with the supply. Note that every block
+then follows the unit, so at ff_1p26V_m40C the mirrored currents run about
+20 % high.
 
-The unit NMOS current stays within -13 % and +12 % of 50 uA. The unit PMOS
-current misses the aim of about 15 %, at -21 % at ss_1p14V_105C and +19 % at
-ff_1p26V_m40C. There bias_p is only about 0.25 V, so the sink Mnp, gated at the
-NMOS unit voltage, leaves saturation, and the PMOS master and Mpn see different
-source-drain voltages. L=0.35u for Mnp gave the flattest ratio of the lengths
-simulated.
+Every mirror output keeps at least 50 mV over the model's vdss at every
+corner. The headroom deck gives these margins at the operating point, on
+the schematic bias block with the other blocks in place (``signoff sim
+signoff/phase_shifter.toml headroom --corner CORNER --samples 0 -j 1``).
 
-The same testbench was also run by hand outside the four corners, with the
-model sections changed.
-
-.. list-table:: Bias figures at crossings, from the schematic netlist
+.. list-table:: Bias margins over vdss, mV, headroom deck, schematic
    :header-rows: 1
 
-   * - Run of bias_settle.sp
+   * - Device
+     - tt_1p20V_27C
+     - ss_1p14V_m40C
+     - ss_1p14V_105C
+     - ff_1p26V_m40C
+   * - Mm1
+     - 554
+     - 753
+     - 542
+     - 550
+   * - Mpr
+     - 81
+     - 80
+     - 99
+     - 56
+   * - Mp1
+     - 260
+     - 67
+     - 142
+     - 377
+   * - Mpq
+     - 585
+     - 480
+     - 474
+     - 691
+   * - Mnq
+     - 443
+     - 355
+     - 342
+     - 548
+   * - Mpn
+     - 223
+     - 164
+     - 93
+     - 337
+   * - Mnp
+     - 215
+     - 158
+     - 96
+     - 329
+
+The tightest are Mp1 at ss_1p14V_m40C and the master Mpr at ff_1p26V_m40C.
+Mpr's margin is the gap between its Vsg and the helper's Vgs, less its vdss,
+so it does not grow with the supply.
+
+The same testbench was also run outside the four corners with the
+crossings of ``benches/blocks/run.tcl``.
+
+.. list-table:: Bias figures at crossings, schematic netlist, ``tclsh benches/blocks/run.tcl benches/blocks/bias_settle.sp CORNER``
+   :header-rows: 1
+
+   * - Corner
      - settle_ns
      - late_err_pct
      - unit_n_ua
      - unit_p_ua
-   * - mos_ff, res_bcs, cap_bcs, 1.14 V, 105 C
-     - 2.07
-     - 1.4
-     - 47.7
-     - 48.4
-   * - mos_ss, res_bcs, cap_bcs, 1.14 V, -40 C
-     - 2.26
-     - 1.0
-     - 57.3
-     - 50.1
-   * - mos_ss, res_bcs, cap_bcs, 1.14 V, 105 C
-     - 2.23
-     - 0.9
-     - 50.8
-     - 41.9
-   * - mos_ff, res_wcs, cap_wcs, 1.26 V, -40 C
-     - 2.20
-     - 3.1
-     - 44.8
-     - 48.4
+     - idd_ma
+   * - ff_1p14V_105C (mos_ff, res_bcs, cap_bcs, 1.14 V, 105 C)
+     - 1.28
+     - 0.43
+     - 49.9
+     - 50.5
+     - 1.11
+   * - ss_1p26V_m40C (mos_ss, res_wcs, cap_wcs, 1.26 V, -40 C)
+     - 1.03
+     - 0.45
+     - 50.3
+     - 52.2
+     - 1.15
+   * - ff_res_wcs (mos_ff, res_wcs, cap_wcs, 1.20 V, 27 C)
+     - 1.33
+     - 0.33
+     - 44.7
+     - 43.4
+     - 0.95
+   * - ss_res_bcs (mos_ss, res_bcs, cap_bcs, 1.20 V, 27 C)
+     - 0.96
+     - 0.35
+     - 56.2
+     - 59.6
+     - 1.32
 
 At mos_ff with res_bcs, cap_bcs, 1.14 V and 105 C, control_table.sp gives
-``failures = 0`` and ``edge_ps = 56``. A supply ramp of 5 us with enable high was
-run by hand at the four corners and gave the same unit currents as the table.
-Mismatch was not simulated for either block.
+``failures = 0`` and ``edge_ps = 56``. Mismatch was not simulated for either
+block, and the whole-circuit start-up bench was not rerun after the change of
+the reference. The supply ramps of ``bias_settle.sp`` start the reference at
+every corner and crossing above.
