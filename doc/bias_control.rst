@@ -75,8 +75,9 @@ pulls the master's gate down until the source of Mm2 rises. Mm1 runs close
 to its zero-temperature-coefficient density, where its Vgs rises at the slow
 corners by about as much as rppd does. The reference current is 27.9 uA
 at tt_1p20V_27C and stays between 26.9 uA and 29.1 uA at the other three
-corners (op of the bias block alone, schematic). A beta helper (Mmf) holds the master's drain one Vgs above its gate,
-which leaves Mm2 enough drain voltage at 1.14 V.
+corners (op of the bias block alone, schematic). A beta helper (Mmf)
+holds the master's drain one Vgs above its gate, which leaves Mm2 enough
+drain voltage at 1.14 V.
 
 The reference is built for headroom at 1.14 V. Node x sits at the Vgs of Mm1
 plus the Vgs of Mm2, close to 0.96 V at ss_1p14V_m40C, so Mp1 has less than
@@ -92,7 +93,8 @@ the PMOS switch Msn into the diode Mdn. The bias_p leg is Mnp, four times
 Mdq, through the NMOS switch Msp into the diode Mdp. Every mirror stage is
 4:1 or less. When a switch closes, the drain behind it moves by about
 0.5 V and kicks the gate line through the source's gate-drain capacitance.
-Because nq and pp are diodes of 100 uA, the kick decays in about 0.2 ns. An
+Because nq and pp are diodes of 100 uA, the kick dies out well inside the
+settling time below. An
 earlier version took Mpn's gate from the reference's helper, which runs at a
 few microamperes, and needed 2.4 ns to 3.1 ns (``failures/bias_boost_end.rst``).
 
@@ -239,6 +241,42 @@ sentinel, and the bench prints no figure if any measure found nothing.
      - 47.9
      - 45.0
      - 59.0
+
+The lines were also checked with every block hanging on them.
+``benches/blocks/bias_whole.sp`` runs the whole circuit from the schematic
+netlists (``tclsh benches/blocks/run.tcl -cells``), raises enable at 2 ns with
+the reference on, and follows one unit probe on each line. ``settle_ns`` is
+the last time the worse probe leaves its 5 % band around its value at
+19.9 ns.
+
+.. list-table:: Whole-circuit bias settling, schematic, ``tclsh benches/blocks/run.tcl -cells benches/blocks/bias_whole.sp CORNER``
+   :header-rows: 1
+
+   * - Figure
+     - tt_1p20V_27C
+     - ss_1p14V_m40C
+     - ss_1p14V_105C
+     - ff_1p26V_m40C
+   * - settle_ns
+     - 1.12
+     - 0.99
+     - no figure
+     - 1.02
+   * - unit_n_ua
+     - 50.1
+     - 45.0
+     - no figure
+     - 60.1
+   * - unit_p_ua
+     - 50.8
+     - 47.9
+     - no figure
+     - 59.0
+
+At ss_1p14V_105C this deck stops at the first time point with "Timestep too
+small" on the varactor's well diode (dsubw), although the kit overlay is
+used and the sign-off runs of the same circuit pass that corner. The cause
+was not traced, so that corner has no whole-circuit figure from this deck.
 
 The unit currents stay within -15 % and +20 % of 50 uA. The spread is wider
 than the reference's own, because each of the four mirror
