@@ -242,6 +242,12 @@ sentinel, and the bench prints no figure if any measure found nothing.
      - 45.0
      - 59.0
 
+The unit currents stay within -15 % and +20 % of 50 uA. The spread is wider
+than the reference's own, because each of the four mirror stages between the master and a unit sees a different drain voltage from
+its diode, and the difference grows with the supply. Note that every block
+then follows the unit, so at ff_1p26V_m40C the mirrored currents run about
+20 % high.
+
 The lines were also checked with every block hanging on them.
 ``benches/blocks/bias_whole.sp`` runs the whole circuit from the schematic
 netlists (``tclsh benches/blocks/run.tcl -cells``), raises enable at 2 ns with
@@ -277,13 +283,6 @@ At ss_1p14V_105C this deck stops at the first time point with "Timestep too
 small" on the varactor's well diode (dsubw), although the kit overlay is
 used and the sign-off runs of the same circuit pass that corner. The cause
 was not traced, so that corner has no whole-circuit figure from this deck.
-
-The unit currents stay within -15 % and +20 % of 50 uA. The spread is wider
-than the reference's own, because each of the four mirror
-stages between the master and a unit sees a different drain voltage from
-its diode, and the difference grows with the supply. Note that every block
-then follows the unit, so at ff_1p26V_m40C the mirrored currents run about
-20 % high.
 
 Every mirror output keeps at least 50 mV over the model's vdss at every
 corner. The headroom deck gives these margins at the operating point, on
