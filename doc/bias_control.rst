@@ -243,8 +243,9 @@ sentinel, and the bench prints no figure if any measure found nothing.
      - 59.0
 
 The unit currents stay within -15 % and +20 % of 50 uA. The spread is wider
-than the reference's own, because each of the four mirror stages between the master and a unit sees a different drain voltage from
-its diode, and the difference grows with the supply. Note that every block
+than the reference's own, because each of the four mirror stages between
+the master and a unit sees a different drain voltage from its diode, and
+the difference grows with the supply. Note that every block
 then follows the unit, so at ff_1p26V_m40C the mirrored currents run about
 20 % high.
 
