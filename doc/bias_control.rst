@@ -285,6 +285,25 @@ small" on the varactor's well diode (dsubw), although the kit overlay is
 used and the sign-off runs of the same circuit pass that corner. The cause
 was not traced, so that corner has no whole-circuit figure from this deck.
 
+The whole-circuit settle bench at tt_1p20V_27C gives 14.98 ns for every
+code at the low Vtune end and 18.09 ns to 18.43 ns at the high end, so
+``time_ns`` = 18.43 ns against the 20 ns of the settling row (schematic
+bias, oscillator, injector and selector, extracted buffer and filter). It
+was run from a scratch copy of ``signoff/phase_shifter.toml`` with
+``patience = 3`` added, because on the shared machine the bench ran for
+23.6 minutes against its 20-minute limit (3.3 s per simulated ns). The
+other corners were not run. At both ends the phase first swings through
+the oscillator's start-up and pull-in. At the high end it then overshoots
+by about 10 degrees near 15 ns and creeps back over the next 20 ns.
+
+In a run of ``bias_whole.sp`` at tt_1p20V_27C extended to 34 ns with more
+nodes saved (a scratch copy of the deck), the bias lines settle in 1.1 ns,
+but the buffer's gate bias vbg comes within 10 mV of its final level only
+8.8 ns after enable, and the selector's tap vbp only 28 ns after enable.
+vbg starts from vss, and M10's 0.27 mA has to charge about 1 pC into the
+tail diode's gate line, the coupling capacitors C1 and C2 and the pair's
+gates. The creep at the high end follows vbp.
+
 Every mirror output keeps at least 50 mV over the model's vdss at every
 corner. The headroom deck gives these margins at the operating point, on
 the schematic bias block with the other blocks in place (``signoff sim
