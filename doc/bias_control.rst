@@ -94,9 +94,9 @@ Mdq, through the NMOS switch Msp into the diode Mdp. Every mirror stage is
 4:1 or less. When a switch closes, the drain behind it moves by about
 0.5 V and kicks the gate line through the source's gate-drain capacitance.
 Because nq and pp are diodes of 100 uA, the kick dies out well inside the
-settling time below. An
-earlier version took Mpn's gate from the reference's helper, which runs at a
-few microamperes, and needed 2.4 ns to 3.1 ns (``failures/bias_boost_end.rst``).
+settling time below. An earlier version took Mpn's gate from the reference's
+helper, which runs at a few microamperes, and needed 2.4 ns to 3.1 ns
+(``failures/bias_boost_end.rst``).
 
 With enable low, Msn and Msp are open, Mon holds bias_n at vss and Mop holds
 bias_p at vdd, so every mirror in the other blocks is off. The reference and
@@ -249,6 +249,11 @@ the difference grows with the supply. Note that every block
 then follows the unit, so at ff_1p26V_m40C the mirrored currents run about
 20 % high.
 
+The block draws 1.12 mA at tt_1p20V_27C with enable high, inside its
+1.5 mA budget. The boosted version drew 0.44 mA there, but about 6 mA for
+18 ns after every rising edge of enable, so the supply network no longer has
+to carry that pulse.
+
 The lines were also checked with every block hanging on them.
 ``benches/blocks/bias_whole.sp`` runs the whole circuit from the schematic
 netlists (``tclsh benches/blocks/run.tcl -cells``), raises enable at 2 ns with
@@ -300,9 +305,10 @@ In a run of ``bias_whole.sp`` at tt_1p20V_27C extended to 34 ns with more
 nodes saved (a scratch copy of the deck), the bias lines settle in 1.1 ns,
 but the buffer's gate bias vbg comes within 10 mV of its final level only
 8.8 ns after enable, and the selector's tap vbp only 28 ns after enable.
-vbg starts from vss, and M10's 0.27 mA has to charge about 1 pC into the
-tail diode's gate line, the coupling capacitors C1 and C2 and the pair's
-gates. The creep at the high end follows vbp.
+vbg starts from vss, and M10's 0.27 mA has to charge an estimated 1 pC
+into the tail diode's gate line, the coupling capacitors C1 and C2 and the
+pair's gates. vbp is still moving by about 70 mV over the same 20 ns in
+which the phase creeps back at the high end.
 
 Every mirror output keeps at least 50 mV over the model's vdss at every
 corner. The headroom deck gives these margins at the operating point, on
