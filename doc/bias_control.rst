@@ -250,9 +250,9 @@ then follows the unit, so at ff_1p26V_m40C the mirrored currents run about
 20 % high.
 
 The block draws 1.12 mA at tt_1p20V_27C with enable high, inside its
-1.5 mA budget. The boosted version drew 0.44 mA there, but about 6 mA for
-18 ns after every rising edge of enable, so the supply network no longer has
-to carry that pulse.
+1.5 mA budget. The boosted version drew 0.44 mA there in the same bench, and its
+earlier record gave about 6 mA for 18 ns after every rising edge of enable,
+a pulse that the supply network no longer has to carry.
 
 The lines were also checked with every block hanging on them.
 ``benches/blocks/bias_whole.sp`` runs the whole circuit from the schematic
