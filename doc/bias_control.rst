@@ -290,16 +290,37 @@ small" on the varactor's well diode (dsubw), although the kit overlay is
 used and the sign-off runs of the same circuit pass that corner. The cause
 was not traced, so that corner has no whole-circuit figure from this deck.
 
-The whole-circuit settle bench at tt_1p20V_27C gives 14.98 ns for every
-code at the low Vtune end and 18.09 ns to 18.43 ns at the high end, so
-``time_ns`` = 18.43 ns against the 20 ns of the settling row (schematic
-bias, oscillator, injector and selector, extracted buffer and filter). It
-was run from a scratch copy of ``signoff/phase_shifter.toml`` with
-``patience = 3`` added, because on the shared machine the bench ran for
-23.6 minutes against its 20-minute limit (3.3 s per simulated ns). The
-other corners were not run. At both ends the phase first swings through
-the oscillator's start-up and pull-in. At the high end it then overshoots
-by about 10 degrees near 15 ns and creeps back over the next 20 ns.
+The whole-circuit settle bench gives these times from enable, with the
+schematic bias, oscillator, injector and selector and the extracted buffer
+and filter (``signoff sim ... settle --corner CORNER --samples 0 -j 1``).
+It was run from a scratch copy of ``signoff/phase_shifter.toml`` with
+``patience = 3`` added, because on the shared machine the bench ran for 19
+to 24 minutes against its 20-minute limit (2.7 to 3.3 s per simulated ns).
+
+.. list-table:: Whole-circuit settling, ns, settle bench
+   :header-rows: 1
+
+   * - Corner
+     - low end, four codes
+     - high end, four codes
+     - time_ns
+   * - tt_1p20V_27C
+     - 14.98
+     - 18.09 to 18.43
+     - 18.43
+   * - ss_1p14V_m40C
+     - 14.81 to 16.71
+     - 20.50
+     - 20.50
+
+At ff_1p26V_m40C the bench stopped in its prediction, because only two
+states of the staircase locked (the +40 MHz state drifted 3.6 degrees), so
+it gave no time. ss_1p14V_105C was not run. In every record the phase first
+swings through the oscillator's start-up and pull-in. At the high end at
+ss_1p14V_m40C it slips about two cycles before it pulls in near 23 ns, so
+that figure is set by the lock itself and not by the bias lines. At the
+high end at tt it overshoots by about 10 degrees near 15 ns and creeps back
+over the next 20 ns.
 
 In a run of ``bias_whole.sp`` at tt_1p20V_27C extended to 34 ns with more
 nodes saved (a scratch copy of the deck), the bias lines settle in 1.1 ns,
