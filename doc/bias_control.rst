@@ -294,8 +294,8 @@ The whole-circuit settle bench gives these times from enable, with the
 schematic bias, oscillator, injector and selector and the extracted buffer
 and filter (``signoff sim ... settle --corner CORNER --samples 0 -j 1``).
 It was run from a scratch copy of ``signoff/phase_shifter.toml`` with
-``patience = 3`` added, because on the shared machine the bench ran for 19
-to 24 minutes against its 20-minute limit (2.7 to 3.3 s per simulated ns).
+``patience = 3`` added, because on the shared machine the bench ran for 15
+to 24 minutes against its 20-minute limit (2.1 to 3.3 s per simulated ns).
 
 .. list-table:: Whole-circuit settling, ns, settle bench
    :header-rows: 1
@@ -312,10 +312,16 @@ to 24 minutes against its 20-minute limit (2.7 to 3.3 s per simulated ns).
      - 14.81 to 16.71
      - 20.50
      - 20.50
+   * - ss_1p14V_105C
+     - 14.98 to 15.16
+     - 19.98 (codes 11, 01)
+     - no figure
 
-At ff_1p26V_m40C the bench stopped in its prediction, because only two
-states of the staircase locked (the +40 MHz state drifted 3.6 degrees), so
-it gave no time. ss_1p14V_105C was not run. In every record the phase first
+At ss_1p14V_105C codes 00 and 10 at the high end still drift 1.09 and 1.07
+degrees over the last 5 ns of their 34 ns records, so they count as
+unlocked and the bench gives no time_ns. At ff_1p26V_m40C the bench stopped
+in its prediction, because only two states of the staircase locked (the
++40 MHz state drifted 3.6 degrees), so it gave no time. In every record the phase first
 swings through the oscillator's start-up and pull-in. At the high end at
 ss_1p14V_m40C it slips about two cycles before it pulls in near 23 ns, so
 that figure is set by the lock itself and not by the bias lines. At the
