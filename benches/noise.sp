@@ -1,6 +1,6 @@
 * noise: added noise floor of buffer, polyphase and selector at 10 MHz offset
 .include spice/wire_loads.spice
-.param vdd=1.2 tank_dc=0.7 tank_peak=0.43 offset=10e6
+.param vdd=1.2 tank_dc=1.08 tank_peak=0.338 offset=10e6
 
 * The chain alone, so that the oscillator's own noise is left out. The tank sides are
 * noiseless sources at the locked level and DC that the lock bench shows at tt.
@@ -17,8 +17,6 @@ Xcontrol vdd 0 enable code_i code_q i_straight i_cross q_straight q_cross contro
 Xbuffer vdd tank_p tank_n buf_p buf_n bias_n bias_p 0 buffer
 Xpolyphase buf_p buf_n i_p i_n q_p q_n 0 polyphase
 Xselector vdd i_p i_n q_p q_n i_straight i_cross q_straight q_cross out_p out_n bias_n bias_p 0 selector
-Xwires_buffer buf_p buf_n 0 wires_buffer
-Xwires_polyphase i_p i_n q_p q_n 0 wires_polyphase
 Xwires_selector out_p out_n 0 wires_selector
 Xwires_bias bias_n bias_p 0 wires_bias
 

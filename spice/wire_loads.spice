@@ -7,18 +7,6 @@ Xtank_n tank_n vss cparasitic C=30f
 Xtap tap vss cparasitic C=20f
 .ends wires_oscillator
 
-.subckt wires_buffer buf_p buf_n vss
-Xbuf_p buf_p vss cparasitic C=20f
-Xbuf_n buf_n vss cparasitic C=20f
-.ends wires_buffer
-
-.subckt wires_polyphase i_p i_n q_p q_n vss
-Xi_p i_p vss cparasitic C=15f
-Xi_n i_n vss cparasitic C=15f
-Xq_p q_p vss cparasitic C=15f
-Xq_n q_n vss cparasitic C=15f
-.ends wires_polyphase
-
 * outputs run to the pads
 .subckt wires_selector out_p out_n vss
 Xout_p out_p vss cparasitic C=50f

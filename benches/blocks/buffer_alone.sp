@@ -1,9 +1,9 @@
 * buffer_alone: output swing of the buffer at 5.8 GHz into the polyphase filter, driven at tank level
 .param vdd=1.2
 
-* Tank peak a side at each corner, as the level chain takes it from the lock bench
-.param amp_tt=0.454 amp_cold=0.409 amp_hot=0.415 amp_ff=0.480
-.param tank_dc=0.8
+* Tank peak a side at each corner, half the lock bench's tank_*_v at the Vtune end where it is lower
+.param amp_tt=0.338 amp_cold=0.287 amp_hot=0.271 amp_ff=0.424
+.param tank_dc=1.08
 
 Vsupply vdd 0 {vdd}
 * temper is known to behavioural sources only, so the corner's level is picked there

@@ -10,9 +10,10 @@ Level chain of buffer, polyphase filter and selector at 5.8 GHz
 * Models, temperature and vdd come from the corner (run.tcl or sign-off)
 .param vdd=1.2
 
-* Tank peak a side, half the differential tank_*_v that the lock bench prints at each corner, and
+* Tank peak a side, half the differential tank_*_v that the lock bench prints at each corner at
+* the Vtune end where it is lower, and
 * the tank's DC level from the whole circuit's operating point at that corner
-.param amp_tt=0.49 amp_cold=0.47 amp_hot=0.43 amp_ff=0.555
+.param amp_tt=0.338 amp_cold=0.287 amp_hot=0.271 amp_ff=0.424
 .param dc_tt=1.081 dc_cold=1.032 dc_hot=1.034 dc_ff=1.130
 
 * supplies, measured apart

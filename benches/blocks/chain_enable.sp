@@ -21,7 +21,7 @@ vaux vdd 0 {vdd}
 
 * Tank running before enable, at half the lock bench's differential tank_*_v and at the DC level
 * of the whole circuit's operating point, each at the corner
-.param amp_tt=0.49 amp_cold=0.47 amp_hot=0.43 amp_ff=0.555
+.param amp_tt=0.338 amp_cold=0.287 amp_hot=0.271 amp_ff=0.424
 .param dc_tt=1.081 dc_cold=1.032 dc_hot=1.034 dc_ff=1.130
 btp tank_p 0 v = (vdd > 1.23 ? dc_ff : (vdd > 1.17 ? dc_tt : (temper > 50 ? dc_hot : dc_cold))) + (vdd > 1.23 ? amp_ff : (vdd > 1.17 ? amp_tt : (temper > 50 ? amp_hot : amp_cold))) * sin(2*pi*5.8e9*time)
 btn tank_n 0 v = (vdd > 1.23 ? dc_ff : (vdd > 1.17 ? dc_tt : (temper > 50 ? dc_hot : dc_cold))) - (vdd > 1.23 ? amp_ff : (vdd > 1.17 ? amp_tt : (temper > 50 ? amp_hot : amp_cold))) * sin(2*pi*5.8e9*time)

@@ -13,7 +13,7 @@ Added noise of buffer, polyphase filter and selector, .noise at the bias point
 .temp 27
 .param vdd=1.2
 * tank level from the lock bench at tt, DC from the whole circuit's operating point at tt
-.param tank_amp=0.49 tank_dc=1.081
+.param tank_amp=0.338 tank_dc=1.081
 
 * supplies, measured apart
 vbuf vdd_buf 0 {vdd}
