@@ -1,7 +1,7 @@
 # Runs a block bench at one of the project's corners, outside sign-off:
 #   tclsh benches/blocks/run.tcl [-cells] DECK CORNER
 # The deck's own .lib, .temp and vdd lines are replaced by the corner's. With -cells every
-# leaf netlist in build/netlist is included too, for decks of the whole circuit.
+# leaf netlist in build/netlist and the coil model are included too, for decks of the whole circuit.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
 set corners {
@@ -52,6 +52,8 @@ if {$cells} {
         exit 1
     }
     foreach netlist $netlists { lappend header ".include $netlist" }
+    # the coil model, as the configurations' [spice] include gives it
+    lappend header ".include [file join $root spice coil.spice]"
 }
 set body {}
 foreach line [lrange $lines 1 end] {

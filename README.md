@@ -146,6 +146,27 @@ compared with the present settings, while other runs shared the machine, and non
 | reltol 1e-3 | 133 s | 5.9 deg | 0.12 dB |
 | KLU in place of Sparse | predict run 179 s against 142 s | not finished | |
 
+Two more trials were run on the merged circuit of this cut (lock bench at
+tt, commit 0a370f7's circuit, copies of the bench scripts with only the
+option line changed, compared by ngspice's Newton iterations because the
+machine was shared):
+
+| trial | Newton iterations | largest phase change | largest power change |
+|---|---|---|---|
+| present settings | 332,800 | | |
+| reltol 3e-4 | 198,200 | 51.7 deg | 0.22 dB |
+| trapezoidal integration, reltol 1e-4 | 219,300 | 9.0 deg | 0.08 dB |
+
+Neither was adopted. Both moved the trim's vcentre by 30 to 40 mV, and the
+ends and phases follow it. What was adopted is the drawn buffer's netlist
+with its 207 fingers merged into 9 devices (`doc/layout.rst`, Drawn blocks
+in the whole circuit): the same lock run at tt then needed 432 s of
+ngspice time instead of 720 s for the same iterations. The phases at the
+low Vtune end stayed within 0.5 deg and the powers within 0.16 dB, but the
+high end moved 15 mV (the +80 MHz prediction state drifted 0.94 deg
+against 1.30 deg before, and so counted as locked), and its phases moved
+by up to 14 deg with it.
+
 The step is set by the tolerance, not by the 5 ps limit, so a longer limit
 saves nothing. The looser tolerance is 2.4 times faster but moves the
 phases by far more than the 0.5 deg allowed, mostly through the trim and the
