@@ -175,10 +175,12 @@ Findings of the first-cut review
 --------------------------------
 
 The first cut was read as at a design review, with an operating point of the
-whole circuit at the four corners and locked transients. Run A below is
-``make check`` on a clean clone of commit 2a01793 (schematic, estimated wire
-loads). Findings that run A shows still failing stay open in
-``signoff/pending``.
+whole circuit at the four corners and locked transients. The figures below
+come from sim C: ``signoff sim`` of one bench at one corner (``--samples 0
+-j 1``) on the circuit of commit 9a59461, schematics with the buffer and the
+filter extracted from their layouts. Run A, which some rows quote, is the
+earlier ``make check`` on a clean clone of commit 2a01793. Findings still
+failing stay open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -193,111 +195,119 @@ loads). Findings that run A shows still failing stay open in
      - The level chain reached -14.8 dBm at tt and -18.8 dBm at
        ss_1p14V_105C, with 0.067 V on the pair gates where 0.19 to 0.22 V
        is needed.
-     - blocks output_power
-     - New chain: NMOS polarity switches at the filter's vss level, a
-       two-stage limiter in each path, AC coupled stages with gate bias of
-       1 kohm, shared loads with short bleeds, 5.8 pF DC blocks, a leaner
-       buffer and a 400 ohm filter (``chain.rst``). The limiter stages stay
-       linear with a gain of 1.3 to 1.7 each (``failures/chain_limiter_gain.rst``),
-       so a third stage was added to each path. That change has not been
-       reviewed.
-     - lock bench in run A (two stages): -12.8 dBm at tt, -8.8 dBm at
-       ff_1p26V_m40C, -15.6 dBm at ss_1p14V_m40C and -18.8 dBm at
-       ss_1p14V_105C. With three stages: -9.6 dBm at tt on the lock bench,
-       -14.4 dBm at ss_1p14V_105C on the block bench. Open.
+     - output_power
+     - New chain: NMOS polarity switches at the filter's vss level, AC
+       coupled limiter stages with 1 kohm gate biases, shared loads with
+       short bleeds, 5.8 pF DC blocks, a leaner buffer and a 400 ohm filter
+       (``chain.rst``). The stages stay linear at 1.3 to 2 each
+       (``failures/chain_limiter_gain.rst``), so a third stage was added.
+       That change of the plan has not had a review of its own. Inverter
+       limiters, a PMOS first stage and 3 kohm gate biases were tried and
+       dropped (``failures/chain_inverter_limiter.rst``,
+       ``chain_pmos_first_stage.rst``, ``chain_gate_bias_load.rst``).
+     - lock bench in sim C (``signoff/pending`` names it): -10.9 dBm at tt,
+       -13.5 at ss_1p14V_m40C, -17.2 at ss_1p14V_105C, -8.4 at
+       ff_1p26V_m40C. Open, with the attempts in ``chain.rst``.
    * - 11
      - The injector's sinks and driven device run in triode.
      - weakens injection, moves the lock centre
-     - Not changed in this cut. A redesign (NMOS tail under the pair,
-       80 um injector devices, 224 um sinks at 1.2 mA) was tried in a
-       separate tree and gave k of 0.26 to 0.36 at three corners, but its
-       start-up, hot corner and bias settling were not verified, so it is
-       not merged.
-     - Open (``signoff/pending``: headroom).
+     - NMOS tail under the pair with the tank fed from vdd, so the trough
+       stays above the injector's source; 80 um driven device, sinks of
+       147 um on a local mirror (``design.rst``,
+       ``failures/injector_triode.rst``).
+     - headroom deck (``benches/headroom.sp``, own row ``headroom``): the
+       driven device and the sinks keep 63 mV or more over the cycle at
+       every corner in sim C. Closed.
    * - 12
-     - PMOS bias units are too dense, so references fed from bias_p run in
-       triode.
-     - chain gain follows vdd
-     - The new chain no longer mirrors from bias_p. Its references are made
-       from bias_n sinks into wide local PMOS diodes. The bias block and
-       injector still use the old units.
-     - ``benches/blocks/chain.sp`` prints every chain device's margin to the
-       model's vdss (``chain.rst``). Open for bias block and injector.
+     - Mirror outputs fed from dense PMOS units run in triode.
+     - gains and currents follow vdd
+     - Wider bias_p units, a low-density reference in the bias block,
+       local mirrors in each block, the selector's tap leg fed through an
+       rppd (``bias_control.rst``, ``failures/bias_reference_headroom.rst``,
+       ``failures/chain_tap_leg.rst``).
+     - headroom deck in sim C: every mirror output keeps 55.8 mV or more at
+       every corner except the buffer's vbg source M10, 34.3 mV at
+       ss_1p14V_105C. Open for that device (``signoff/pending``).
    * - 13
      - The settling figure was the bench window's ceiling.
      - settling row of unknown size
      - The settle bench takes the final phase only from a state that is
        locked (under 1 deg of drift over the last 5 ns) and gives no time
-       otherwise.
-     - ``tests/settle.test`` (a record settling at 32 ns reads 32 ns, an
-       exponential settling reads 12.4 ns, a slow drift is refused). In
-       run A no state is locked within its 34 ns record at any corner,
-       because the chain's gate-bias taps take 22 to 23 ns after enable
-       (``failures/chain_bias_settling.rst``). Open.
+       otherwise. The bias block lost its boost and settles its lines in
+       about 1.1 ns (``failures/bias_boost_end.rst``).
+     - ``tests/settle.test`` (a record settling at 32 ns reads 32 ns). In
+       sim C: 15.5 ns at tt and ss_1p14V_m40C, 16.7 ns at ff_1p26V_m40C, no
+       time at ss_1p14V_105C, where the selector's taps (about 27 ns) keep
+       the low-end states drifting 1.05 to 1.14 deg. Open.
    * - 14
      - The chain block bench did not stand for the circuit.
      - false headroom table
-     - ``chain.sp`` is driven by the tank level that the lock bench reports
-       at each corner and takes margins from the model's vdss.
-     - ``chain.rst`` compares the block bench's out_p with the lock bench's:
-       -13.8 against -12.7 dBm at tt and -18.0 against -18.8 dBm at
-       ss_1p14V_105C, explained by the bias block's unit current.
+     - ``chain.sp`` is driven at each corner by half the differential tank
+       level that the lock bench reports at the lower Vtune end, on the
+       tank's DC level, and takes margins from the model's vdss.
+     - ``chain.rst`` compares the block bench's out_p with the lock bench's
+       at tt and ss_1p14V_105C.
    * - 15
      - Every transient at ss_1p14V_105C stopped in the kit's varactor
        model.
      - no row could be signed at the hot corner
      - Kit overlay under ``build/pdk`` (``failures/varactor_hot_model.rst``).
-     - ``tests/overlay.test``; in run A every bench runs at ss_1p14V_105C.
-       Closed.
+     - ``tests/overlay.test``; every bench runs at ss_1p14V_105C. The same
+       model still stops at the ff_1p14V_105C crossing (``crossings.rst``).
    * - 16
      - The span at ff_1p26V_m40C had 1 deg of margin, with a fitted k of
        0.05.
      - vtune_span
-     - The prediction now reaches 150 MHz on each side, which separates dfL
-       from k (the old points inside 0.95 of the least dfL gave k of 0.05
-       to 0.18); the injector itself is unchanged.
-     - lock bench in run A (k and span at every corner and sample).
+     - The prediction reaches 150 MHz on each side, which separates dfL
+       from k. The oscillator's tail was cut to 2.4 mA and the sinks raised
+       to 1.1 mA, so the lock pulls in within the bench's holds at ff
+       (``failures/ff_slow_lock.rst``).
+     - lock bench in sim C: k of 0.30 to 0.50 and spans of 126.1 to
+       147.6 deg, 8 of 8 states locked at every corner. Closed on the
+       schematic.
    * - 17
      - The range bench ran past its time-out.
      - no locking-range figure
      - Bisection of each edge inside a fixed 256 MHz bracket, to 2 MHz, at
        most 8 probes an edge.
-     - ``tests/measure.test`` (dfL = 105 MHz record gives 210 +-2 MHz, an
-       off-centre range, edges outside the bracket fail); range bench in run
-       A: a figure at every corner, at most 15 probes and 466 ns a run.
-       Closed.
+     - ``tests/measure.test`` (dfL = 105 MHz record gives 210 +-2 MHz);
+       range bench in sim C: 394, 440, 438 and 348 MHz at tt,
+       ss_1p14V_m40C, ss_1p14V_105C and ff_1p26V_m40C. Closed.
    * - 18
      - The whole sign-off took 43 minutes.
      - CI's 30-minute aim
-     - Lock bench at most 250 ns a run (one map of eight points, one
-       prediction staircase, one record for both ends), range and settle
-       within their budgets. No step or tolerance was changed.
-     - run A's time in the README. 
+     - Lock bench at most 250 ns a run, range and settle within their
+       budgets, and the drawn buffer's fingers merged in its netlist
+       (README, Simulation time). No step or tolerance was changed after
+       two more trials.
+     - the whole CI run's time in the README.
    * - 19
      - A single limiter stage cannot reach its levels.
      - output_power
-     - Tapered two-stage limiter behind the switches.
+     - Tapered limiter behind the switches, now three stages.
      - ``chain.sp`` level table at every corner (``chain.rst``). The levels
        still fall short; open with finding 10.
    * - 20
      - The power budget did not hold with the limiters.
      - supply_power
-     - Buffer cut to 3.4 mA; the chain stays within the budget.
-     - supply_power in run A: 34.4 mW at tt. Closed.
+     - Pair tails of 4.2 mA with bleeds to match, oscillator tail 2.4 mA.
+     - lock bench in sim C: 35.7 mW at tt. Closed, with 0.3 mW of margin.
    * - 21
      - The budgeted injector cannot make k = 0.37.
      - locking_range, vtune_span at ff
-     - Not changed in this cut (see finding 11).
-     - lock bench's fitted k in run A; range bench width at every corner.
+     - Sinks of 1.1 mA nominal (1.2 mA as the bias units run) and a smaller
+       oscillator tail.
+     - lock bench's fitted k in sim C (0.30 at ff_1p26V_m40C, 0.36 at tt);
+       range bench widths above.
    * - 22
      - The time budget assumed perfect packing.
      - CI's 30 minutes
      - Budget as CPU time over 8 and the longest run.
-     - run A's wall and CPU time in the README.
+     - the whole CI run's wall and CPU time in the README.
    * - 23
      - A long-channel bleed adds more capacitance than its resistance
        saves.
      - output_power at ss_1p14V_105C
-     - Short 176 um bleeds under 250 ohm loads.
-     - ``chain.sp`` prints the output node's impedance: 30.2 to 31.7 ohm
-       with the 50 ohm load over the corners.
+     - Short bleeds under shared rppd loads.
+     - ``chain.sp`` prints the output node's impedance, about 31 ohm with
+       the 50 ohm load.

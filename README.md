@@ -24,17 +24,19 @@ The oscillator, the buffer and the polyphase filter are also drawn in Magic
 (`layout/`, `doc/layout.rst`). The design is explained in `doc/design.rst`
 (tank, injector, benches), `doc/chain.rst` (buffer, polyphase filter,
 selector) and `doc/bias_control.rst`, the review in `doc/design_review.rst`,
+the runs at the crossings outside the sign-off corners in `doc/crossings.rst`,
 and each design failure met on the way in `doc/failures/`.
 
-This is the second cut, simulated as schematics, except the buffer and the
-polyphase filter, whose extracted layouts the whole-circuit benches have
-taken since they were drawn (the figures in this paragraph come from the
-schematics). Its
-level chain has the limiters that the revised plan asks for, and all eight
-states lock at every corner and mismatch sample, but the output power is
-still 3 to 14 dB short of the specification, the span misses at
-ff_1p26V_m40C and no state settles within the settle bench's record.
-Everything open is listed, with its reason, in `signoff/pending`.
+This is the third cut of the circuit. The whole-circuit benches simulate
+the schematics, except the buffer and the polyphase filter, whose extracted
+layouts they take. All eight states lock at every corner with spans of 126
+to 148 deg, the locking range, start-up, quadrant steps, noise floor and
+supply rows are met, and settling is met at three corners. The output power
+is still 2 to 11 dB short of the specification, one buffer mirror lacks
+headroom at the hot corner, no time is given at ss_1p14V_105C, the selector
+is not drawn, and the drawn oscillator does not yet take the schematic's
+place in the whole circuit. Everything open is listed, with its reason, in
+`signoff/pending`.
 
 ## Pins
 
@@ -126,6 +128,7 @@ reason.
 | `make` | builds the kit overlay, netlists every leaf block from xschem and runs the typical lock demo (phase and output power of each code at both Vtune ends) |
 | `make check` | the tests (`tclsh tests/all.tcl`), the drawn blocks' layouts, and `signoff run` on every configuration in `signoff/` |
 | `make layout`, `make pictures` | every drawn block's layout in `build/layout` (and the oscillator's own extracted netlist), and the committed pictures `doc/images/BLOCK_layout.png` |
+| `make results RUN=NAME` | the results table below, from the values that the last `make signoff` left in `build/signoff/*/spec/values.csv`, each figure named by RUN |
 | `make crossings` | each block's shortest bench at ff 1.14 V 105 C, ss 1.26 V -40 C and with passives against transistors, outside CI |
 | `signoff sim signoff/phase_shifter.toml BENCH --corner CORNER` | one bench at one corner, while designing (with PDK_ROOT on `build/pdk`) |
 | `tclsh benches/blocks/run.tcl DECK CORNER` | a block bench outside sign-off, such as `benches/blocks/chain.sp` |
