@@ -19,12 +19,11 @@ model's vdss at every corner. The gate-bias taps still take about 27 ns to
 settle after enable (`Settling from enable`_).
 
 The figures below were taken before the oscillator's tail was cut to
-2.4 mA, which lowered the tank level. On the merged circuit (sim C in
-``signoff/pending``: ``signoff sim`` of the lock bench, one corner,
-``--samples 0``, commit 9a59461's circuit) out_p is -10.9 dBm at tt, -13.5
-at ss_1p14V_m40C, -17.2 at ss_1p14V_105C and -8.4 at ff_1p26V_m40C, with
-the tank at 0.34 to 0.40 V a side at tt, and the whole circuit draws
-35.7 mW at tt. The block decks now drive the tank at the merged circuit's
+2.4 mA, which lowered the tank level. On the merged circuit (run B in
+``signoff/pending``: ``.ci/run`` on a clean clone of commit 41ef6f2) the
+lock bench gives out_p of -10.9 dBm at tt, -13.5 at ss_1p14V_m40C, -17.2
+at ss_1p14V_105C and -8.4 at ff_1p26V_m40C, with the tank at 0.34 to
+0.40 V a side at tt, and the whole circuit draws 35.7 mW at tt. The block decks now drive the tank at the merged circuit's
 level, at the Vtune end where it is lower.
 
 Every figure below comes from the schematic netlists. Block figures are from

@@ -176,10 +176,10 @@ Findings of the first-cut review
 
 The first cut was read as at a design review, with an operating point of the
 whole circuit at the four corners and locked transients. The figures below
-come from sim C: ``signoff sim`` of one bench at one corner (``--samples 0
--j 1``) on the circuit of commit 9a59461, schematics with the buffer and the
-filter extracted from their layouts. Run A, which some rows quote, is the
-earlier ``make check`` on a clean clone of commit 2a01793. Findings still
+come from run B: ``.ci/run`` (``make check``) on a clean clone of commit
+41ef6f2, schematics with the buffer and the filter extracted from their
+layouts. Run A, which some rows quote, is the earlier ``make check`` on a
+clean clone of commit 2a01793. Findings still
 failing stay open in ``signoff/pending``.
 
 .. list-table::
@@ -205,9 +205,10 @@ failing stay open in ``signoff/pending``.
        limiters, a PMOS first stage and 3 kohm gate biases were tried and
        dropped (``failures/chain_inverter_limiter.rst``,
        ``chain_pmos_first_stage.rst``, ``chain_gate_bias_load.rst``).
-     - lock bench in sim C (``signoff/pending`` names it): -10.9 dBm at tt,
-       -13.5 at ss_1p14V_m40C, -17.2 at ss_1p14V_105C, -8.4 at
-       ff_1p26V_m40C. Open, with the attempts in ``chain.rst``.
+     - lock bench in run B: -10.9 dBm at tt, -13.5 at ss_1p14V_m40C, -17.2
+       at ss_1p14V_105C, -8.4 at ff_1p26V_m40C, nominal, and down to
+       -18.0 dBm over the mismatch samples. Open, with the attempts in
+       ``chain.rst``.
    * - 11
      - The injector's sinks and driven device run in triode.
      - weakens injection, moves the lock centre
@@ -216,8 +217,8 @@ failing stay open in ``signoff/pending``.
        147 um on a local mirror (``design.rst``,
        ``failures/injector_triode.rst``).
      - headroom deck (``benches/headroom.sp``, own row ``headroom``): the
-       driven device and the sinks keep 63 mV or more over the cycle at
-       every corner in sim C. Closed.
+       driven device, the sinks and the oscillator's tail keep 67.7 mV or
+       more over the cycle at every corner in run B. Closed.
    * - 12
      - Mirror outputs fed from dense PMOS units run in triode.
      - gains and currents follow vdd
@@ -225,9 +226,9 @@ failing stay open in ``signoff/pending``.
        local mirrors in each block, the selector's tap leg fed through an
        rppd (``bias_control.rst``, ``failures/bias_reference_headroom.rst``,
        ``failures/chain_tap_leg.rst``).
-     - headroom deck in sim C: every mirror output keeps 55.8 mV or more at
-       every corner except the buffer's vbg source M10, 34.3 mV at
-       ss_1p14V_105C. Open for that device (``signoff/pending``).
+     - headroom deck in run B: every mirror output keeps 55.8 mV or more at
+       every corner except in the buffer at ss_1p14V_105C, 34.3 mV (its vbg
+       source M10). Open for that device (``signoff/pending``).
    * - 13
      - The settling figure was the bench window's ceiling.
      - settling row of unknown size
@@ -236,9 +237,10 @@ failing stay open in ``signoff/pending``.
        otherwise. The bias block lost its boost and settles its lines in
        about 1.1 ns (``failures/bias_boost_end.rst``).
      - ``tests/settle.test`` (a record settling at 32 ns reads 32 ns). In
-       sim C: 15.5 ns at tt and ss_1p14V_m40C, 16.7 ns at ff_1p26V_m40C, no
-       time at ss_1p14V_105C, where the selector's taps (about 27 ns) keep
-       the low-end states drifting 1.05 to 1.14 deg. Open.
+       run B: 12.4 ns at tt, 15.2 ns at ss_1p14V_m40C, 16.7 ns at
+       ff_1p26V_m40C, no time at ss_1p14V_105C, where the selector's taps
+       (about 27 ns) keep three low-end states drifting 1.08 to 1.12 deg.
+       Open.
    * - 14
      - The chain block bench did not stand for the circuit.
      - false headroom table
@@ -262,8 +264,8 @@ failing stay open in ``signoff/pending``.
        from k. The oscillator's tail was cut to 2.4 mA and the sinks raised
        to 1.1 mA, so the lock pulls in within the bench's holds at ff
        (``failures/ff_slow_lock.rst``).
-     - lock bench in sim C: k of 0.30 to 0.50 and spans of 126.1 to
-       147.6 deg, 8 of 8 states locked at every corner. Closed on the
+     - lock bench in run B: k of 0.30 to 0.50 and spans of 126.3 to
+       147.7 deg, 8 of 8 states locked at every corner. Closed on the
        schematic.
    * - 17
      - The range bench ran past its time-out.
@@ -271,7 +273,7 @@ failing stay open in ``signoff/pending``.
      - Bisection of each edge inside a fixed 256 MHz bracket, to 2 MHz, at
        most 8 probes an edge.
      - ``tests/measure.test`` (dfL = 105 MHz record gives 210 +-2 MHz);
-       range bench in sim C: 394, 440, 438 and 348 MHz at tt,
+       range bench in run B: 394, 444, 438 and 350 MHz at tt,
        ss_1p14V_m40C, ss_1p14V_105C and ff_1p26V_m40C. Closed.
    * - 18
      - The whole sign-off took 43 minutes.
@@ -280,7 +282,8 @@ failing stay open in ``signoff/pending``.
        budgets, and the drawn buffer's fingers merged in its netlist
        (README, Simulation time). No step or tolerance was changed after
        two more trials.
-     - the whole CI run's time in the README.
+     - run B in the README: 19 min 14 s of wall time and 133 CPU minutes on
+       8 cores. Closed.
    * - 19
      - A single limiter stage cannot reach its levels.
      - output_power
@@ -291,19 +294,20 @@ failing stay open in ``signoff/pending``.
      - The power budget did not hold with the limiters.
      - supply_power
      - Pair tails of 4.2 mA with bleeds to match, oscillator tail 2.4 mA.
-     - lock bench in sim C: 35.7 mW at tt. Closed, with 0.3 mW of margin.
+     - lock bench in run B: 35.7 mW at tt. Closed, with 0.3 mW of margin.
    * - 21
      - The budgeted injector cannot make k = 0.37.
      - locking_range, vtune_span at ff
      - Sinks of 1.1 mA nominal (1.2 mA as the bias units run) and a smaller
        oscillator tail.
-     - lock bench's fitted k in sim C (0.30 at ff_1p26V_m40C, 0.36 at tt);
+     - lock bench's fitted k in run B (0.30 at ff_1p26V_m40C, 0.36 at tt);
        range bench widths above.
    * - 22
      - The time budget assumed perfect packing.
      - CI's 30 minutes
      - Budget as CPU time over 8 and the longest run.
-     - the whole CI run's wall and CPU time in the README.
+     - run B: 133 CPU minutes over 8 cores is 16.6 minutes, against 19 min
+       14 s of wall time. Closed.
    * - 23
      - A long-channel bleed adds more capacitance than its resistance
        saves.

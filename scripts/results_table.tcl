@@ -75,6 +75,8 @@ foreach {config csv} [lrange $argv 1 end] {
     set order {}
     foreach entry [read_values $csv] {
         lassign $entry row where value unit netlist
+        # a mismatch sample counts at its corner ("tt_1p20V_27C sample 3")
+        regsub {^(\S+) sample \d+$} $where {\1} where
         if {$where ni $corners} { fail "$csv: unknown corner $where of row $row" }
         if {![dict exists $limits $row]} { fail "$csv: row $row has no limit in $config" }
         set key [list $row $netlist]
@@ -83,7 +85,7 @@ foreach {config csv} [lrange $argv 1 end] {
         dict set units $key $unit
     }
 
-    # several values of one row at a corner (samples, repeated runs) are shown as their range
+    # several values of one row at a corner (mismatch samples, repeated runs) are shown as their range
     foreach key $order {
         lassign $key row netlist
         set cells {}

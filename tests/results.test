@@ -11,7 +11,7 @@ proc table {args} {
     exec [info nameofexecutable] scripts/results_table.tcl "run T" tests/cases/results_config.toml {*}$args 2>@1
 }
 
-test results-1 {a row at two corners, samples shown as their range} -body {
+test results-1 {a row at two corners, mismatch samples shown as their range} -body {
     set lines [split [table tests/cases/results_good.csv] \n]
     lindex $lines 2
 } -result {| results_config.span | at least 100 deg | 123.3 |  |  | 64.6 to 92.9 | schematic, run T |}
@@ -36,5 +36,9 @@ test results-5 {a file of no values fails} -body {
 test results-6 {a missing file fails} -body {
     table tests/cases/results_missing.csv
 } -returnCodes error -match glob -result {*cannot read*}
+
+test results-7 {a sample without its number is an unknown corner} -body {
+    table tests/cases/results_bad_sample.csv
+} -returnCodes error -match glob -result {*unknown corner*}
 
 cleanupTests

@@ -30,10 +30,11 @@ and each design failure met on the way in `doc/failures/`.
 This is the third cut of the circuit. The whole-circuit benches simulate
 the schematics, except the buffer and the polyphase filter, whose extracted
 layouts they take. All eight states lock at every corner with spans of 126
-to 148 deg, the locking range, start-up, quadrant steps, noise floor and
-supply rows are met, and settling is met at three corners. The output power
-is still 2 to 11 dB short of the specification, one buffer mirror lacks
-headroom at the hot corner, no time is given at ss_1p14V_105C, the selector
+to 148 deg, the locking range, start-up, quadrant steps and supply rows are
+met, and settling is met at three corners. The output power is still 2 to
+12 dB short of the specification, the noise floor misses by 0.2 dB with it,
+one buffer mirror lacks headroom at the hot corner, no settling time is
+given at ss_1p14V_105C, the selector
 is not drawn, and the drawn oscillator does not yet take the schematic's
 place in the whole circuit. Everything open is listed, with its reason, in
 `signoff/pending`.
@@ -59,45 +60,58 @@ place in the whole circuit. Everything open is listed, with its reason, in
 
 ## Results
 
-All figures come from the schematics with estimated wire loads, in run A:
-`make check` on a clean clone of commit 2a01793 (the final commit changes
-only documents and `signoff/pending`). "Mismatch" is the worst of the four
-fixed-seed samples that the row asks for. The extracted column is empty,
-because the whole-circuit benches do not yet simulate the drawn oscillator.
+Run B is `.ci/run` on a clean clone of commit 41ef6f2 (CI=true, empty HOME,
+shared/ beside it). The final commit changes only documents,
+`signoff/pending` and the results script after it. The table is
+`make results RUN="run B"` on that run. A cell with two figures gives the
+range over the four fixed-seed mismatch samples that the row asks for.
+"schematic" is what sign-off says of a whole-circuit row: the injector,
+oscillator, selector, bias and control are schematics with estimated wire
+loads, and the buffer and filter are their extracted layouts. "layout" is a
+block's own configuration on its extracted layout. The settling row is
+missing from the values, because the run at ss_1p14V_105C gave no time. Its
+figures are 12.4 ns at tt, 15.2 ns at ss_1p14V_m40C and 16.7 ns at
+ff_1p26V_m40C (at most 20 ns).
 
-| row | limit | tt_1p20V_27C | ss_1p14V_m40C | ss_1p14V_105C | ff_1p26V_m40C | extracted | status |
-|---|---|---|---|---|---|---|---|
-| coverage_typical, overlap | at least 0 deg | 51.7 | | | | | met |
-| coverage, overlap | at least 0 deg | 51.7 | 45.8 | 26.6 | -25.3 | | missed at ff |
-| vtune_ends_locked | 8 | 8 | 8 | 8 | 8 | | met |
-| vtune_span | at least 100 deg | 141.8 | 135.9 | 116.9 | 64.6 | | missed at ff |
-| locking_range, width | at least 200 MHz | 332 | 386 | 260 | 374 | | met |
-| locking_range_low / high | at most / at least 5800 MHz | 5613 / 5945 | 5575 / 5961 | 5651 / 5911 | 5589 / 5963 | | met |
-| quadrant_steps (own row) | at most 20 deg | 0.66 | 0.68 | 1.01 | 0.19 | | met |
-| settling | at most 20 ns | no time | no time | no time | no time | | missed |
-| oscillator_startup | 4 | 4 | 4 | 4 | 4 | | met |
-| output_power, nominal (mismatch) | at least -6 dBm | -12.8 (-13.7) | -15.1 (-16.3) | -19.0 (-20.0) | -8.8 (-9.4) | | missed |
-| output_flatness, nominal (mismatch) | at most 1.5 dB | 0.20 (0.37) | 0.36 (0.45) | 0.67 (0.82) | 0.30 (0.41) | | met |
-| noise_floor at 10 MHz | at most -145 dBc/Hz | -146.0 | | | | | met |
-| supply_power | at most 36 mW | 34.4 | | | | | met |
-| phase_noise_free at 1 MHz (stretch) | at most -100 dBc/Hz | -111.7 (after the fix of `doc/failures/leeson_after_transient.rst`, signoff sim leeson, schematic) | | | | | met |
-| oscillator_tuning, drawn oscillator (own row) | 5.481 to 6.119 GHz | 5.88 | 5.90 | 5.96 | 5.79 | extracted | met |
-| oscillator_swing, drawn oscillator (own row) | at least 0.4 V pp | 2.53 | 2.43 | 2.50 | 2.58 | extracted | met |
-| model_agreement, logic and flow rows | | | | | | | not built |
+| row | limit | tt_1p20V_27C | ss_1p14V_m40C | ss_1p14V_105C | ff_1p26V_m40C | netlist |
+|---|---|---|---|---|---|---|
+| phase_shifter.coverage_typical | at least 0 deg | 44.49 |  |  |  | schematic, run B |
+| phase_shifter.coverage | at least 0 deg | 44.49 | 46.15 | 57.54 | 36.62 | schematic, run B |
+| phase_shifter.vtune_ends_locked | at least 8  | 8 | 8 | 8 | 8 | schematic, run B |
+| phase_shifter.vtune_span | at least 100 deg | 134.5 | 136.5 | 147.7 | 126.3 | schematic, run B |
+| phase_shifter.locking_range | at least 200 MHz | 394 | 444 | 438 | 350 | schematic, run B |
+| phase_shifter.locking_range_low | at most 5800 MHz | 5585 | 5555 | 5579 | 5623 | schematic, run B |
+| phase_shifter.locking_range_high | at least 5800 MHz | 5979 | 5999 | 6017 | 5973 | schematic, run B |
+| phase_shifter.oscillator_startup | at least 4  | 4 | 4 | 4 | 4 | schematic, run B |
+| phase_shifter.output_power | at least -6 dBm | -11.54 to -10.76 | -14.47 to -12.84 | -17.99 to -16.77 | -10.04 to -8.382 | schematic, run B |
+| phase_shifter.output_flatness | at most 1.5 dB | 0.3639 to 0.6305 | 0.4596 to 0.5562 | 0.5983 to 1.017 | 0.2802 to 0.4365 | schematic, run B |
+| phase_shifter.noise_floor | at most -145 dBc/Hz | -144.8 |  |  |  | schematic, run B |
+| phase_shifter.supply_power | at most 36 mW | 35.72 |  |  |  | schematic, run B |
+| phase_shifter.phase_noise_free | at most -100 dBc/Hz | -108.9 |  |  |  | schematic, run B |
+| phase_shifter.quadrant_steps | at most 20 deg | 0.19 | 0.6106 | 0.3647 | 0.1085 | schematic, run B |
+| phase_shifter.headroom | at least 50 mV | 78.22 | 57.3 | 34.27 | 55.8 | schematic, run B |
+| oscillator.oscillator_swing | at least 0.4 V | 1.497 | 1.329 | 1.444 | 1.587 | layout, run B |
+| oscillator.oscillator_tuning | 5.481 to 6.119 GHz | 5.911 | 5.97 | 6.041 | 5.774 | layout, run B |
+| buffer.buffer_swing | at least 0.18 V | 0.1601 | 0.1236 | 0.1228 | 0.1943 | layout, run B |
+| polyphase.polyphase_quadrature | at most 5.0 deg | 0.5989 | 0.2718 | 0.4724 | 0.6631 | layout, run B |
+| selector.output_balance | at most 0.5 dB | 0.006399 | 0.01735 | 0.007901 | 0.0175 | schematic, run B |
 
-The two rows of the drawn oscillator come from run A's `signoff run
-signoff/oscillator.toml` (DRC clean, LVS match, area 5379 um2, and the
-planted short-varactor fault caught by LVS). The lock bench also prints the harmonics of out_p: at
-worst -24.4 dBc for the second and -29.3 dBc for the third (ff_1p26V_m40C).
-The fitted injection ratio k is 0.40 to 0.44 at tt, 0.48 to 0.58 at
-ss_1p14V_m40C, 0.42 to 0.65 at ss_1p14V_105C and 0.13 to 0.25 at
-ff_1p26V_m40C, so the fast corner is still short of the 0.2 that the plan
-asks for. There the prediction's outer states pull in too slowly for the
-lock criterion, the high Vtune end is held at 40 MHz, and the span and
-overlap fail. The level chain is the other weak part: its three limiter
-stages stay linear (`doc/failures/chain_limiter_gain.rst`), so out_p reaches
--9.6 dBm at tt on the lock bench, and its gate-bias taps take 28 to 29 ns
-after enable (`doc/failures/chain_bias_settling.rst`).
+Missed in run B, each in `signoff/pending`: output_power at every corner,
+noise_floor (-144.8 against -145 dBc/Hz), headroom at ss_1p14V_105C,
+settling at ss_1p14V_105C, buffer_swing at three corners, and
+output_balance on a drawn selector, which does not exist yet. There is no
+extracted column for the whole circuit yet, because the drawn oscillator
+does not take the schematic's place (`doc/layout.rst`) and the selector is
+not drawn. The model, logic and flow rows are not built. The stretch row
+phase_noise_free (-108.9 dBc/Hz) gates nothing.
+
+The lock bench also prints the harmonics of out_p and the fitted injection
+ratio k. In run B, k is 0.36 at tt, 0.44 at ss_1p14V_m40C, 0.50 at
+ss_1p14V_105C and 0.30 at ff_1p26V_m40C, nominal, and the harmonics are at
+worst -23.3 dBc (second) and -27.6 dBc (third), both at ff_1p26V_m40C. The
+start-up bench's small-signal margin (gm over the tank loss at resonance)
+is 1.69 at tt, 1.69 at ss_1p14V_m40C, 1.44 at ss_1p14V_105C and 2.01 at
+ff_1p26V_m40C.
 
 The hot corner runs on a kit overlay: `make` builds `build/pdk` from the
 installed kit, with links for every file except the two sg13_hv_svaricap
@@ -184,11 +198,11 @@ print ngspice's own analysis time as `analysis_s` and `analysis_s_per_ns`.
 | startup | 4 | 4 operating points with an AC sweep, 4 x 30 ns at 5 ps and 4 x 30 ns at 50 ps |
 | noise, leeson | 1 each | short |
 
-The whole `.ci/run` (CI=true, empty HOME, a clean clone of commit 1a78e24
-with shared/ beside it) took 35 min 46 s of wall time and 243 CPU minutes
-on 8 cores, over the 30 minutes that CI aims at. The same script on commit
-2139879 took 31 min 23 s and 217 CPU minutes, and run A (`make check` alone)
-28 min 55 s and 198 CPU minutes, so the CPU time of the ngspice runs
-varies by about a fifth from run to run on this machine. The lock
-bench ran at 1.0 to 2.3 s of ngspice analysis per simulated ns, depending on
-how many runs shared the cores.
+Run B, the whole `.ci/run` (CI=true, empty HOME, a clean clone of commit
+41ef6f2 with shared/ beside it), took 19 min 14 s of wall time and 133 CPU
+minutes (7913 s user, 45 s system) on 8 cores. Before the drawn buffer's
+fingers were merged, the earlier cut's run on commit 1a78e24 took 35 min
+46 s and 243 CPU minutes, and the CPU time of the ngspice runs varied by
+about a fifth from run to run on this machine.
+In run B the lock bench ran at 0.75 to 1.04 s of ngspice analysis per
+simulated ns.
