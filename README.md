@@ -206,3 +206,11 @@ fingers were merged, the earlier cut's run on commit 1a78e24 took 35 min
 about a fifth from run to run on this machine.
 In run B the lock bench ran at 0.75 to 1.04 s of ngspice analysis per
 simulated ns.
+
+Run C, the same script on commit 09bd477 (the same circuits and benches as
+run B, with `noise_floor` added to `signoff/pending`), ended with exit
+status 0 in 19 min 19 s and 136 CPU minutes. Its figures differ from run
+B's by up to 0.4 deg of span, 2 MHz of locking range and 0.2 deg of
+quadrant step. Magic lists the extracted wiring capacitors of the buffer in
+a different order on each build, and ngspice's rounding follows the order
+of the elements, so two clean builds do not give bit-equal figures.
