@@ -84,7 +84,7 @@ stage  R (rppd)        C (cap_cmim)      pole
 =====  ==============  ================  =========================
 
 The second stage carries the switches (6 um each), the first stage's input
-through 0.3 pF and its 1 kohm gate bias, and 15 fF of wire. Q leads I by
+through 0.3 pF and its 1 kohm gate bias, and 15 fF of wire. Q is ahead of I by
 89.6 degrees at tt, and the selector relies on that sign.
 
 Selector

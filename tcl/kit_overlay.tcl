@@ -21,7 +21,7 @@ if {![file isdirectory [file join $installed $kit $models]]} {
     exit 1
 }
 
-# Links every entry of source into target, except the folder on the path that leads to the
+# Links every entry of source into target, except the folder on the path that goes to the
 # copies and, in the last folder, the copies themselves. ngspice finds a relative .include from
 # the real folder of a linked file, so a file that includes a wrapper (cornerMOShv.lib) would
 # reach the installed one: such files are copied unchanged instead of linked.

@@ -253,7 +253,7 @@ proc ::measure::relative_phase {out_times out_values ref_times ref_values freq t
     return [wrap_deg [expr {[dict get $out phase_deg] - [dict get $ref phase_deg]}]]
 }
 
-# Output phase minus reference phase in degrees, (-180, 180]; positive when the output leads.
+# Output phase minus reference phase in degrees, (-180, 180]; positive when the output is ahead.
 proc ::measure::phase_against {out_times out_values ref_times ref_values freq t0 periods} {
     check_record $out_times $out_values
     check_record $ref_times $ref_values

@@ -20,8 +20,8 @@ ac lin 1 5.8g 5.8g
 let in = v(buf_p) - v(buf_n)
 let vi = v(i_p) - v(i_n)
 let vq = v(q_p) - v(q_n)
-let lead = real(180 / pi * ph(vq / vi))
-let quadrature_error_deg = abs(abs(lead) - 90)
+let iq_phase = real(180 / pi * ph(vq / vi))
+let quadrature_error_deg = abs(abs(iq_phase) - 90)
 let balance_db = real(20 * log10(mag(vi) / mag(vq)))
 let i_peak = real(mag(vi)) / 2
 let q_peak = real(mag(vq)) / 2
@@ -31,6 +31,6 @@ echo "balance_db = $&balance_db"
 echo "i_peak_v = $&i_peak"
 echo "q_peak_v = $&q_peak"
 echo "pass_ratio = $&pass_ratio"
-echo "q_lead_deg = $&lead"
+echo "iq_phase_deg = $&iq_phase"
 .endc
 .end
