@@ -30,6 +30,15 @@ proc ::bench::preamble {tag} {
         ".include $root/spice/phase_shifter.spice"]
 }
 
+# Start of every control block: one thread, wrdata in one column per vector, and the tolerance
+proc ::bench::control_head {} {
+    return [list ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option method=gear reltol=1e-4"]
+}
+
 # Writes the deck tag.sp in the run folder, runs ngspice on it and returns its log.
 proc ::bench::execute {tag lines} {
     set folder [env SIGNOFF_DIR]
@@ -61,12 +70,7 @@ proc ::bench::run {tag body stop_ns vectors {step 5p}} {
     set data [file join [env SIGNOFF_DIR] "$tag.txt"]
     file delete -force $data
 
-    set lines [concat [preamble $tag] [list $body \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option method=gear reltol=1e-4" \
+    set lines [concat [preamble $tag] [list $body] [control_head] [list \
         "save [join $vectors]" \
         "tran 1p ${stop_ns}n 0 $step" \
         "rusage all" \
@@ -92,13 +96,7 @@ proc ::bench::tank_admittance {tag body queries} {
     file delete -force $data
 
     set lines [concat [preamble $tag] [list $body \
-        "Iprobe xdut.tank_n xdut.tank_p dc 0 ac 1" \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option method=gear reltol=1e-4" \
-        "op"]]
+        "Iprobe xdut.tank_n xdut.tank_p dc 0 ac 1"] [control_head] [list "op"]]
     foreach query $queries { lappend lines "print $query" }
     lappend lines "ac lin 161 4g 8g" \
         "let admittance = 1 / (v(xdut.tank_p) - v(xdut.tank_n))" \
