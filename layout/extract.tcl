@@ -96,8 +96,8 @@ proc add_finger {nodes model parameters} {
             exit 1
         }
     }
-    if {$length eq ""} {
-        puts stderr "a $model without L"
+    if {$length eq "" || [dict get $sums W] == 0.0} {
+        puts stderr "a $model without L or W: $parameters"
         exit 1
     }
     set key [list $model $length $gate $bulk [lsort [list $drain $source]]]
@@ -138,7 +138,7 @@ foreach line [read_lines $work/deck.cir] {
 }
 foreach key $finger_order {
     lassign [dict get $fingers $key] nodes model length count sums
-    set line "XM[incr merged] [join $nodes] $model L=[si $length] W=[si [dict get $sums W]] ng=$count"
+    set line "XMG[incr merged] [join $nodes] $model L=[si $length] W=[si [dict get $sums W]] ng=$count"
     foreach name {AS AD PS PD} { append line " $name=[si [dict get $sums $name]]" }
     lappend devices $line
 }
@@ -186,26 +186,30 @@ if {![file exists $work/magic.spice]} {
 }
 
 set capacitors {}
+set wire -1
 set kept 0.0
 set dropped 0.0
 foreach line [read_lines $work/magic.spice] {
     # Magic marks a capacitor to the substrate '$ **FLOATING'
     set words [regexp -all -inline {\S+} [regsub {\s\$.*} $line ""]]
     if {![string match C* [lindex $words 0]] || [llength $words] != 4} continue
-    lassign $words name a b value
-    if {![regexp {^([0-9.eE+-]+)([fp]?)$} $value -> number unit]} {
-        puts stderr "cannot read the capacitance in: $line"
-        exit 1
-    }
-    set farads [expr {$number * ($unit eq "f" ? 1e-15 : $unit eq "p" ? 1e-12 : 1.0)}]
+    lassign $words name a b text
+    set farads [value $text]
     # Pieces of metal on no labelled net (the resistor's own poly, for one) are dropped.
     if {[dict exists $nets $a] && [dict exists $nets $b] && $a ne $b} {
-        lappend capacitors [format "Cw%d %s %s %.6g" [llength $capacitors] $a $b $farads]
+        lappend capacitors [concat [lsort [list $a $b]] $farads]
         set kept [expr {$kept + $farads}]
     } else {
         set dropped [expr {$dropped + $farads}]
     }
 }
+
+# Magic lists the capacitors in another order on each build, and ngspice's rounding follows
+# the order of the elements, so they are sorted to make two builds simulate alike.
+set capacitors [lmap capacitor [lsort -index 1 [lsort -index 0 $capacitors]] {
+    lassign $capacitor a b farads
+    format "Cw%d %s %s %.6g" [incr wire] $a $b $farads
+}]
 
 # The level above instantiates the block by the schematic's ports, so they come in its order,
 # and labelled inner nets that the deck brought out as pins stay inside.

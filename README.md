@@ -211,6 +211,7 @@ Run C, the same script on commit 09bd477 (the same circuits and benches as
 run B, with `noise_floor` added to `signoff/pending`), ended with exit
 status 0 in 19 min 19 s and 136 CPU minutes. Its figures differ from run
 B's by up to 0.4 deg of span, 2 MHz of locking range and 0.2 deg of
-quadrant step. Magic lists the extracted wiring capacitors of the buffer in
-a different order on each build, and ngspice's rounding follows the order
-of the elements, so two clean builds do not give bit-equal figures.
+quadrant step. Magic listed the extracted wiring capacitors of the buffer
+in a different order on each build, and ngspice's rounding follows the
+order of the elements. `layout/extract.tcl` now sorts them, and two builds
+in a row gave the same extracted netlists.
