@@ -215,3 +215,8 @@ quadrant step. Magic listed the extracted wiring capacitors of the buffer
 in a different order on each build, and ngspice's rounding follows the
 order of the elements. `layout/extract.tcl` now sorts them, and two builds
 in a row gave the same extracted netlists.
+
+Run D, `.ci/run` on a clean clone of commit bf15625 (the bench scripts'
+shared control head and the sorted extraction, circuits unchanged), ended
+with exit status 0 in 19 min 31 s of wall time and 136 CPU minutes on 8
+cores.
