@@ -56,6 +56,8 @@ build/layout/oscillator_extracted.spice: build/layout/oscillator.gds layout/extr
 build/layout/%_extracted.spice: build/layout/%.gds layout/extract.tcl build/netlist/%.spice
 	tclsh layout/extract.tcl $< $* $@ -merge -ports build/netlist/$*.spice
 
+$(DRAWN:%=build/layout/%_extracted.spice): layout/devices.tcl
+
 # the committed pictures of the layouts (doc/layout.rst)
 pictures: $(DRAWN:%=build/layout/%.gds) layout/picture.py
 	for cell in $(DRAWN); do \

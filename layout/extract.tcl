@@ -57,91 +57,17 @@ set command [list klayout -b -r $deck]
 foreach option $options { lappend command -rd $option }
 run $work/deck.log {*}$command
 
-# With -merge, the parallel fingers of one MOS (same gate, bulk, length and pair of diffusions)
-# become one device of ng fingers, as LVS merges them, because ngspice's time grows with the
-# device count. Areas and perimeters add up, each on the side it is drawn on. The oscillator
-# keeps its fingers apart: merged, its tank ran 106 MHz faster at tt (doc/layout.rst).
-proc value {text} {
-    if {![regexp {^([0-9.eE+-]+)([munpf]?)$} $text -> number unit]} {
-        puts stderr "cannot read the value $text"
-        exit 1
-    }
-    return [expr {$number * [dict get {"" 1.0 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $unit]}]
+# With -merge, the parallel fingers of each MOS become one device of ng fingers, as LVS merges
+# them, because ngspice's time grows with the device count. The oscillator keeps its fingers
+# apart: merged, its tank ran 106 MHz faster at tt (doc/layout.rst).
+source [file join [file dirname [file normalize [info script]]] devices.tcl]
+if {[catch {devices::read [read_lines $work/deck.cir] $merge} found]} {
+    puts stderr "$found (in $work/deck.cir)"
+    exit 1
 }
-
-proc si {number} {
-    return [format %.6g $number]
-}
-
-set fingers {}
-set finger_order {}
-set merged 0
-proc add_finger {nodes model parameters} {
-    global fingers finger_order
-    lassign $nodes drain gate source bulk
-    set sums {W 0.0 AS 0.0 AD 0.0 PS 0.0 PD 0.0}
-    set length ""
-    foreach parameter $parameters {
-        if {![regexp {^(\w+)=(\S+)$} $parameter -> name text]} {
-            puts stderr "cannot read the parameter $parameter of a $model"
-            exit 1
-        }
-        set name [string toupper $name]
-        if {$name eq "L"} {
-            set length [value $text]
-        } elseif {[dict exists $sums $name]} {
-            dict set sums $name [value $text]
-        } elseif {$parameter ne "rfmode=0"} {
-            puts stderr "unexpected parameter $parameter of a $model"
-            exit 1
-        }
-    }
-    if {$length eq "" || [dict get $sums W] == 0.0} {
-        puts stderr "a $model without L or W: $parameters"
-        exit 1
-    }
-    set key [list $model $length $gate $bulk [lsort [list $drain $source]]]
-    if {![dict exists $fingers $key]} {
-        lappend finger_order $key
-        dict set fingers $key [list $nodes $model $length 0 {W 0.0 AS 0.0 AD 0.0 PS 0.0 PD 0.0}]
-    }
-    lassign [dict get $fingers $key] first - - count total
-    # a finger drawn the other way round brings its source side to the merged drain
-    if {[lindex $first 0] ne $drain} {
-        set sums [dict create W [dict get $sums W] AS [dict get $sums AD] AD [dict get $sums AS] \
-                      PS [dict get $sums PD] PD [dict get $sums PS]]
-    }
-    dict for {name number} $sums { dict set total $name [expr {[dict get $total $name] + $number}] }
-    dict set fingers $key [list $first $model $length [incr count] $total]
-}
-
-set devices {}
-set nets {}
-set ports {}
-foreach line [read_lines $work/deck.cir] {
-    set words [regexp -all -inline {\S+} $line]
-    if {[string match -nocase .subckt* $line]} {
-        set ports [lrange $words 2 end]
-        continue
-    }
-    if {![regexp {^([MRC])\$(\d+)$} [lindex $words 0] -> kind number]} continue
-    set count [expr {$kind eq "M" || $kind eq "C" ? 4 : 3}]
-    set nodes [lrange $words 1 $count]
-    set model [lindex $words [expr {$count + 1}]]
-    set parameters [lrange $words [expr {$count + 2}] end]
-    foreach node $nodes { dict set nets $node 1 }
-    if {$merge && $kind eq "M" && [string match sg13_*_?mos $model]} {
-        add_finger $nodes $model $parameters
-    } else {
-        lappend devices "X$kind$number [join $nodes] $model [join $parameters]"
-    }
-}
-foreach key $finger_order {
-    lassign [dict get $fingers $key] nodes model length count sums
-    set line "XMG[incr merged] [join $nodes] $model L=[si $length] W=[si [dict get $sums W]] ng=$count"
-    foreach name {AS AD PS PD} { append line " $name=[si [dict get $sums $name]]" }
-    lappend devices $line
-}
+set ports [dict get $found ports]
+set devices [dict get $found devices]
+set nets [dict get $found nets]
 if {[llength $devices] == 0} {
     puts stderr "the LVS deck found no device in $top (see $work/deck.log)"
     exit 1
@@ -194,7 +120,10 @@ foreach line [read_lines $work/magic.spice] {
     set words [regexp -all -inline {\S+} [regsub {\s\$.*} $line ""]]
     if {![string match C* [lindex $words 0]] || [llength $words] != 4} continue
     lassign $words name a b text
-    set farads [value $text]
+    if {[catch {devices::value $text} farads]} {
+        puts stderr "$farads (in $work/magic.spice)"
+        exit 1
+    }
     # Pieces of metal on no labelled net (the resistor's own poly, for one) are dropped.
     if {[dict exists $nets $a] && [dict exists $nets $b] && $a ne $b} {
         lappend capacitors [concat [lsort [list $a $b]] $farads]
