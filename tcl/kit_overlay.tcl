@@ -1,4 +1,5 @@
-# Kit overlay: links to the installed kit, with the varactor's well diode fixed for the hot corner
+# Kit overlay: links to the installed kit and copies of its model files, with the varactor's well
+# diode fixed for the hot corner
 #   tclsh tcl/kit_overlay.tcl INSTALLED_PDK_ROOT OVERLAY_PDK_ROOT
 #
 # The installed sg13_hv_svaricap wrapper gives its well diode dsubw vj = 0.1 V without tlevc,
@@ -22,17 +23,20 @@ if {![file isdirectory [file join $installed $kit $models]]} {
 }
 
 # Links every entry of source into target, except the folder on the path that goes to the
-# copies and, in the last folder, the copies themselves. ngspice finds a relative .include from
-# the real folder of a linked file, so a file that includes a wrapper (cornerMOShv.lib) would
-# reach the installed one: such files are copied unchanged instead of linked.
+# models, whose files are all copied. ngspice reads a relative .include from the real folder of
+# a linked file, and after one such file it keeps that folder for the next .lib file too, even
+# when that one is a plain copy. With sign-off's header, which reads cornerMOSlv.lib first,
+# a single link among the model files was enough for cornerMOShv.lib to reach the installed
+# varactor wrappers (doc/failures/overlay_include_folder.rst).
 proc link_level {source target path copies} {
     file mkdir $target
     set next [lindex $path 0]
     foreach entry [lsort [glob -nocomplain -tails -directory $source *]] {
         if {$entry eq $next} { continue }
-        if {[llength $path] == 0 && $entry in $copies} { continue }
-        if {[llength $path] == 0 && [includes_any [file join $source $entry] $copies]} {
-            file copy [file join $source $entry] [file join $target $entry]
+        if {[llength $path] == 0} {
+            if {$entry ni $copies} {
+                file copy [file join $source $entry] [file join $target $entry]
+            }
             continue
         }
         file link -symbolic [file join $target $entry] [file join $source $entry]
@@ -40,17 +44,6 @@ proc link_level {source target path copies} {
     if {[llength $path] > 0} {
         link_level [file join $source $next] [file join $target $next] [lrange $path 1 end] $copies
     }
-}
-
-proc includes_any {path names} {
-    if {![file isfile $path]} { return 0 }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    foreach name $names {
-        if {[regexp -line "^\\s*\\.include\\s+\\S*[string map {. \\.} $name]" $text]} { return 1 }
-    }
-    return 0
 }
 
 set temporary $overlay.partial

@@ -82,14 +82,20 @@ test overlay-builds {the overlay of the installed kit builds} -body {
     list $built
 } -result 0
 
-test overlay-copies {the two wrappers and the corner file that includes them are files; everything else is a link} -body {
+test overlay-copies {every model file is a copy; everything else is a link} -body {
     real_files $overlay
-} -result [lsort [lmap name [concat $patched cornerMOShv.lib] {file join $models $name}]]
+} -result [lsort [lmap name [glob -tails -directory [file join $installed $models] *] {file join $models $name}]]
 
-test overlay-corner-file-unchanged {the copied corner file equals the installed one} -body {
-    string equal [join [lines_of [file join $installed $models cornerMOShv.lib]] \n] \
-        [join [lines_of [file join $overlay $models cornerMOShv.lib]] \n]
-} -result 1
+test overlay-copies-unchanged {every copied model file but the two wrappers equals the installed one} -body {
+    set changed {}
+    foreach path [real_files $overlay] {
+        if {[file tail $path] in $patched} { continue }
+        if {[join [lines_of [file join $installed $path]] \n] ne [join [lines_of [file join $overlay $path]] \n]} {
+            lappend changed $path
+        }
+    }
+    set changed
+} -result {}
 
 test overlay-links-point-home {each link points to the same path in the installed kit} -body {
     set wrong {}
@@ -117,12 +123,16 @@ test overlay-kit-untouched {the installed wrappers still lack tlevc} -body {
 } -result {0 0}
 
 # one varactor at 105 C: the installed wrapper stops, the overlay's runs
-proc hot_varactor {root} {
-    set folder [file join $::scratch hot_[file tail [file dirname $root]]_[file tail $root]]
+proc hot_varactor {root {first ""}} {
+    set folder [file join $::scratch hot_[file tail [file dirname $root]]_[file tail $root]_[llength $first]]
     file mkdir $folder
     set deck [file join $folder hot.sp]
+    set libs ""
+    foreach name [concat $first cornerMOShv.lib] {
+        append libs ".lib $root/ihp-sg13g2/libs.tech/ngspice/models/$name mos_tt\n"
+    }
     spill $deck "* varactor at 105 C
-.lib $root/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+${libs}
 .temp 105
 Xvaractor gate well gate 0 sg13_hv_svaricap w=9.74u l=0.8u Nx=9
 Vgate gate 0 sin(0.6 0.4 5.8e9)
@@ -148,6 +158,12 @@ test overlay-hot-installed {the installed varactor stops a transient at 105 C} -
 
 test overlay-hot-overlay {the overlay's varactor runs it} -body {
     hot_varactor $overlay
+} -result {0 1}
+
+# Sign-off's header reads the low-voltage corners first, which once led ngspice from a linked
+# file back to the installed wrapper.
+test overlay-hot-overlay-header-order {the overlay's varactor runs it after the low-voltage corners} -body {
+    hot_varactor $overlay cornerMOSlv.lib
 } -result {0 1}
 
 test overlay-no-card {a wrapper without the card fails and leaves no overlay} -body {

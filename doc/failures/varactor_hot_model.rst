@@ -21,13 +21,15 @@ Makefile therefore builds a kit overlay under ``build/pdk`` with
 ``tcl/kit_overlay.tcl``: a tree of links to the installed kit in which only
 the two varactor wrappers (nominal and mismatch) are copies, each with
 ``tlevc = 1`` appended to its ``.model dsubw d`` line, the kit's own later
-fix. The corner file that includes the wrappers (``cornerMOShv.lib``) is
-copied unchanged as well, because ngspice resolves a relative ``.include``
-from the real folder of a linked file and would otherwise reach the
-installed wrapper. The build fails unless that card is found exactly once in each file,
+fix. Every other file of the kit's ngspice model folder is copied unchanged
+as well, because ngspice resolves a relative ``.include`` from the real
+folder of a linked file and would otherwise reach the installed wrapper
+(``overlay_include_folder.rst``: with only the corner file copied, the fix
+was bypassed whenever the low-voltage corners were read first). The build fails unless that card is found exactly once in each file,
 and ``tests/overlay.test`` checks that the overlay differs from the
 installed kit in exactly those two lines, and that one varactor at 105 C
-stops a transient with the installed kit and runs with the overlay. ``make``, ``make check`` and CI
+stops a transient with the installed kit and runs with the overlay, also
+after the low-voltage corners. ``make``, ``make check`` and CI
 netlist and sign off with PDK_ROOT on the overlay, so ss_1p14V_105C is
 signed like the other corners. The design is not changed to dodge the bug:
 the wells must sit on vtune, above the substrate.

@@ -116,12 +116,16 @@ ff_1p26V_m40C.
 The hot corner runs on a kit overlay: `make` builds `build/pdk` from the
 installed kit, with links for every file except the two sg13_hv_svaricap
 wrappers, which get `tlevc = 1` on their `dsubw` model card (the fix of the
-kit's own later release), and the corner file that includes them, copied
-unchanged so that ngspice reaches the patched copies. The installed wrapper
+kit's own later release), and every other file of the kit's ngspice model
+folder, copied unchanged so that ngspice reaches the patched copies
+whatever order the corner files are read in (`doc/failures/overlay_include_folder.rst`). The installed wrapper
 drives the well diode's junction potential through zero at 52.5 C, which
 stopped every transient at ss_1p14V_105C. `make`, `make check` and CI set
 PDK_ROOT to the overlay; `tests/overlay.test` shows that it differs from the
-installed kit in exactly those two lines.
+installed kit in exactly those two lines. Up to run D the overlay linked
+the low-voltage corner file, and through it ngspice still read the installed
+wrappers, so the hot-corner figures of those runs come from the unmended
+model.
 
 ## Tools
 
