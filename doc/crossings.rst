@@ -14,7 +14,11 @@ so ff_1p14V_105C runs at the hot corner's level (0.271 V a side),
 ss_1p26V_m40C at the fast corner's (0.424 V) and the two tt crossings at the
 typical level (0.338 V). Logs are in ``build/crossings``.
 
-Of the 28 runs, 26 ran through and 2 failed, both at ff_1p14V_105C.
+Of the 28 runs, 26 ran through and 2 failed, both at ff_1p14V_105C. Those
+two failed on the kit overlay's own fault (``failures/overlay_include_folder.rst``)
+and were run again on commit ed3c5e7 with the mended overlay
+(``tclsh benches/blocks/run.tcl [-cells] DECK ff_1p14V_105C``); the table
+gives the second figures.
 
 Results
 -------
@@ -29,19 +33,19 @@ polyphase_alone        quadrature_error_deg (max 5)    0.82              0.16   
 chain                  pout_min_dbm (-6 dBm needed)    -15.8             -9.8              -12.0             -13.8
 chain                  balance_db (max 0.5)            0.010             0.020             0.026             0.005
 control_table          failures                        0                 0                 0                 0
-oscillator_alone       tank_pp, V                      failed            1.44              1.52              1.41
-oscillator_alone       frequency_ghz (5.481 to 6.119)  failed            6.197             6.041             6.241
-varactor_cv            ratio                           failed            1.68              1.72              1.65
+oscillator_alone       tank_pp, V                      1.53              1.44              1.52              1.41
+oscillator_alone       frequency_ghz (5.481 to 6.119)  6.084             6.197             6.041             6.241
+varactor_cv            ratio                           1.69              1.68              1.72              1.65
 =====================  ==============================  ================  ================  ================  ================
 
 What the crossings show:
 
-- At ff_1p14V_105C the varactor's model stops every transient that holds
-  it: "Timestep too small; initial timepoint: trouble with ...dsubw",
-  both in ``varactor_cv.sp`` and in ``oscillator_alone.sp``. The kit
-  overlay's fix (``failures/varactor_hot_model.rst``) is in place and mends
-  ss_1p14V_105C, but not this corner. It is the kit's model, not the
-  circuit, and it is listed in ``signoff/pending``.
+- At ff_1p14V_105C the varactor's model first stopped every transient that
+  held it ("Timestep too small; initial timepoint: trouble with ...dsubw").
+  The kit overlay did not reach the benches, because the low-voltage corner
+  file was a link and ngspice then read the installed wrappers. With every
+  model file copied into the overlay both decks run there: the oscillator
+  alone swings 1.53 V at 6.084 GHz and the varactor's C ratio is 1.69.
 - The oscillator alone at mid-supply runs at 6.20 GHz at ss_1p26V_m40C and
   6.24 GHz at ss_res_bcs, above the 6.119 GHz that the tuning row allows
   the drawn oscillator. The schematic runs about 100 MHz above the drawn
