@@ -33,3 +33,10 @@ varactor at 105 C runs with the low-voltage corners read first. That last
 case fails on the previous overlay. After the fix ``varactor_cv.sp`` runs at
 ff_1p14V_105C (``benches/blocks/run.tcl``, C from 399 fF at vtune = 0 to
 236 fF at 1.2 V).
+
+The lock bench at ss_1p14V_105C on the mended overlay (``signoff sim
+signoff/phase_shifter.toml lock --corner ss_1p14V_105C --samples 0 -j 1``,
+commit ed3c5e7, schematic with the buffer and filter extracted) gave 8 of 8
+states, a span of 147.6 deg, k = 0.503 and out_p down to -17.2 dBm, against
+147.7 deg, 0.50 and -17.2 dBm in run B, so the well diode's model moves the
+whole circuit very little there.
