@@ -52,12 +52,10 @@ Xn_bias_mnq xdut.xbias.pp xdut.xbias.nq 0 0 twin_n w=10u l=0.5u ng=5
 Xp_bias_mpn xdut.xbias.pnd xdut.xbias.pp vdd vdd twin_p w=80u l=0.25u ng=16
 Xn_bias_mnp xdut.xbias.npd xdut.xbias.nq 0 0 twin_n w=40u l=0.5u ng=20
 
-* injector: sinks, the sink diode's source and the replica's mirror
+* injector: sinks and the sink diode's source
 Xn_injector_m3 xdut.xinjector.source_p xdut.xinjector.sink_gate 0 0 twin_n w=147u l=0.25u ng=15
 Xn_injector_m4 xdut.xinjector.source_n xdut.xinjector.sink_gate 0 0 twin_n w=147u l=0.25u ng=15
 Xp_injector_m8 xdut.xinjector.sink_gate xdut.bias_p vdd vdd twin_p w=24u l=0.5u ng=12
-Xn_injector_m9 xdut.xinjector.mirror_gate xdut.bias_n 0 0 twin_n w=2u l=0.5u ng=1
-Xp_injector_m5 xdut.xinjector.gate_bias xdut.xinjector.mirror_gate vdd vdd twin_p w=16u l=0.25u ng=2
 
 * oscillator: tail and its two mirror stages
 Xn_oscillator_m6 xdut.xoscillator.pair_source xdut.xoscillator.tail_gate 0 0 twin_n w=162u l=0.25u ng=18
@@ -138,7 +136,7 @@ end
 
 * injector
 let least_injector = sentinel
-foreach dev injector_m3 injector_m4 injector_m9
+foreach dev injector_m3 injector_m4
   set twin = xn_$dev
   let m = sentinel
   let m = 1000 * (v({$twin}.dt) - abs(@n.{$twin}.xm.nsg13_lv_nmos[vdss]))
@@ -151,7 +149,7 @@ foreach dev injector_m3 injector_m4 injector_m9
     let least_injector = m
   end
 end
-foreach dev injector_m8 injector_m5
+foreach dev injector_m8
   set twin = xp_$dev
   let m = sentinel
   let m = 1000 * (-v({$twin}.dt) - abs(@n.{$twin}.xm.nsg13_lv_pmos[vdss]))

@@ -86,12 +86,16 @@ injection ratio by the sink current against the pair's tail.
 
 The gates of M1 and M2 are biased through 1 kohm of rppd from a replica
 M6 of 7.3 um, which carries about 100 uA at M1's current density and whose
-source stands on 2.3 kohm. The replica's 100 uA comes from a local mirror
-(M9 from two bias_n units into the PMOS diode M10, copied by M5), because
-a bias_p unit would need more voltage than the replica leaves above it.
-M5 and M10 are 16 um wide, so that M5 keeps 50 mV over its vdss at
-ss_1p14V_m40C, where the replica's gate sits highest. The replica's source
-sits at 0.26 V at tt, and so do the sinks' drains.
+source stands on 2.3 kohm, so the sinks' drains sit where the replica's
+source does (0.33 V at tt). The replica is fed from vdd through R4, about
+3.3 kohm of rppd, and stays on while enable is low. Its node carries about
+1.8 pF behind R1 and R2, and fed from a mirror of bias_n it took 30 ns to
+charge after every enable, which the locked phase followed
+(``failures/injector_gate_bias_settling.rst``). Fed from vdd it stays
+within 5 mV of its level through enable. The replica's current is
+(vdd - gate_bias) / R4, so the drop across R3, which sets the sinks'
+drains, is (vdd - gate_bias) R3 / R4 and does not follow the resistor
+corner.
 
 The currents below come from an operating point of the whole circuit at
 tt, run by hand on the schematic netlists with Vtune at 0.6 V and the
@@ -136,10 +140,10 @@ reference off.
      - 1.20 mA, 0.35 mA
      - sinks, their diode and its bias_p source
    * - injector
-     - M6, M5, M10, M9, R3
-     - 7.3 / 0.13, 16 / 0.25, 16 / 0.25, 2 / 0.5, 2.3 kohm
-     - 0.1 mA
-     - gate-bias replica and its mirror
+     - M6, R3, R4
+     - 7.3 / 0.13, 2.3 kohm, 3.3 kohm
+     - 0.1 mA (not rerun)
+     - gate-bias replica and its feed from vdd
 
 Locking law
 -----------

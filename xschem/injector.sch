@@ -72,25 +72,6 @@ C {sg13g2_pr/rppd.sym} 200 -150 0 0 {name=R2 w=0.5e-6 l=1.7e-6 model=rppd body=v
 C {lab_pin.sym} 200 -180 0 0 {name=l35 lab=gate_bias}
 C {lab_pin.sym} 200 -120 0 0 {name=l36 lab=gate_n}
 T {matched to R1} 220 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=M9 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -180 0 0 {name=l47 lab=mirror_gate}
-C {lab_pin.sym} 1180 -150 0 0 {name=l48 lab=bias_n}
-C {lab_pin.sym} 1220 -120 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 1220 -150 0 0 {name=l50 lab=vss}
-T {two sink units, 100 uA} 1240 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M10 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -330 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 1180 -300 0 0 {name=l52 lab=mirror_gate}
-C {lab_pin.sym} 1220 -270 0 0 {name=l53 lab=mirror_gate}
-C {lab_pin.sym} 1220 -300 0 0 {name=l54 lab=vdd}
-T {local diode at low density; a bias_p unit would need 0.45 V across it, more than the replica leaves.
-16 um so that M5 keeps 50 mV over its vdss at ss_1p14V_m40C} 1240 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=M5 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -330 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 880 -300 0 0 {name=l38 lab=mirror_gate}
-C {lab_pin.sym} 920 -270 0 0 {name=l39 lab=gate_bias}
-C {lab_pin.sym} 920 -300 0 0 {name=l40 lab=vdd}
-T {matched to M10, 100 uA into the replica} 940 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=M6 l=0.13u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 0 {name=l41 lab=gate_bias}
 C {lab_pin.sym} 880 -150 0 0 {name=l42 lab=gate_bias}
@@ -101,3 +82,8 @@ C {sg13g2_pr/rppd.sym} 920 0 0 0 {name=R3 w=0.5e-6 l=4.6e-6 model=rppd body=vss 
 C {lab_pin.sym} 920 -30 0 0 {name=l45 lab=replica_source}
 C {lab_pin.sym} 920 30 0 0 {name=l46 lab=vss}
 T {about 2.3 kohm, sets the sinks' drains near 0.23 V} 940 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 920 -300 0 0 {name=R4 w=0.5e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 920 -330 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 920 -270 0 0 {name=l39 lab=gate_bias}
+T {about 3.3 kohm, 100 uA into the replica from vdd, on whether enabled or not. gate_bias then
+never has to charge the 1.8 pF behind R1 and R2 after enable, which took 30 ns from a mirror} 940 -320 0 0 0.2 0.2 {}

@@ -24,7 +24,6 @@ xdut vddb enable bias_n bias_p 0 bias
 * one drain source, which gives the load current that the settling time follows.
 vdln dln 0 0.6
 xl_buffer_m6 dln bias_n 0 0 sg13_lv_nmos w=2u l=0.5u ng=2
-xl_injector_m9 dln bias_n 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 xl_oscillator_m5 dln bias_n 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xl_selector_mbls dln bias_n 0 0 sg13_lv_nmos w=4u l=0.5u ng=4
 xl_selector_mrs dln bias_n 0 0 sg13_lv_nmos w=4u l=0.5u ng=4
