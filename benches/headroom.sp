@@ -67,7 +67,7 @@ Xn_oscillator_m5 xdut.xoscillator.source_gate xdut.bias_n 0 0 twin_n w=4u l=0.5u
 * buffer
 Xn_buffer_m5 xdut.xbuffer.tail xdut.xbuffer.ntb 0 0 twin_n w=440u l=0.13u ng=110
 Xn_buffer_m6 xdut.xbuffer.pref xdut.bias_n 0 0 twin_n w=2u l=0.5u ng=2
-Xp_buffer_m10 xdut.xbuffer.vbg xdut.xbuffer.pref vdd vdd twin_p w=108u l=0.25u ng=27
+Xp_buffer_m10 xdut.xbuffer.vbg xdut.xbuffer.pref vdd vdd twin_p w=104u l=0.18u ng=26
 
 * selector: tails and bleeds of both paths, and the shared reference legs (Mts is a switch)
 Xn_selector_mt1i xdut.xselector.t1i xdut.xselector.ntb 0 0 twin_n w=200u l=0.13u ng=50

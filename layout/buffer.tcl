@@ -2,18 +2,18 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/buffer.tcl
 
 # Device sizes, as in xschem/buffer.sch (w per finger, um)
-set pair_w 5.0;      set pair_l 0.13;     set pair_units 4      ;# M1, M2: 4 units of 2 fingers each
+set pair_w 10.0;     set pair_l 0.13;     set pair_units 4      ;# M1, M2: 4 units of 2 fingers each
 set cascode_w 5.0;   set cascode_l 0.13;  set cascode_nf 16     ;# M3, M4
 set tail_w 4.0;      set tail_l 0.13;     set tail_nf 55        ;# M5: two parts of 55 fingers
 set diode_w 4.0;     set diode_l 0.13;    set diode_nf 6        ;# M7
 set input_w 1.0;     set input_l 0.5;     set input_nf 2        ;# M6
 set mirror_w 4.0;    set mirror_l 0.18;   set mirror_nf 10      ;# M8
-set source_w 4.0;    set source_l 0.18;   set source_nf 28      ;# M10
+set source_w 4.0;    set source_l 0.18;   set source_nf 26      ;# M10
 set load_w 4.0;      set load_l 2.82                            ;# R3, R4
-set gate_w 0.5;      set gate_l 4.55                            ;# R1, R2
-set drop_w 1.0;      set drop_l 5.89                            ;# Rtntb
-set coupling_c 12.9                                             ;# C1, C2
-set tank_c 6.1                                                  ;# C3, C4
+set gate_w 0.5;      set gate_l 3.64                            ;# R1, R2
+set drop_w 1.0;      set drop_l 5.2                             ;# Rtntb
+set coupling_c 16.0                                             ;# C1, C2
+set tank_c 3.3                                                  ;# C3, C4
 
 file mkdir build/layout
 cd build/layout
@@ -102,11 +102,11 @@ set coupling [define sg13g2::cap_cmim w $coupling_c l $coupling_c]
 set tank    [define sg13g2::cap_cmim w $tank_c l $tank_c]
 
 # Row heights and side columns
-set tail_y -10.5
-set cascode_y 9.0
-set load_y 15.0
-set bias_y -18.0
-set rail_y 17.6
+set tail_y -13.0
+set cascode_y 11.5
+set load_y 17.5
+set bias_y -20.5
+set rail_y 20.1
 set side_x 13.5          ;# gate resistors R1, R2
 set cap_x 23.5           ;# C1 to C4
 set riser_x 11.5         ;# cp and cn up to the cascodes
@@ -283,7 +283,9 @@ foreach side {-1 1} {
 }
 
 # Coupling and tank capacitors: C1 (gp) and C3 (vss) left, C2 (gn) and C4 right, tank on top
-set tank_y [expr {-($coupling_c / 2.0 + 0.6) - 0.6 - ($tank_c / 2.0 + 0.6)}]
+# C3 and C4 sit centred on the vss source bar, so that their bottom plates land on it
+set tank_y [expr {$tail_y - 0.9}]
+set link_y [expr {($tank_y + $tank_c / 2.0 - $coupling_c / 2.0) / 2.0}]
 foreach {side gate_track name} [list -1 $track_y tank_p 1 -$track_y tank_n] {
     set x [expr {$side * $cap_x}]
     place $coupling coupling$side $x 0
@@ -291,8 +293,8 @@ foreach {side gate_track name} [list -1 $track_y tank_p 1 -$track_y tank_n] {
     stack [expr {$side * ($track_end - 0.3)}] $gate_track 3 5 [expr {$side * 0.8}]
     # C3, C4 bottom plates onto the vss source bar below them
     stack [expr {$x + $side * 0.8}] [expr {$tail_y - 0.9}] 3 5 [expr {-$side * 0.8}]
-    rect m6 [expr {$x - 0.9}] [expr {$tank_y + 1.5}] [expr {$x + 0.9}] [expr {-$coupling_c / 2.0 + 1.0}]
-    pin $name m6 $x [expr {$tank_y + 3.0}]
+    rect m6 [expr {$x - 0.9}] $tank_y [expr {$x + 0.9}] [expr {-$coupling_c / 2.0 + 1.0}]
+    pin $name m6 $x $link_y
 }
 
 # Gate resistors: R1 from gp (top) and R2 from gn (bottom) to vbg

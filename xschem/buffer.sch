@@ -12,37 +12,37 @@ C {opin.sym} -400 -240 0 0 {name=p5 lab=buf_n}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=bias_n}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=bias_p}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tank_p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gp}
-T {0.25 pF, 0.37 V of the 0.45 V tank swing at the gate} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=C2 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+T {0.39 pF, passes about 0.8 of the tank swing to the wider pair's gate} -20 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l3 lab=tank_n}
 C {lab_pin.sym} 320 30 0 0 {name=l4 lab=gn}
 T {as C1} 300 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=C3 model=cap_cmim w=6.1u l=6.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=C3 model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 0 {name=l5 lab=tank_p}
 C {lab_pin.sym} 640 30 0 0 {name=l6 lab=vss}
-T {55 fF, keeps the tank load at the first cut's 105 fF so the oscillator's tuning stays centred} 620 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C4 model=cap_cmim w=6.1u l=6.1u m=1 spiceprefix=X}
+T {17 fF, keeps the tank load at the first cut's 105 fF so the oscillator's tuning stays centred} 620 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C4 model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -30 0 0 {name=l7 lab=tank_n}
 C {lab_pin.sym} 960 30 0 0 {name=l8 lab=vss}
 T {as C3} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R1 w=0.5u l=4.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R1 w=0.5u l=3.64u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -30 0 0 {name=l9 lab=gp}
 C {lab_pin.sym} 1280 30 0 0 {name=l10 lab=vbg}
-T {2.5 kohm gate bias, 0.8 ns with C1} 1260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R2 w=0.5u l=4.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2 kohm gate bias, under 1 ns with C1 and the gate} 1260 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R2 w=0.5u l=3.64u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l11 lab=gn}
 C {lab_pin.sym} 1600 30 0 0 {name=l12 lab=vbg}
 T {as R1} 1580 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=0.13u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l13 lab=cp}
 C {lab_pin.sym} -20 260 0 1 {name=l14 lab=gp}
 C {lab_pin.sym} 20 290 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 20 260 0 0 {name=l16 lab=vss}
-T {pair, 40 um, switches on 0.37 V} -20 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=M2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair, 80 um in 10 um fingers, wide for a low Vgs, which leaves the tail and M10 their headroom} -20 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=M2 l=0.13u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l17 lab=cn}
 C {lab_pin.sym} 300 260 0 1 {name=l18 lab=gn}
 C {lab_pin.sym} 340 290 0 0 {name=l19 lab=tail}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 20 490 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} -20 520 0 1 {name=l34 lab=ntb}
 C {lab_pin.sym} 20 550 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l36 lab=vss}
-T {tail, 110 x 4 um, 3.4 mA} -20 570 0 0 0.2 0.2 {}
+T {tail, 110 x 4 um, 3.6 mA} -20 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 520 0 0 {name=M7 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 490 0 0 {name=l37 lab=ntb}
 C {lab_pin.sym} 300 520 0 1 {name=l38 lab=ntb}
@@ -92,13 +92,13 @@ C {lab_pin.sym} 940 520 0 1 {name=l46 lab=pref}
 C {lab_pin.sym} 980 490 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 980 520 0 0 {name=l48 lab=vdd}
 T {local PMOS diode, short for a low vdss on M10} 940 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 520 0 0 {name=M10 l=0.18u w=112u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 520 0 0 {name=M10 l=0.18u w=104u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 550 0 0 {name=l49 lab=vbg}
 C {lab_pin.sym} 1260 520 0 1 {name=l50 lab=pref}
 C {lab_pin.sym} 1300 490 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1300 520 0 0 {name=l52 lab=vdd}
-T {feeds the tail diode through Rtntb, 2.8:1 to M8; sits under vbg, so short} 1260 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=Rtntb w=1u l=5.89u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {feeds the tail diode through Rtntb, 2.6:1 to M8, so that the wider pair's tail draws no more than before} 1260 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=Rtntb w=1u l=5.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 490 0 0 {name=l53 lab=vbg}
 C {lab_pin.sym} 1600 550 0 0 {name=l54 lab=ntb}
-T {vbg above the tail diode} 1580 570 0 0 0.2 0.2 {}
+T {1.4 kohm, places vbg so that M5 and M10 both keep over 75 mV at ss_1p14V_105C} 1580 570 0 0 0.2 0.2 {}
