@@ -10,7 +10,7 @@ set input_w 1.0;     set input_l 0.5;     set input_nf 2        ;# M6
 set mirror_w 4.0;    set mirror_l 0.18;   set mirror_nf 10      ;# M8
 set source_w 4.0;    set source_l 0.18;   set source_nf 26      ;# M10
 set load_w 4.0;      set load_l 2.82                            ;# R3, R4
-set gate_w 0.5;      set gate_l 3.64                            ;# R1, R2
+set gate_w 0.5;      set gate_l 3.3                             ;# R1, R2
 set drop_w 1.0;      set drop_l 5.2                             ;# Rtntb
 set coupling_c 16.0                                             ;# C1, C2
 set tank_c 3.3                                                  ;# C3, C4

@@ -28,11 +28,11 @@ C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C4 model=cap_cmim w=3.3u l=3.3u m=1 s
 C {lab_pin.sym} 960 -30 0 0 {name=l7 lab=tank_n}
 C {lab_pin.sym} 960 30 0 0 {name=l8 lab=vss}
 T {as C3} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R1 w=0.5u l=3.64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R1 w=0.5u l=3.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -30 0 0 {name=l9 lab=gp}
 C {lab_pin.sym} 1280 30 0 0 {name=l10 lab=vbg}
-T {2 kohm gate bias, under 1 ns with C1 and the gate} 1260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R2 w=0.5u l=3.64u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.8 kohm gate bias, 0.9 ns with C1 and the gate} 1260 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R2 w=0.5u l=3.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l11 lab=gn}
 C {lab_pin.sym} 1600 30 0 0 {name=l12 lab=vbg}
 T {as R1} 1580 50 0 0 0.2 0.2 {}
