@@ -37,34 +37,56 @@ copies of the decks on modified netlists.
 Buffer
 ------
 
-The tank drives a cascoded NMOS pair through 0.25 pF on each side, so about
-0.40 V of the 0.49 V tank swing reaches each gate at tt and the 3.4 mA tail
-is steered fully from side to side. The cascode gates sit at vdd. The cascode
-keeps the selector off the tank (the tank load changes by less than 0.01 fF
-over the four codes), which some codes need in order to start. The loads are
-200 ohm of rppd with no bleed, because the filter's input of about 140 ohm
-sets the level anyway and a bleed would only add capacitance.
+The tank drives a cascoded NMOS pair through 0.39 pF on each side, which
+passes about 0.77 of the tank swing to each gate, and the 3.7 mA tail is
+steered from side to side (tt, scratch runs on the schematic: an operating
+point of the whole circuit and a copy of ``buffer_alone.sp``). The pair is
+80 um wide for a low Vgs, because its Vgs comes out of the headroom that
+the tail and the vbg source share (doc/failures/buffer_hot_headroom.rst).
+The cascode gates sit at vdd. The cascode keeps the selector off the tank
+(the tank load changes by less than 0.01 fF over the four codes), which
+some codes need in order to start. The loads are 200 ohm of rppd with no
+bleed, because the filter's input of about 140 ohm sets the level anyway
+and a bleed would only add capacitance.
 
-The pair's gates are biased from vbg through 2.5 kohm (0.8 ns with the
-coupling capacitor). vbg is a tap 1.6 kohm above the tail diode, fed from a
-local PMOS mirror, and the PMOS diode is fed by two bias_n sink units.
-C3 and C4 hold the tank load at the first cut's 105 fF a side so that the
-oscillator's tuning stays centred (doc/failures/chain_tank_load.rst).
+The pair's gates are biased from vbg through 1.8 kohm (0.9 ns with the
+coupling capacitor and the gate). vbg is a tap 1.4 kohm above the tail
+diode, fed from a local PMOS mirror, and the PMOS diode is fed by two bias_n
+sink units. C3 and C4 hold the tank load at the first cut's 105 fF a side
+so that the oscillator's tuning stays centred
+(doc/failures/chain_tank_load.rst). At ss_1p14V_105C the tail M5 keeps
+78 mV over its vdss and the vbg source M10 97 mV on the headroom deck with
+the drawn buffer (all four corners in doc/failures/buffer_hot_headroom.rst).
+
+The larger coupling capacitors slow vbg after enable, because M10's 0.26 mA
+charges them. In ``chain_enable.sp`` at tt vbg settles 9.1 ns after enable
+and the pair's gates 10.3 ns, against 7.1 ns and 8.1 ns with the 40 um pair
+(a scratch copy of the deck on the earlier buffer schematic). Both are still
+well ahead of the selector's taps at about 27 ns.
+
+The wider pair and the lower gate-bias resistance also load the tank more.
+In a scratch copy of ``buffer_alone.sp`` at tt the buffer's input
+conductance rises from 0.36 mS to 0.57 mS a side. On the lock bench at tt
+(``signoff sim signoff/phase_shifter.toml lock --corner tt_1p20V_27C
+--samples 0 -j 1``, drawn buffer and filter, commit db547d2 against
+fea1c21) the tank at the low Vtune end falls from 0.809 V to 0.782 V
+differential, while the least out_p rises from -10.89 dBm to -10.76 dBm and
+the supply from 35.72 mW to 35.78 mW.
 
 ========  ==================================  ====================================
 device    size                                purpose
 ========  ==================================  ====================================
-C1, C2    cap_cmim 12.9 x 12.9 um (0.25 pF)   tank coupling
-C3, C4    cap_cmim 6.1 x 6.1 um (55 fF)       tank trim
-R1, R2    rppd 0.5 / 4.55 um (2.5 kohm)       gate bias from vbg
-M1, M2    40 / 0.13 um, 8 fingers             pair
+C1, C2    cap_cmim 16 x 16 um (0.39 pF)       tank coupling
+C3, C4    cap_cmim 3.3 x 3.3 um (17 fF)       tank trim
+R1, R2    rppd 0.5 / 3.3 um (1.8 kohm)        gate bias from vbg
+M1, M2    80 / 0.13 um, 8 fingers of 10 um    pair
 M3, M4    80 / 0.13 um, 16 fingers            cascodes, gates at vdd
 R3, R4    rppd 4 / 2.82 um (200 ohm)          loads
-M5        440 / 0.13 um, 110 fingers          tail, 3.4 mA, 18:1 from M7
+M5        440 / 0.13 um, 110 fingers          tail, 3.7 mA, 18:1 from M7
 M7        24 / 0.13 um, 6 fingers             tail diode, 0.25 mA
-Rtntb     rppd 1 / 5.89 um (1.6 kohm)         vbg above the tail diode
+Rtntb     rppd 1 / 5.2 um (1.4 kohm)          vbg above the tail diode
 M6        2 x 1 / 0.5 um sink units           reference, 100 uA
-M8, M10   PMOS 40 and 108 / 0.25 um           local mirror, 2.7:1 into vbg
+M8, M10   PMOS 40 and 104 / 0.18 um           local mirror, 2.6:1 into vbg
 ========  ==================================  ====================================
 
 Polyphase filter

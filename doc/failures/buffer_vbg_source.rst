@@ -19,16 +19,14 @@ signoff/buffer.toml``, extracted).
 
 Fix: M8 and M10 at L = 0.18 um, M10 112 um in 28 fingers (2.8:1 to M8).
 The headroom deck (extracted buffer) gives M10 57.3 mV at ss_1p14V_m40C,
-87.9 mV at tt_1p20V_27C and 127.5 mV at ff_1p26V_m40C. The tail current is
+87.9 mV at tt_1p20V_27C and 127.5 mV at ff_1p26V_m40C, read through a twin
+of the wrong size (``buffer_headroom_twin.rst``). The tail current is
 unchanged at tt, ss_1p14V_105C and ff_1p26V_m40C and 4 % lower at
 ss_1p14V_m40C (op of the buffer on the bias block, schematic), where the
 swing is 0.135 V (``signoff run signoff/buffer.toml``, extracted, DRC and
 LVS clean).
 
-Not fixed: at ss_1p14V_105C M10 keeps 34.3 mV and the tail M5 42.9 mV. Both
-sit on vbg, one above it and one below (the tail node is vbg less the pair's
-Vgs), so their two margins add up to vdd less the pair's Vgs less both
-vdss. That sum is 77 mV there, short of the 100 mV that two margins of
-50 mV need, and at 105 C both vdss sit near their weak-inversion floor.
-Moving vbg only trades one for the other. The way out is a lower pair Vgs
-(a wider pair) or a lower-density tail, which are outside the mirror.
+At ss_1p14V_105C M10 kept 34.3 mV (38.9 mV with the right twin) and the
+tail M5 42.9 mV. Both sit on vbg, one above it and one below (the tail node
+is vbg less the pair's Vgs), so moving vbg only trades one for the other.
+That was fixed with a wider pair (``buffer_hot_headroom.rst``).
