@@ -73,7 +73,7 @@ C {lab_pin.sym} 20 490 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} -20 520 0 1 {name=l34 lab=ntb}
 C {lab_pin.sym} 20 550 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l36 lab=vss}
-T {tail, 110 x 4 um, 3.6 mA} -20 570 0 0 0.2 0.2 {}
+T {tail, 110 x 4 um, 3.7 mA} -20 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 520 0 0 {name=M7 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 490 0 0 {name=l37 lab=ntb}
 C {lab_pin.sym} 300 520 0 1 {name=l38 lab=ntb}
