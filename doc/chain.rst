@@ -71,7 +71,10 @@ conductance rises from 0.36 mS to 0.57 mS a side. On the lock bench at tt
 --samples 0 -j 1``, drawn buffer and filter, commit db547d2 against
 fea1c21) the tank at the low Vtune end falls from 0.809 V to 0.782 V
 differential, while the least out_p rises from -10.89 dBm to -10.76 dBm and
-the supply from 35.72 mW to 35.78 mW.
+the supply from 35.72 mW to 35.78 mW. The startup bench's small-signal
+margin (``signoff sim signoff/phase_shifter.toml startup``, same commits)
+falls from 1.69 to 1.64 at tt and from 1.44 to 1.38 at ss_1p14V_105C, and
+all four codes still start.
 
 ========  ==================================  ====================================
 device    size                                purpose

@@ -43,4 +43,7 @@ ss_1p14V_105C.
 On the lock bench at tt (``signoff sim signoff/phase_shifter.toml lock
 --corner tt_1p20V_27C --samples 0 -j 1``, drawn buffer, commit db547d2) all
 eight states lock, the least out_p is -10.76 dBm (-10.89 dBm on commit
-fea1c21) and the circuit draws 35.78 mW (35.72 mW).
+fea1c21) and the circuit draws 35.78 mW (35.72 mW). The same bench at
+ss_1p14V_105C and ff_1p26V_m40C also locks all eight states, with the
+least out_p at -16.72 dBm and -8.36 dBm (-17.2 dBm and -8.4 dBm in run B of
+``signoff/pending``).
