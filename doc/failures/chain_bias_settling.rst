@@ -92,3 +92,61 @@ crawled, because the linear chain's phase hardly depends on its bias. With
 the taps, and the output phase takes 23 to 24 ns. A code step also leaves a
 slower phase tail (0.28 degrees between 2 and 7 ns after the step, against
 0.15 degrees with 1 kohm).
+
+The sign-off settle bench at ss_1p14V_105C
+------------------------------------------
+
+At ss_1p14V_105C the settle bench gave no time, because three states of
+the low Vtune end drifted 1.03 to 1.09 deg over the last 5 ns of their
+records (``signoff sim signoff/phase_shifter.toml settle --corner
+ss_1p14V_105C --samples 0 -j 1``, schematic selector, extracted buffer and
+filter). The slow taps were the first suspect, but they are not the main
+cause. We reran the low end's code 11 state from that bench's own deck,
+outside sign-off, with one bias held by an ideal source in a copy of the
+netlist each time:
+
+============================================  ============  ===============
+run, ss_1p14V_105C, low Vtune end, code 11    drift, deg    within 5 deg
+============================================  ============  ===============
+as built                                      1.03          19.7 ns
+selector taps held at 0.913 and 0.972 V       0.80          19.2 ns
+injector gate bias held at 0.795 V            0.16          8.3 ns
+============================================  ============  ===============
+
+The drift is over the last 5 ns of the 34 ns record and the time counts
+from enable, both measured as the bench measures them. The injector's
+gate bias (gate_bias, fed through M9 and the M10 and M5 mirror into the
+M6 and R3 replica) rises from 0.50 V at 10 ns to 0.78 V at 31 ns and is
+still moving, and the injector's sources follow it, so the injection and
+with it the locked phase creep. That is a gate-bias RC of several
+nanoseconds that recharges after enable, and it is the one to fix first.
+With it held, the real selector taps leave 0.16 deg of drift.
+
+At ff_1p26V_m40C the same test on the low end's code 11 changes little
+(within 5 deg after 16.6 ns as built, 15.6 ns with the injector's gate
+bias held). There the phase closes on its final value as a plain
+exponential of about 4 ns, which is the lock itself near the ends
+(``ff_slow_lock.rst``), so the 16.7 ns there and the 15.2 ns at
+ss_1p14V_m40C do not come from the selector either.
+
+Tried on the taps in the same round, each with ``chain_enable.sp`` at
+ss_1p14V_105C on a scratch copy of the selector netlist (the taps there
+settle 27.4 ns after enable as built):
+
+- A tap leg of twice the current (0.5 mA, every resistor half and the
+  replica and Mts doubled) settled in 22.6 ns and costs about 0.3 mW,
+  three times what the supply row leaves.
+- Reservoir capacitors from the taps to vss (3.1 pF on vbl and 7.1 pF on
+  vbp), sized so that the charge they give up while the taps fall from vdd
+  to their level matches what the couplings take when the drains fall,
+  gave 21.9 ns. Half as large again (4.7 and 10.8 pF) gave 8.2 ns with a
+  17 mV dip, but that is about 10,000 um2 of MIM, and the balance follows
+  the ratio of the drain drops to the tap drops, which moves with the
+  corner.
+- With Mts switched by ntb instead of bias_n, so that the leg opens with
+  the tails, the taps settled 70 mV higher than before and still crawled.
+
+None of these went into the schematic. With the injector's gate bias held,
+the selector as built already settles in 8.3 ns at ss_1p14V_105C, so the
+taps are not what keeps the settling row open. They still miss the 1 ns
+that the architecture asks of a gate bias that recharges after enable.
