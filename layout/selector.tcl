@@ -1,0 +1,469 @@
+# Selector: one path cell (switches, three limiter stages and the output pair) placed for I and,
+# flipped, for Q, with the shared loads, bleeds, DC blocks and bias between them
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/selector.tcl
+
+# Device sizes, as in xschem/selector.sch (w per finger, um)
+set switch_w 3.0;   set switch_nf 2                           ;# M1 to M8
+set hold_w 0.5;     set hold_l 18.97                          ;# Rs
+set bias_w 1.0;     set bias_l 3.58                           ;# Ra, Rc, Rb, Rg, Rv
+set upper_w 1.0;    set upper_l 5.5                           ;# Ru, Rw
+# stage: pair finger w, units of 2 fingers a side, tail fingers by row, bleed fingers (2 um)
+set stages {
+    first  {pair_w 4.0 units 2 tail {50} bleed 8 load upper cap 14.1 bias vbl}
+    middle {pair_w 4.0 units 2 tail {38} bleed 4 load upper cap 20.0 bias vbl}
+    driver {pair_w 3.0 units 4 tail {55} bleed 4 load bias  cap 20.0 bias vbl}
+    output {pair_w 5.0 units 4 tail {80 80} bleed 0 load none cap 25.0 bias vbp}
+}
+set tail_w 4.0
+set out_load_w 12.0; set out_load_l 11.28                     ;# Rlp, Rln
+set out_bleed_nf 33                                           ;# Mblp, Mbln, 4 um fingers
+set block_c 62.2                                              ;# Cop, Con
+
+file mkdir build/layout
+cd build/layout
+drc off
+snap internal
+
+# Drawing helpers (um); corners may come in any order
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc centred {layer x y width height} {
+    set dx [expr {$width / 2.0}]
+    set dy [expr {$height / 2.0}]
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc pin {name layer x y} {
+    centred $layer $x $y 0.5 0.5
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+proc net {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
+proc define {device args} {
+    lappend args doports 0
+    box values 0 0 0 0
+    magic::gencell $device scratch {*}$args
+    set def [lindex [lindex [lindex [what -list] 2] 0] 1]
+    delete
+    return $def
+}
+
+proc place {def name x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $def $orient child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+# height of a pair's drain bars above and below its source bar
+proc drain_y {w} { expr {min(max($w * 0.3, 0.85), $w / 2.0 - 0.53)} }
+
+proc pitch {l} { expr {$l + 0.38} }
+proc column {i nf l} { expr {($i - $nf / 2.0) * [pitch $l]} }
+
+# Vias from the S/D strips of the given columns of a device at x0 onto an m3 bar at y
+proc strip_vias {x0 nf l columns y height} {
+    foreach i $columns {
+        centred via2 [expr {$x0 + [column $i $nf $l]}] $y 0.2 $height
+    }
+}
+
+proc columns {first nf} {
+    set list {}
+    for {set i $first} {$i <= $nf} {incr i 2} { lappend list $i }
+    return $list
+}
+
+# Via stack straight up from metal low to metal high at (x, y)
+proc via_up {x y low high} {
+    for {set n $low} {$n < $high} {incr n} {
+        centred m$n $x $y 0.7 0.7
+        centred via$n $x $y 0.4 0.4
+        centred m[expr {$n + 1}] $x $y 0.7 0.7
+    }
+}
+
+# Gate bar of a device (m2) onto an m3 pad at (x, y)
+proc gate_via {x y} {
+    centred via2 $x $y 0.4 0.2
+    centred m3 $x $y 0.6 0.5
+}
+
+# Resistor head (m2 pad) onto m3 at (x, y)
+proc head_via {x y} {
+    centred m2 $x $y 0.6 0.6
+    centred via2 $x $y 0.3 0.3
+    centred m3 $x $y 0.6 0.6
+}
+
+proc tap_ring {x1 y1 x2 y2 width diffusion contact} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] $x1 [expr {$y2 - $width}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + $width}] $y2 [expr {$x2 - $width}] $y1 $x2 $y2] {
+        rect $diffusion $a $b $c $d
+        rect $contact [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+    }
+}
+
+# A cap's top plate (m6) down to an m4 pad below its bottom plate, at (x, y)
+proc plate_tap {x plate_bottom y} {
+    rect m6 [expr {$x - 0.9}] [expr {$plate_bottom + 1.5}] [expr {$x + 0.9}] $y
+    centred m6 $x $y 2.6 2.6
+    centred via5 $x $y 1.7 1.7
+    centred m5 $x $y 2.2 2.2
+    centred via4 $x $y 0.5 0.5
+    centred m4 $x $y 0.8 0.8
+}
+
+# Axis spines (m4) shared by both path cells and the middle band
+set spine [dict create vss -3.0 vbl -1.8 ntb -0.6 vbp 0.6 vdd 1.8 pbl 3.0]
+set strap_x 4.2
+
+# Devices
+set switch  [define sg13g2::sg13_lv_nmos w $switch_w l 0.13 nf $switch_nf conn_gates 1 guard 1]
+set hold    [define sg13g2::rppd w $hold_w l $hold_l bar 0 guard 0]
+set bias_r  [define sg13g2::rppd w $bias_w l $bias_l bar 0 guard 0]
+set upper_r [define sg13g2::rppd w $upper_w l $upper_l bar 0 guard 0]
+dict for {name stage} $stages {
+    dict with stage {
+        set def($name,unit) [define sg13g2::sg13_lv_nmos w $pair_w l 0.13 nf 2 conn_gates 1]
+        foreach nf [lsort -unique $tail] {
+            set def($name,tail,$nf) [define sg13g2::sg13_lv_nmos w $tail_w l 0.13 nf $nf conn_gates 1 guard 1]
+        }
+        if {$bleed > 0} {
+            set def($name,bleed) [define sg13g2::sg13_lv_pmos w 2.0 l 0.13 nf $bleed conn_gates 1 guard 1]
+        }
+        set def($name,cap) [define sg13g2::cap_cmim w $cap l $cap]
+    }
+}
+
+# Path cell
+# Lanes run up both sides of the axis, mirrored. The left lane's device in each pair is A and
+# the right lane's is B, and each lane's drain feeds the next stage on its own side:
+#   left:  si_p ai_p | ui_n ci_n | wi_p bi_p | vi_n gi_n | dp
+#   right: si_n ai_n | ui_p ci_p | wi_n bi_n | vi_p gi_p | dn
+cellname create selector_path
+load selector_path
+
+set unit_pitch 1.8
+set bar 0.6
+
+proc spine_x {name} {
+    global spine
+    return [dict get $spine $name]
+}
+
+# One stage at pair row height py. The input cap's top plate is reached at its tap (returned),
+# the drains leave on m4 risers at -+riser_x (returned).
+proc dims {name} {
+    global stages unit_pitch tail_w
+    set stage [dict get $stages $name]
+    dict with stage {}
+    set count [expr {2 * $units + 2}]
+    set row_half [expr {($count - 1) / 2.0 * $unit_pitch}]
+    set ring_x [expr {$row_half + 1.2}]
+    set ring_y [expr {$pair_w / 2.0 + 1.1}]
+    set track_y [expr {$ring_y + 0.7 + 0.9}]
+    set riser_x [expr {$ring_x + 0.7 + 1.0}]
+    set side_x [expr {$riser_x + 2.2}]
+    set plate_half [expr {$cap / 2.0 + 0.6}]
+    set tail_half [expr {[tcl::mathfunc::max {*}$tail] / 2.0 * 0.51 + 0.8}]
+    set cap_x [expr {max($side_x + 1.8, $tail_half + 1.5) + $plate_half}]
+    set tap_x [expr {$cap_x - $plate_half + 2.0}]
+    set below [expr {$track_y + 0.3 + 3.5 + ([llength $tail] - 1) * ($tail_w + 3.2) + $tail_w / 2.0 + 1.6}]
+    # loads row: bleed at load_y, rail above it, load resistor from the drain bar up
+    set load_y [expr {$track_y + 0.3 + 2.2}]
+    set load_l [dict get {upper 5.5 bias 3.58 none 0} $load]
+    set above [expr {$bleed > 0 ? $load_y - 0.45 + $load_l + 0.48 + 0.6 : $track_y + 0.6}]
+    set bleed_half [expr {$bleed / 2.0 * 0.51 + 0.75}]
+    return [dict merge $stage [dict create count $count row_half $row_half ring_x $ring_x ring_y $ring_y \
+        track_y $track_y riser_x $riser_x side_x $side_x plate_half $plate_half cap_x $cap_x tap_x $tap_x \
+        below $below load_y $load_y load_l $load_l above $above bleed_half $bleed_half]]
+}
+
+proc stage {name py} {
+    global def unit_pitch bar strap_x tail_w bias_r upper_r
+    set sizes [dims $name]
+    dict with sizes {}
+    set l 0.13
+    set order [list D]
+    for {set k 0} {$k < $units / 2} {incr k} { lappend order A B B A }
+    lappend order D
+    set gate_y [expr {$pair_w / 2.0 + 0.22}]
+    set strip_top [expr {$pair_w / 2.0 - 0.135}]
+    set drain_y [drain_y $pair_w]
+    set track_end [expr {$cap_x - $plate_half + 1.2}]
+
+    set a_x {}; set b_x {}
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {($k - ($count - 1) / 2.0) * $unit_pitch}]
+        place $def($name,unit) ${name}_unit$k $x $py
+        switch [lindex $order $k] {
+            A { lappend a_x $x }
+            B { lappend b_x $x }
+            D {
+                rect m2 [expr {$x - 0.61}] [expr {$py + $strip_top - 0.05}] [expr {$x + 0.61}] [expr {$py + $gate_y + 0.1}]
+                set outward [expr {$x < 0 ? -1 : 1}]
+                rect m1 [expr {$x + $outward * 0.5}] [expr {$py + $gate_y - 0.105}] [expr {$x + $outward * 1.9}] [expr {$py + $gate_y + 0.105}]
+            }
+        }
+    }
+    tap_ring [expr {-$ring_x - 0.7}] [expr {$py - $ring_y - 0.7}] [expr {$ring_x + 0.7}] [expr {$py + $ring_y + 0.7}] 0.7 psd psc
+    rect pwell [expr {-$ring_x - 0.9}] [expr {$py - $ring_y - 0.9}] [expr {$ring_x + 0.9}] [expr {$py + $ring_y + 0.9}]
+
+    # drain bars: A above to the left, B below to the right; common source in the middle
+    set inner [expr {max($row_half - $unit_pitch, $strap_x) + 0.4}]
+    rect m3 [expr {-$riser_x - 0.35}] [expr {$py + $drain_y - $bar / 2}] [expr {[lindex $a_x end] + 0.5}] [expr {$py + $drain_y + $bar / 2}]
+    rect m3 [expr {[lindex $b_x 0] - 0.5}] [expr {$py - $drain_y - $bar / 2}] [expr {$riser_x + 0.35}] [expr {$py - $drain_y + $bar / 2}]
+    rect m3 -$inner [expr {$py - $bar / 2}] $inner [expr {$py + $bar / 2}]
+    foreach x $a_x {
+        strip_vias $x 2 $l {0 2} [expr {$py + $drain_y}] 0.4
+        strip_vias $x 2 $l {1} $py 0.4
+    }
+    foreach x $b_x {
+        strip_vias $x 2 $l {0 2} [expr {$py - $drain_y}] 0.4
+        strip_vias $x 2 $l {1} $py 0.4
+    }
+
+    # gate tracks: A from above to the left cap, B from below to the right cap
+    rect m3 -$track_end [expr {$py + $track_y - $bar / 2}] [expr {[lindex $a_x end] + 0.3}] [expr {$py + $track_y + $bar / 2}]
+    rect m3 [expr {[lindex $b_x 0] - 0.3}] [expr {$py - $track_y - $bar / 2}] $track_end [expr {$py - $track_y + $bar / 2}]
+    foreach x $a_x {
+        centred via2 $x [expr {$py + $gate_y}] 0.4 0.2
+        rect m3 [expr {$x - 0.43}] [expr {$py + $gate_y - 0.2}] [expr {$x + 0.43}] [expr {$py + $track_y}]
+    }
+    foreach x $b_x {
+        centred via2 $x [expr {$py - $gate_y}] 0.4 0.2
+        rect m3 [expr {$x - 0.43}] [expr {$py - $track_y}] [expr {$x + 0.43}] [expr {$py - $gate_y + 0.2}]
+    }
+
+    # ring to vss
+    set ring_mid [expr {$py - $ring_y - 0.35}]
+    via_up [spine_x vss] $ring_mid 1 4
+
+    # drain risers from the bars
+    centred via3 -$riser_x [expr {$py + $drain_y}] 0.4 0.4
+    centred via3 $riser_x [expr {$py - $drain_y}] 0.4 0.4
+
+    # coupling caps, their bottom plates on the gate tracks
+    foreach side {-1 1} {
+        place $def($name,cap) ${name}_cap$side [expr {$side * $cap_x}] $py
+    }
+    set bottom_x [expr {$track_end - 0.35}]
+    via_up -$bottom_x [expr {$py + $track_y}] 3 5
+    via_up $bottom_x [expr {$py - $track_y}] 3 5
+
+    # gate resistors: gate end on the track, bias end up to m5 and in to the spine
+    set head [expr {3.58 / 2.0 + 0.24}]
+    set bias_x [spine_x $bias]
+    foreach {side gate_end bias_end track} [list -1 $head -$head $track_y 1 -$head $head -$track_y] {
+        set x [expr {$side * $side_x}]
+        place $bias_r ${name}_gate$side $x $py
+        head_via $x [expr {$py + $gate_end}]
+        rect m3 [expr {$x - 0.3}] [expr {$py + $gate_end}] [expr {$x + 0.3}] [expr {$py + $track}]
+        head_via $x [expr {$py + $bias_end}]
+        via_up $x [expr {$py + $bias_end}] 3 5
+        rect m5 $x [expr {$py + $bias_end - 0.35}] $bias_x [expr {$py + $bias_end + 0.35}]
+        via_up $bias_x [expr {$py + $bias_end}] 4 5
+    }
+
+    # tails below, strips alternating vss and tail, straps up to the common source
+    set tail_y [expr {$py - $track_y - 0.3 - 3.5}]
+    set tail_gate [expr {$tail_w / 2.0 + 0.22}]
+    set lowest $tail_y
+    foreach nf $tail {
+        set half [expr {$nf / 2.0 * [pitch $l]}]
+        place $def($name,tail,$nf) ${name}_tail$nf$tail_y 0 $tail_y
+        strip_vias 0 $nf $l [columns 0 $nf] [expr {$tail_y - 0.9}] 0.4
+        strip_vias 0 $nf $l [columns 1 $nf] [expr {$tail_y + 0.9}] 0.4
+        rect m3 [expr {-$half - 0.1}] [expr {$tail_y - 0.9 - $bar / 2}] [expr {$half + 0.1}] [expr {$tail_y - 0.9 + $bar / 2}]
+        rect m3 [expr {-$half - 0.1}] [expr {$tail_y + 0.9 - $bar / 2}] [expr {$half + 0.1}] [expr {$tail_y + 0.9 + $bar / 2}]
+        foreach side {-1 1} {
+            centred via3 [expr {$side * $strap_x}] [expr {$tail_y + 0.9}] 0.4 0.4
+        }
+        gate_via [spine_x ntb] [expr {$tail_y + $tail_gate}]
+        centred via3 [spine_x ntb] [expr {$tail_y + $tail_gate}] 0.4 0.4
+        centred via3 [spine_x vss] [expr {$tail_y - 0.9}] 0.4 0.4
+        # guard ring to vss below the row
+        set ring_bottom [expr {$tail_y - $tail_w / 2.0 - 0.59}]
+        rect m1 [expr {[spine_x vss] - 0.35}] [expr {$ring_bottom - 0.8}] [expr {[spine_x vss] + 0.35}] [expr {$ring_bottom + 0.08}]
+        via_up [spine_x vss] [expr {$ring_bottom - 0.6}] 1 4
+        set lowest $tail_y
+        set tail_y [expr {$tail_y - $tail_w - 3.2}]
+    }
+    foreach side {-1 1} {
+        rect m4 [expr {$side * $strap_x - 0.35}] [expr {$lowest + 0.55}] [expr {$side * $strap_x + 0.35}] [expr {$py + 0.35}]
+        centred via3 [expr {$side * $strap_x}] $py 0.4 0.4
+    }
+
+    # input cap taps, below each cap on its inner side
+    set tap_y [expr {$py - $plate_half - 2.2}]
+    foreach side {-1 1} {
+        plate_tap [expr {$side * $tap_x}] [expr {$py - $plate_half}] $tap_y
+    }
+    if {$bleed == 0} { return }
+
+    # loads row: bleed and load of each lane, drains on a bar into the riser, vdd rail above
+    set y [expr {$py + $load_y}]
+    set rail [expr {$y + 2.3}]
+    set bleed_x [expr {4.1 + $bleed_half}]
+    set load_x [expr {max($riser_x + 1.4, $bleed_x + $bleed_half + 1.2)}]
+    set resistor [dict get [list upper $upper_r bias $bias_r] $load]
+    set load_head [expr {$load_l / 2.0 + 0.24}]
+    set load_centre [expr {$y - 0.45 + $load_head}]
+    set gate_x [expr {$bleed_x - $bleed / 2.0 * 0.51 + 0.5}]
+    foreach side {-1 1} {
+        set x [expr {$side * $bleed_x}]
+        place $def($name,bleed) ${name}_bleed$side $x $y
+        strip_vias $x $bleed $l [columns 1 $bleed] [expr {$y - 0.45}] 0.3
+        strip_vias $x $bleed $l [columns 0 $bleed] [expr {$y + 0.45}] 0.3
+        set half [expr {$bleed / 2.0 * 0.51}]
+        rect m3 [expr {$x - $side * ($half + 0.1)}] [expr {$y - 0.65}] [expr {$side * ($load_x + 0.3)}] [expr {$y - 0.25}]
+        rect m3 [expr {$x - $half - 0.1}] [expr {$y + 0.25}] [expr {$x + $half + 0.1}] [expr {$y + 0.65}]
+        rect m3 [expr {$x - 0.3}] [expr {$y + 0.25}] [expr {$x + 0.3}] $rail
+        centred via3 [expr {$side * $riser_x}] [expr {$y - 0.45}] 0.4 0.4
+        # n-well ring up to the rail
+        set ring_x [expr {$x + $side * 0.6}]
+        rect m1 [expr {$ring_x - 0.3}] [expr {$y + 1.51}] [expr {$ring_x + 0.3}] [expr {$rail + 0.35}]
+        via_up $ring_x $rail 1 3
+        # bleed gates (pbl) from the lower gate bar to m5 and in to the spine
+        set gx [expr {$side * $gate_x}]
+        gate_via $gx [expr {$y - 1.22}]
+        via_up $gx [expr {$y - 1.22}] 3 5
+        rect m5 $gx [expr {$y - 1.57}] [spine_x pbl] [expr {$y - 0.87}]
+        via_up [spine_x pbl] [expr {$y - 1.22}] 4 5
+        # load from the drain bar up to the rail
+        set lx [expr {$side * $load_x}]
+        place $resistor ${name}_load$side $lx $load_centre
+        head_via $lx [expr {$y - 0.45}]
+        head_via $lx [expr {$load_centre + $load_head}]
+        rect m3 [expr {$lx - 0.3}] $rail [expr {$lx + 0.3}] [expr {$load_centre + $load_head}]
+    }
+    rect m3 [expr {-$load_x - 0.3}] [expr {$rail - 0.3}] [expr {$load_x + 0.3}] [expr {$rail + 0.3}]
+    centred via3 [spine_x vdd] $rail 0.4 0.4
+}
+
+# Stages from the bottom up. Each pair row sits high enough that the centre column clears the
+# stage below and that the input cap's tap clears the cap below.
+set names [dict keys $stages]
+set previous ""
+set py 0.0
+foreach name $names {
+    set d($name) [dims $name]
+    if {$previous ne ""} {
+        set centre [expr {$py + [dict get $d($previous) above] + 1.5 + [dict get $d($name) below]}]
+        set sides [expr {$py + [dict get $d($previous) plate_half] + 4.0 + [dict get $d($name) plate_half]}]
+        set py [expr {max($centre, $sides)}]
+    }
+    set row($name) $py
+    stage $name $py
+    set previous $name
+}
+
+# drains up to the next stage's cap taps, the last ones to the cell's top edge
+set top [expr {$row(output) + [dict get $d(output) plate_half] + 1.0}]
+foreach name [lrange $names 0 end] next [concat [lrange $names 1 end] {{}}] {
+    set riser [dict get $d($name) riser_x]
+    set drain_y [drain_y [dict get $d($name) pair_w]]
+    if {$next eq ""} {
+        set end $top
+    } else {
+        set end [expr {$row($next) - [dict get $d($next) plate_half] - 2.2}]
+        set tap [dict get $d($next) tap_x]
+    }
+    foreach side {-1 1} {
+        set x [expr {$side * $riser}]
+        rect m4 [expr {$x - 0.35}] [expr {$row($name) - $side * $drain_y - 0.35}] [expr {$x + 0.35}] [expr {$end + 0.35}]
+        if {$next ne ""} {
+            via_up $x $end 4 5
+            rect m5 $x [expr {$end - 0.35}] [expr {$side * $tap}] [expr {$end + 0.35}]
+        }
+    }
+}
+
+# Switches: M1 (i_p) and M2 (i_n) on straight inside, M4 (i_n) and M3 (i_p) on cross outside.
+# Each lane's two switches drive its si bar, which rises to the first cap's tap.
+set first_tap_x [dict get $d(first) tap_x]
+set first_tap_y [expr {$row(first) - [dict get $d(first) plate_half] - 2.2}]
+set hold_head [expr {$hold_l / 2.0 + 0.24}]
+set sw_y [expr {$first_tap_y - 2.0 * $hold_head + 3.0}]
+set rail_y [expr {$sw_y - 3.0}]
+set input_y(i_p) [expr {$sw_y - 5.0}]
+set input_y(i_n) [expr {$sw_y - 6.2}]
+set straight_y [expr {$sw_y + 3.2}]
+set cross_y [expr {$sw_y + 4.4}]
+set hold_x [expr {$first_tap_x + 2.8}]
+set switch_gate [expr {$switch_w / 2.0 + 0.22}]
+foreach {x input drive} [list -5.5 i_p straight 5.5 i_n straight -9.5 i_n cross 9.5 i_p cross] {
+    place $switch switch$x $x $sw_y
+    strip_vias $x 2 0.13 {0 2} [expr {$sw_y + 0.6}] 0.3
+    strip_vias $x 2 0.13 {1} [expr {$sw_y - 0.6}] 0.3
+    centred m3 $x [expr {$sw_y - 0.6}] 0.6 0.6
+    centred via3 $x [expr {$sw_y - 0.6}] 0.4 0.4
+    rect m4 [expr {$x - 0.3}] [expr {$input_y($input) - 0.3}] [expr {$x + 0.3}] [expr {$sw_y - 0.3}]
+    centred via3 $x $input_y($input) 0.4 0.4
+    gate_via $x [expr {$sw_y + $switch_gate}]
+    if {$drive eq "straight"} {
+        rect m3 [expr {$x - 0.3}] [expr {$sw_y + $switch_gate}] [expr {$x + 0.3}] $straight_y
+    } else {
+        centred via3 $x [expr {$sw_y + $switch_gate}] 0.4 0.4
+        rect m4 [expr {$x - 0.3}] [expr {$sw_y + $switch_gate - 0.3}] [expr {$x + 0.3}] [expr {$cross_y + 0.3}]
+        centred via3 $x $cross_y 0.4 0.4
+    }
+    # guard ring down to the vss rail
+    set ring_x [expr {$x - 0.7}]
+    rect m1 [expr {$ring_x - 0.3}] [expr {$rail_y - 0.35}] [expr {$ring_x + 0.3}] [expr {$sw_y - $switch_w / 2.0 - 0.51}]
+    via_up $ring_x $rail_y 1 3
+}
+rect m3 -9.8 [expr {$straight_y - 0.3}] 9.8 [expr {$straight_y + 0.3}]
+rect m3 -9.8 [expr {$cross_y - 0.3}] 9.8 [expr {$cross_y + 0.3}]
+rect m3 -5.8 [expr {$input_y(i_p) - 0.3}] 9.8 [expr {$input_y(i_p) + 0.3}]
+rect m3 -9.8 [expr {$input_y(i_n) - 0.3}] 5.8 [expr {$input_y(i_n) + 0.3}]
+rect m3 [expr {-$hold_x - 0.3}] [expr {$rail_y - 0.3}] [expr {$hold_x + 0.3}] [expr {$rail_y + 0.3}]
+foreach side {-1 1} {
+    set x [expr {$side * $first_tap_x}]
+    rect m3 [expr {$side * 4.8}] [expr {$sw_y + 0.35}] [expr {$x + $side * 0.35}] [expr {$sw_y + 0.85}]
+    centred via3 $x [expr {$sw_y + 0.6}] 0.4 0.4
+    rect m4 [expr {$x - 0.35}] [expr {$sw_y + 0.25}] [expr {$x + 0.35}] $first_tap_y
+    # hold resistor from the tap down to the vss rail
+    set hx [expr {$side * $hold_x}]
+    place $hold hold$side $hx [expr {$first_tap_y - $hold_head}]
+    head_via $hx $first_tap_y
+    rect m3 $hx [expr {$first_tap_y - 0.3}] $x [expr {$first_tap_y + 0.3}]
+    centred via3 $x $first_tap_y 0.4 0.4
+    head_via $hx $rail_y
+}
+
+# Spines up the axis, vss from the switch rail
+set bottom [expr {$row(first) - [dict get $d(first) below]}]
+dict for {name x} $spine {
+    set from [expr {$name eq "vss" ? $rail_y - 0.3 : $bottom}]
+    rect m4 [expr {$x - 0.3}] $from [expr {$x + 0.3}] $top
+}
+centred via3 [spine_x vss] $rail_y 0.4 0.4
+
+# inner nets named for the extraction
+foreach {name layer x y} [list i_p m3 0 $input_y(i_p) i_n m3 0 $input_y(i_n) \
+                              straight m3 0 $straight_y cross m3 0 $cross_y] {
+    net $name $layer $x $y
+}
+save selector_path
+
+# Top, for now the I path alone
+cellname create selector
+load selector
+place selector_path path_i 0 0
+select top cell
+puts "selector bounding box (um): [box values]"
+save selector
+writeall force
+gds write selector_magic.gds
+quit -noprompt
