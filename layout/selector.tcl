@@ -245,9 +245,12 @@ proc stage {name py} {
         rect m3 [expr {$x - 0.43}] [expr {$py - $track_y}] [expr {$x + 0.43}] [expr {$py - $gate_y + 0.2}]
     }
 
-    # ring to vss
-    set ring_mid [expr {$py - $ring_y - 0.35}]
-    via_up [spine_x vss] $ring_mid 1 4
+    # ring to vss through m1 straps down to the tail's guard ring
+    set tail_ring_top [expr {$py - $track_y - 3.8 + $tail_w / 2.0 + 0.59}]
+    foreach side {-1 1} {
+        set x [expr {$side * ($ring_x + 0.35)}]
+        rect m1 [expr {$x - 0.3}] [expr {$tail_ring_top - 0.04}] [expr {$x + 0.3}] [expr {$py - $ring_y - 0.3}]
+    }
 
     # drain risers from the bars
     centred via3 -$riser_x [expr {$py + $drain_y}] 0.4 0.4
@@ -457,10 +460,264 @@ foreach {name layer x y} [list i_p m3 0 $input_y(i_p) i_n m3 0 $input_y(i_n) \
 }
 save selector_path
 
-# Top, for now the I path alone
+# Middle band between the I path (below) and the Q path (flipped, above), centred at band_y.
+# Row A holds the PMOS references, row 0 the shared loads and bleeds, row B the NMOS references,
+# and the tap leg runs down a column right of the spines.
 cellname create selector
 load selector
+set band_y [expr {$top + 30.0}]
+set band_top [expr {$band_y + 26.5}]
+set q_origin [expr {$top + $band_top}]
 place selector_path path_i 0 0
+place selector_path path_q 0 $q_origin v
+
+set out_riser [dict get $d(output) riser_x]
+foreach side {-1 1} {
+    rect m4 [expr {$side * $out_riser - 0.35}] $top [expr {$side * $out_riser + 0.35}] $band_top
+}
+dict for {name x} $spine {
+    rect m4 [expr {$x - 0.3}] $top [expr {$x + 0.3}] $band_top
+}
+
+set pmos_w 4.0
+set row_a [expr {$band_y + 9.5}]
+set row_b [expr {$band_y - 10.0}]
+set y0 $band_y
+
+# PMOS guard ring (top side at ring_top) to an m3 bar at bar_y, from above the ring
+proc ring_to_bar {x ring_top bar_y} {
+    rect m1 [expr {$x - 0.3}] [expr {$ring_top - 0.08}] [expr {$x + 0.3}] [expr {$ring_top + 1.2}]
+    via_up $x [expr {$ring_top + 1.0}] 1 3
+    rect m3 [expr {$x - 0.3}] $bar_y [expr {$x + 0.3}] [expr {$ring_top + 1.0}]
+}
+
+# NMOS guard ring (bottom side at ring_bottom) down to an m3 line at line_y
+proc ring_to_line {x ring_bottom line_y} {
+    rect m1 [expr {$x - 0.3}] [expr {$line_y - 0.35}] [expr {$x + 0.3}] [expr {$ring_bottom + 0.08}]
+    via_up $x $line_y 1 3
+}
+
+# Row A: Mrd (pref diode), Mbld (pbl diode), Mrf (ntb feed)
+set mrd [define sg13g2::sg13_lv_pmos w 4.0 l 0.25 nf 20 conn_gates 1 guard 1]
+set mbld [define sg13g2::sg13_lv_pmos w 5.0 l 0.13 nf 2 conn_gates 1 guard 1]
+set mrf [define sg13g2::sg13_lv_pmos w 4.0 l 0.25 nf 31 conn_gates 1 guard 1]
+set pref_y [expr {$row_a - 3.8}]
+foreach {device name x nf l w} [list $mrd mrd -16.0 20 0.25 4.0 $mbld mbld -5.5 2 0.13 5.0 $mrf mrf 21.0 31 0.25 4.0] {
+    place $device $name $x $row_a
+    strip_vias $x $nf $l [columns 0 $nf] [expr {$row_a + 0.9}] 0.4
+    strip_vias $x $nf $l [columns 1 $nf] [expr {$row_a - 0.9}] 0.4
+    set half [expr {$nf / 2.0 * [pitch $l]}]
+    set gate [expr {$w / 2.0 + 0.22}]
+    if {$name ne "mbld"} {
+        rect m3 [expr {$x - $half - 0.1}] [expr {$row_a - 1.2}] [expr {$x + $half + 0.1}] [expr {$row_a - 0.6}]
+    } else {
+        rect m3 [expr {$x - 0.8}] [expr {$row_a - 1.2}] [expr {$x + 0.8}] [expr {$row_a - 0.6}]
+    }
+    gate_via $x [expr {$row_a - $gate}]
+    ring_to_bar $x [expr {$row_a + $w / 2.0 + 0.59}] [expr {$row_a + 0.9}]
+    switch $name {
+        mrd { rect m3 [expr {$x - 0.3}] $pref_y [expr {$x + 0.3}] [expr {$row_a - 0.9}] }
+        mbld {
+            rect m3 [expr {$x - 0.3}] [expr {$row_a - $gate}] [expr {$x + 0.3}] [expr {$row_a - 0.9}]
+            rect m3 $x [expr {$row_a - $gate - 0.3}] [expr {[spine_x pbl] + 0.3}] [expr {$row_a - $gate + 0.3}]
+            centred via3 [spine_x pbl] [expr {$row_a - $gate}] 0.4 0.4
+        }
+        mrf {
+            rect m3 [expr {$x - 0.3}] $pref_y [expr {$x + 0.3}] [expr {$row_a - $gate}]
+            rect m3 [expr {[spine_x ntb] - 0.3}] [expr {$row_a - 1.2}] [expr {$x - $half}] [expr {$row_a - 0.6}]
+            centred via3 [spine_x ntb] [expr {$row_a - 0.9}] 0.4 0.4
+        }
+    }
+}
+rect m3 -16.0 [expr {$pref_y - 0.3}] 21.0 [expr {$pref_y + 0.3}]
+rect m3 -22.6 [expr {$row_a + 0.6}] 31.3 [expr {$row_a + 1.2}]
+centred via3 [spine_x vdd] [expr {$row_a + 0.9}] 0.4 0.4
+
+# Row 0: the shared loads and bleeds on dp (left) and dn (right), DC blocks outside
+set out_bleed [define sg13g2::sg13_lv_pmos w 4.0 l 0.13 nf $out_bleed_nf conn_gates 1 guard 1]
+set out_load [define sg13g2::rppd w $out_load_w l $out_load_l bar 0 guard 0]
+cellname create selector_block
+load selector_block
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $block_c l $block_c doports 0]]
+save selector_block
+load selector
+set bleed_half [expr {$out_bleed_nf / 2.0 * 0.51}]
+set load_head [expr {$out_load_l / 2.0 + 0.24}]
+set block_half [expr {$block_c / 2.0 + 0.6}]
+set block_x [expr {51.0 + $block_half}]
+set pbl_y [expr {$y0 - 3.2}]
+foreach side {-1 1} {
+    set x [expr {$side * 20.5}]
+    place $out_bleed out_bleed$side $x $y0
+    strip_vias $x $out_bleed_nf 0.13 [columns 1 $out_bleed_nf] [expr {$y0 - 0.9}] 0.4
+    strip_vias $x $out_bleed_nf 0.13 [columns 0 $out_bleed_nf] [expr {$y0 + 0.9}] 0.4
+    foreach dx {-6.0 0.0 6.0} {
+        gate_via [expr {$x + $dx}] [expr {$y0 - 2.22}]
+        rect m3 [expr {$x + $dx - 0.3}] $pbl_y [expr {$x + $dx + 0.3}] [expr {$y0 - 2.22}]
+    }
+    ring_to_bar $x [expr {$y0 + 2.59}] [expr {$y0 + 0.9}]
+    # drain bar from the riser out to the load and the DC block's tap
+    set lx [expr {$side * 38.0}]
+    set tap [expr {$side * 46.6}]
+    rect m3 [expr {$side * ($out_riser - 0.35)}] [expr {$y0 - 1.2}] [expr {$tap + $side * 0.4}] [expr {$y0 - 0.6}]
+    centred via3 [expr {$side * $out_riser}] [expr {$y0 - 0.9}] 0.4 0.4
+    place $out_load out_load$side $lx $y0 90
+    centred m2 [expr {$lx - $side * $load_head}] [expr {$y0 - 0.9}] 0.5 0.6
+    centred via2 [expr {$lx - $side * $load_head}] [expr {$y0 - 0.9}] 0.3 0.3
+    centred m2 [expr {$lx + $side * $load_head}] [expr {$y0 + 0.9}] 0.5 0.6
+    centred via2 [expr {$lx + $side * $load_head}] [expr {$y0 + 0.9}] 0.3 0.3
+    # DC block: top plate on the drain, bottom plate is the output
+    set bx [expr {$side * $block_x}]
+    place selector_block block$side $bx $y0
+    via_up $tap [expr {$y0 - 0.9}] 3 4
+    centred via4 $tap [expr {$y0 - 0.9}] 0.5 0.5
+    centred m5 $tap [expr {$y0 - 0.9}] 2.2 2.2
+    centred via5 $tap [expr {$y0 - 0.9}] 1.7 1.7
+    centred m6 $tap [expr {$y0 - 0.9}] 2.6 2.6
+    rect m6 $tap [expr {$y0 - 1.8}] [expr {$bx - $side * ($block_half - 1.5)}] [expr {$y0}]
+}
+rect m3 -44.2 [expr {$y0 + 0.6}] 44.2 [expr {$y0 + 1.2}]
+centred via3 [spine_x vdd] [expr {$y0 + 0.9}] 0.4 0.4
+rect m3 -26.8 [expr {$pbl_y - 0.3}] 26.8 [expr {$pbl_y + 0.3}]
+centred via3 [spine_x pbl] $pbl_y 0.4 0.4
+
+# Row B: Mrs and Mbls as sink units of 2 fingers, Mtd (ntb diode) left of the spines
+proc sink {def x y} {
+    set pitch [pitch 0.5]
+    place $def sink$x $x $y
+    strip_vias $x 2 0.5 {1} $y 0.4
+    centred m3 $x $y 0.6 0.6
+    foreach side {-1 1} {
+        set strip [expr {$x + $side * $pitch}]
+        rect m1 $strip [expr {$y - 0.2}] [expr {$strip + $side * 0.59}] [expr {$y + 0.2}]
+    }
+    set contact_y 0.72
+    set contact_x [expr {$pitch / 2.0}]
+    rect m1 [expr {$x - $contact_x - 0.215}] [expr {$y - $contact_y - 0.105}] [expr {$x + $contact_x + 0.215}] [expr {$y - $contact_y + 0.105}]
+    foreach side {-1 1} {
+        set cx [expr {$x + $side * $contact_x}]
+        rect m2 [expr {$cx - 0.14}] [expr {$y + $contact_y - 0.145}] [expr {$cx + 0.14}] [expr {$y + $contact_y + 0.5}]
+    }
+    set gate_x [expr {$x + $contact_x}]
+    rect m2 [expr {$gate_x - 0.14}] [expr {$y - $contact_y + 0.145}] [expr {$gate_x + 0.14}] [expr {$y - 1.9}]
+    centred m2 $gate_x [expr {$y - 1.9}] 0.5 0.5
+    centred via2 $gate_x [expr {$y - 1.9}] 0.3 0.3
+    rect m2 [expr {$x - $contact_x - 0.14}] [expr {$y - $contact_y + 0.145}] [expr {$x - $contact_x + 0.14}] [expr {$y - $contact_y - 0.5}]
+    return $gate_x
+}
+set unit [define sg13g2::sg13_lv_nmos w 1.0 l 0.5 nf 2 guard 1]
+set vss_y [expr {$row_b - 4.0}]
+set bias_y [expr {$band_y - 29.0}]
+foreach x {-26.0 -22.5 -18.5 -15.0} {
+    set gate_x [sink $unit $x $row_b]
+    centred m3 $gate_x [expr {$row_b - 1.9}] 0.6 0.6
+    centred via3 $gate_x [expr {$row_b - 1.9}] 0.4 0.4
+    rect m4 [expr {$gate_x - 0.3}] [expr {$bias_y - 0.3}] [expr {$gate_x + 0.3}] [expr {$row_b - 1.6}]
+    centred via3 $gate_x $bias_y 0.4 0.4
+    ring_to_line [expr {$x - 0.7}] [expr {$row_b - 1.09}] $vss_y
+}
+# pref from Mrs up to row A, pbl from Mbls across to the spine
+rect m3 -26.0 [expr {$row_b - 0.3}] -22.5 [expr {$row_b + 0.3}]
+centred via3 -24.0 $row_b 0.4 0.4
+rect m4 -24.3 [expr {$row_b - 0.3}] -23.7 [expr {$pref_y + 0.3}]
+centred via3 -24.0 $pref_y 0.4 0.4
+rect m3 -24.3 [expr {$pref_y - 0.3}] -16.0 [expr {$pref_y + 0.3}]
+rect m3 -18.5 [expr {$row_b - 0.3}] [expr {[spine_x pbl] + 0.3}] [expr {$row_b + 0.3}]
+centred via3 [spine_x pbl] $row_b 0.4 0.4
+
+set mtd [define sg13g2::sg13_lv_nmos w 4.0 l 0.13 nf 10 conn_gates 1 guard 1]
+set x -7.5
+place $mtd mtd $x $row_b
+strip_vias $x 10 0.13 [columns 1 10] [expr {$row_b + 0.9}] 0.4
+strip_vias $x 10 0.13 [columns 0 10] [expr {$row_b - 0.9}] 0.4
+rect m3 [expr {$x - 2.65}] [expr {$row_b + 0.6}] [expr {[spine_x ntb] + 0.3}] [expr {$row_b + 1.2}]
+rect m3 [expr {$x - 2.65}] [expr {$row_b - 1.2}] [expr {[spine_x vss] + 0.3}] [expr {$row_b - 0.6}]
+gate_via $x [expr {$row_b + 2.22}]
+rect m3 [expr {$x - 0.3}] [expr {$row_b + 0.9}] [expr {$x + 0.3}] [expr {$row_b + 2.22}]
+centred via3 [spine_x ntb] [expr {$row_b + 0.9}] 0.4 0.4
+centred via3 [spine_x vss] [expr {$row_b - 0.9}] 0.4 0.4
+ring_to_line $x [expr {$row_b - 2.59}] $vss_y
+rect m3 -26.8 [expr {$vss_y - 0.3}] [expr {[spine_x vss] + 0.3}] [expr {$vss_y + 0.3}]
+centred via3 [spine_x vss] $vss_y 0.4 0.4
+
+# Tap leg, top down: Rtu (vdd to vbp), Rta (vbp to vbl), Rtb (vbl to ntbr), Mtr, Mts
+set leg_x 7.0
+set rtu [define sg13g2::rppd w 1.0 l 2.5 bar 0 guard 0]
+set rta [define sg13g2::rppd w 4.0 l 3.73 bar 0 guard 0]
+set rtb [define sg13g2::rppd w 4.0 l 26.6 bar 0 guard 0]
+set leg {}
+set y [expr {$band_y + 25.5}]
+foreach {device length} [list $rtu 2.5 $rta 3.73 $rtb 26.6] {
+    set head [expr {$length / 2.0 + 0.24}]
+    place $device leg$length $leg_x [expr {$y - $head}]
+    head_via $leg_x $y
+    head_via $leg_x [expr {$y - 2.0 * $head}]
+    lappend leg $y [expr {$y - 2.0 * $head}]
+    set y [expr {$y - 2.0 * $head - 1.5}]
+}
+lassign $leg rtu_top rtu_bottom rta_top rta_bottom rtb_top rtb_bottom
+foreach {upper lower name} [list $rtu_bottom $rta_top vbp $rta_bottom $rtb_top vbl] {
+    rect m3 [expr {$leg_x - 0.3}] $lower [expr {$leg_x + 0.3}] $upper
+    set mid [expr {($upper + $lower) / 2.0}]
+    rect m3 [spine_x $name] [expr {$mid - 0.3}] $leg_x [expr {$mid + 0.3}]
+    centred via3 [spine_x $name] $mid 0.4 0.4
+}
+rect m3 [spine_x vdd] [expr {$rtu_top - 0.3}] $leg_x [expr {$rtu_top + 0.3}]
+centred via3 [spine_x vdd] $rtu_top 0.4 0.4
+
+set mtr [define sg13g2::sg13_lv_nmos w 4.0 l 0.13 nf 8 conn_gates 1 guard 1]
+set mts [define sg13g2::sg13_lv_nmos w 5.0 l 0.13 nf 4 conn_gates 1 guard 1]
+set mtr_y [expr {$rtb_bottom - 3.8}]
+set mts_y [expr {$mtr_y - 7.5}]
+place $mtr mtr $leg_x $mtr_y
+place $mts mts $leg_x $mts_y
+foreach {y nf} [list $mtr_y 8 $mts_y 4] {
+    strip_vias $leg_x $nf 0.13 [columns 1 $nf] [expr {$y + 0.9}] 0.4
+    strip_vias $leg_x $nf 0.13 [columns 0 $nf] [expr {$y - 0.9}] 0.4
+    set half [expr {$nf / 2.0 * 0.51 + 0.1}]
+    rect m3 [expr {$leg_x - $half}] [expr {$y + 0.6}] [expr {$leg_x + $half}] [expr {$y + 1.2}]
+    rect m3 [expr {$leg_x - $half}] [expr {$y - 1.2}] [expr {$leg_x + $half}] [expr {$y - 0.6}]
+    # guard ring out to the left, then to the vss spine
+    set ring_x [expr {$leg_x - $nf / 2.0 * 0.51 - 0.51}]
+    rect m1 [expr {$ring_x - 0.9}] [expr {$y - 0.2}] [expr {$ring_x + 0.08}] [expr {$y + 0.2}]
+    via_up [expr {$ring_x - 0.8}] $y 1 3
+    rect m3 [spine_x vss] [expr {$y - 0.3}] [expr {$ring_x - 0.8}] [expr {$y + 0.3}]
+    centred via3 [spine_x vss] $y 0.4 0.4
+}
+# Mtr: diode from Rtb, source down to Mts's drain; Mts: source to vss, gate to bias_n
+set mtr_gate [expr {$mtr_y + 2.22}]
+gate_via $leg_x $mtr_gate
+rect m3 [expr {$leg_x - 0.3}] [expr {$mtr_y + 0.9}] [expr {$leg_x + 0.3}] $rtb_bottom
+rect m3 [expr {$leg_x + 0.6}] [expr {$mts_y + 0.9}] [expr {$leg_x + 1.2}] [expr {$mtr_y - 0.9}]
+set mts_gate [expr {$mts_y - 2.72}]
+gate_via $leg_x $mts_gate
+rect m3 [expr {$leg_x - 0.3}] $bias_y [expr {$leg_x + 0.3}] $mts_gate
+rect m3 [expr {[spine_x vss] - 0.3}] [expr {$mts_y - 1.2}] [expr {$leg_x - 1.1}] [expr {$mts_y - 0.6}]
+centred via3 [spine_x vss] [expr {$mts_y - 0.9}] 0.4 0.4
+rect m3 -26.0 [expr {$bias_y - 0.3}] [expr {$leg_x + 0.3}] [expr {$bias_y + 0.3}]
+
+# Ports
+pin bias_n m3 -10.0 $bias_y
+centred m3 -20.0 [expr {$bias_y - 2.0}] 0.6 0.6
+pin bias_p m3 -20.0 [expr {$bias_y - 2.0}]
+pin vdd m3 -40.0 [expr {$y0 + 0.9}]
+pin vss m3 -20.0 $vss_y
+pin out_p m5 [expr {-$block_x - $block_half + 1.0}] $y0
+pin out_n m5 [expr {$block_x + $block_half - 1.0}] $y0
+foreach {name local} [list i_p $input_y(i_p) i_n $input_y(i_n) i_straight $straight_y i_cross $cross_y] {
+    pin $name m3 0 $local
+}
+foreach {name local} [list q_p $input_y(i_p) q_n $input_y(i_n) q_straight $straight_y q_cross $cross_y] {
+    pin $name m3 0 [expr {$q_origin - $local}]
+}
+
+# inner nets named for the extraction
+foreach {name layer x y} [list dp m3 -30.0 [expr {$y0 - 0.9}] dn m3 30.0 [expr {$y0 - 0.9}] \
+                              pbl m3 -20.0 $pbl_y pref m3 0.0 $pref_y ntb m4 [spine_x ntb] $band_y \
+                              vbl m4 [spine_x vbl] $band_y vbp m4 [spine_x vbp] $band_y] {
+    net $name $layer $x $y
+}
+
 select top cell
 puts "selector bounding box (um): [box values]"
 save selector

@@ -198,13 +198,13 @@ C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=Rbin w=1u l=3.58u model=rppd body=vss
 C {lab_pin.sym} 1600 1270 0 0 {name=l107 lab=bi_n}
 C {lab_pin.sym} 1600 1330 0 0 {name=l108 lab=vbl}
 T {as Rcip} 1580 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=Mdip l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=Mdip l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l109 lab=vi_n}
 C {lab_pin.sym} -20 1560 0 1 {name=l110 lab=bi_p}
 C {lab_pin.sym} 20 1590 0 0 {name=l111 lab=t2i}
 C {lab_pin.sym} 20 1560 0 0 {name=l112 lab=vss}
-T {driver, 24 um, gain 1.5 into the pair gate} -20 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1560 0 0 {name=Mdin l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {driver, 24 um in 3 um fingers for 4 interdigitated units, gain 1.5 into the pair gate} -20 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1560 0 0 {name=Mdin l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1530 0 0 {name=l113 lab=vi_p}
 C {lab_pin.sym} 300 1560 0 1 {name=l114 lab=bi_n}
 C {lab_pin.sym} 340 1590 0 0 {name=l115 lab=t2i}
@@ -402,13 +402,13 @@ C {sg13g2_pr/rppd.sym} 1600 3120 0 0 {name=Rbqn w=1u l=3.58u model=rppd body=vss
 C {lab_pin.sym} 1600 3090 0 0 {name=l227 lab=bq_n}
 C {lab_pin.sym} 1600 3150 0 0 {name=l228 lab=vbl}
 T {as Rcip} 1580 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3380 0 0 {name=Mdqp l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3380 0 0 {name=Mdqp l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3350 0 0 {name=l229 lab=vq_n}
 C {lab_pin.sym} -20 3380 0 1 {name=l230 lab=bq_p}
 C {lab_pin.sym} 20 3410 0 0 {name=l231 lab=t2q}
 C {lab_pin.sym} 20 3380 0 0 {name=l232 lab=vss}
 T {as Mdip} -20 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 3380 0 0 {name=Mdqn l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3380 0 0 {name=Mdqn l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 3350 0 0 {name=l233 lab=vq_p}
 C {lab_pin.sym} 300 3380 0 1 {name=l234 lab=bq_n}
 C {lab_pin.sym} 340 3410 0 0 {name=l235 lab=t2q}
