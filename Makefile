@@ -36,7 +36,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(OVERLAY)/.built
 # of rppd is added after. Magic exits 0 even when its script stops on an error, so its GDS is
 # removed first and the next step fails on it.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := oscillator buffer polyphase
+DRAWN := oscillator buffer polyphase selector
 LAYOUT := $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_extracted.spice)
 
 layout: $(LAYOUT)

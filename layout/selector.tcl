@@ -17,7 +17,7 @@ set stages {
 set tail_w 4.0
 set out_load_w 12.0; set out_load_l 11.28                     ;# Rlp, Rln
 set out_bleed_nf 33                                           ;# Mblp, Mbln, 4 um fingers
-set block_c 62.2                                              ;# Cop, Con
+set block_c {62.2 62.2}                                       ;# Cop, Con
 
 file mkdir build/layout
 cd build/layout
@@ -44,6 +44,7 @@ proc pin {name layer x y} {
 }
 
 proc net {name layer x y} {
+    centred $layer $x $y 0.3 0.3
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
 }
@@ -392,6 +393,28 @@ foreach name [lrange $names 0 end] next [concat [lrange $names 1 end] {{}}] {
     }
 }
 
+# Inner nets of the I path, named in the top cell for both paths (q for i in the Q path)
+set lanes {
+    first  {ai_p ai_n t1i ui_n ui_p}
+    middle {ci_n ci_p tmi wi_p wi_n}
+    driver {bi_p bi_n t2i vi_n vi_p}
+    output {gi_n gi_p t3i {} {}}
+}
+set path_nets {}
+foreach name $names {
+    lassign [dict get $lanes $name] left right tail left_drain right_drain
+    set riser [dict get $d($name) riser_x]
+    set track [dict get $d($name) track_y]
+    set drain_y [drain_y [dict get $d($name) pair_w]]
+    lappend path_nets $left m3 [expr {-$riser - 1.0}] [expr {$row($name) + $track}]
+    lappend path_nets $right m3 [expr {$riser + 1.0}] [expr {$row($name) - $track}]
+    lappend path_nets $tail m3 0.0 $row($name)
+    if {$left_drain ne ""} {
+        lappend path_nets $left_drain m3 [expr {-$riser + 0.8}] [expr {$row($name) + $drain_y}]
+        lappend path_nets $right_drain m3 [expr {$riser - 0.8}] [expr {$row($name) - $drain_y}]
+    }
+}
+
 # Switches: M1 (i_p) and M2 (i_n) on straight inside, M4 (i_n) and M3 (i_p) on cross outside.
 # Each lane's two switches drive its si bar, which rises to the first cap's tap.
 set first_tap_x [dict get $d(first) tap_x]
@@ -453,11 +476,7 @@ dict for {name x} $spine {
 }
 centred via3 [spine_x vss] $rail_y 0.4 0.4
 
-# inner nets named for the extraction
-foreach {name layer x y} [list i_p m3 0 $input_y(i_p) i_n m3 0 $input_y(i_n) \
-                              straight m3 0 $straight_y cross m3 0 $cross_y] {
-    net $name $layer $x $y
-}
+lappend path_nets si_p m4 -$first_tap_x $first_tap_y si_n m4 $first_tap_x $first_tap_y
 save selector_path
 
 # Middle band between the I path (below) and the Q path (flipped, above), centred at band_y.
@@ -536,15 +555,18 @@ centred via3 [spine_x vdd] [expr {$row_a + 0.9}] 0.4 0.4
 # Row 0: the shared loads and bleeds on dp (left) and dn (right), DC blocks outside
 set out_bleed [define sg13g2::sg13_lv_pmos w 4.0 l 0.13 nf $out_bleed_nf conn_gates 1 guard 1]
 set out_load [define sg13g2::rppd w $out_load_w l $out_load_l bar 0 guard 0]
-cellname create selector_block
-load selector_block
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $block_c l $block_c doports 0]]
-save selector_block
+# Magic's generator stops at 30 um, so the DC blocks are drawn by its own routine in cells of their own
+foreach side {-1 1} size $block_c {
+    cellname create selector_block$side
+    load selector_block$side
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $size l $size doports 0]]
+    save selector_block$side
+    set block_half($side) [expr {$size / 2.0 + 0.6}]
+}
 load selector
 set bleed_half [expr {$out_bleed_nf / 2.0 * 0.51}]
 set load_head [expr {$out_load_l / 2.0 + 0.24}]
-set block_half [expr {$block_c / 2.0 + 0.6}]
-set block_x [expr {51.0 + $block_half}]
+set block_x [expr {51.0 + [tcl::mathfunc::max {*}$block_c] / 2.0 + 0.6}]
 set pbl_y [expr {$y0 - 3.2}]
 foreach side {-1 1} {
     set x [expr {$side * 20.5}]
@@ -568,13 +590,13 @@ foreach side {-1 1} {
     centred via2 [expr {$lx + $side * $load_head}] [expr {$y0 + 0.9}] 0.3 0.3
     # DC block: top plate on the drain, bottom plate is the output
     set bx [expr {$side * $block_x}]
-    place selector_block block$side $bx $y0
+    place selector_block$side block$side $bx $y0
     via_up $tap [expr {$y0 - 0.9}] 3 4
     centred via4 $tap [expr {$y0 - 0.9}] 0.5 0.5
     centred m5 $tap [expr {$y0 - 0.9}] 2.2 2.2
     centred via5 $tap [expr {$y0 - 0.9}] 1.7 1.7
     centred m6 $tap [expr {$y0 - 0.9}] 2.6 2.6
-    rect m6 $tap [expr {$y0 - 1.8}] [expr {$bx - $side * ($block_half - 1.5)}] [expr {$y0}]
+    rect m6 $tap [expr {$y0 - 1.8}] [expr {$bx - $side * ($block_half($side) - 1.5)}] [expr {$y0}]
 }
 rect m3 -44.2 [expr {$y0 + 0.6}] 44.2 [expr {$y0 + 1.2}]
 centred via3 [spine_x vdd] [expr {$y0 + 0.9}] 0.4 0.4
@@ -702,8 +724,8 @@ centred m3 -20.0 [expr {$bias_y - 2.0}] 0.6 0.6
 pin bias_p m3 -20.0 [expr {$bias_y - 2.0}]
 pin vdd m3 -40.0 [expr {$y0 + 0.9}]
 pin vss m3 -20.0 $vss_y
-pin out_p m5 [expr {-$block_x - $block_half + 1.0}] $y0
-pin out_n m5 [expr {$block_x + $block_half - 1.0}] $y0
+pin out_p m5 [expr {-$block_x - $block_half(-1) + 1.0}] $y0
+pin out_n m5 [expr {$block_x + $block_half(1) - 1.0}] $y0
 foreach {name local} [list i_p $input_y(i_p) i_n $input_y(i_n) i_straight $straight_y i_cross $cross_y] {
     pin $name m3 0 $local
 }
@@ -712,7 +734,12 @@ foreach {name local} [list q_p $input_y(i_p) q_n $input_y(i_n) q_straight $strai
 }
 
 # inner nets named for the extraction
-foreach {name layer x y} [list dp m3 -30.0 [expr {$y0 - 0.9}] dn m3 30.0 [expr {$y0 - 0.9}] \
+foreach {name layer x y} $path_nets {
+    net $name $layer $x $y
+    net [regsub {i(_[pn])?$} $name {q\1}] $layer $x [expr {$q_origin - $y}]
+}
+foreach {name layer x y} [list ntbr m3 $leg_x [expr {$mtr_y + 0.9}] ntbs m3 [expr {$leg_x + 0.9}] [expr {$mts_y + 0.9}] \
+                              dp m3 -30.0 [expr {$y0 - 0.9}] dn m3 30.0 [expr {$y0 - 0.9}] \
                               pbl m3 -20.0 $pbl_y pref m3 0.0 $pref_y ntb m4 [spine_x ntb] $band_y \
                               vbl m4 [spine_x vbl] $band_y vbp m4 [spine_x vbp] $band_y] {
     net $name $layer $x $y
