@@ -65,8 +65,9 @@ proc place {def name x y {orient 0}} {
     select clear
 }
 
-# height of a pair's drain bars above and below its source bar
-proc drain_y {w} { expr {min(max($w * 0.3, 0.85), $w / 2.0 - 0.53)} }
+# Height of a pair's drain bars above and below its source bar, as far out as the gate stubs
+# allow, because the drains' coupling to the tail node costs gain
+proc drain_y {w} { expr {$w / 2.0 - 0.5} }
 
 proc pitch {l} { expr {$l + 0.38} }
 proc column {i nf l} { expr {($i - $nf / 2.0) * [pitch $l]} }
@@ -222,16 +223,16 @@ proc stage {name py} {
 
     # drain bars: A above to the left, B below to the right; common source in the middle
     set inner [expr {max($row_half - $unit_pitch, $strap_x) + 0.4}]
-    rect m3 [expr {-$riser_x - 0.35}] [expr {$py + $drain_y - $bar / 2}] [expr {[lindex $a_x end] + 0.5}] [expr {$py + $drain_y + $bar / 2}]
-    rect m3 [expr {[lindex $b_x 0] - 0.5}] [expr {$py - $drain_y - $bar / 2}] [expr {$riser_x + 0.35}] [expr {$py - $drain_y + $bar / 2}]
-    rect m3 -$inner [expr {$py - $bar / 2}] $inner [expr {$py + $bar / 2}]
+    rect m3 [expr {-$riser_x - 0.35}] [expr {$py + $drain_y - 0.25}] [expr {[lindex $a_x end] + 0.5}] [expr {$py + $drain_y + 0.25}]
+    rect m3 [expr {[lindex $b_x 0] - 0.5}] [expr {$py - $drain_y - 0.25}] [expr {$riser_x + 0.35}] [expr {$py - $drain_y + 0.25}]
+    rect m3 -$inner [expr {$py - 0.2}] $inner [expr {$py + 0.2}]
     foreach x $a_x {
-        strip_vias $x 2 $l {0 2} [expr {$py + $drain_y}] 0.4
-        strip_vias $x 2 $l {1} $py 0.4
+        strip_vias $x 2 $l {0 2} [expr {$py + $drain_y}] 0.3
+        strip_vias $x 2 $l {1} $py 0.2
     }
     foreach x $b_x {
-        strip_vias $x 2 $l {0 2} [expr {$py - $drain_y}] 0.4
-        strip_vias $x 2 $l {1} $py 0.4
+        strip_vias $x 2 $l {0 2} [expr {$py - $drain_y}] 0.3
+        strip_vias $x 2 $l {1} $py 0.2
     }
 
     # gate tracks: A from above to the left cap, B from below to the right cap
