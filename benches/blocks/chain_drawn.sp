@@ -1,7 +1,8 @@
-Level chain at 5.8 GHz, with no probe inside the selector, so that it runs on the drawn selector
+Level chain at 5.8 GHz, with no probe inside a block, so that it runs on the drawn blocks
 * The tank is two sines at the level that the lock bench reports at each
 * corner, bias_n and bias_p are unit diodes fed by ideal 50 uA sources, and
-* the switch drives are ideal levels. Wire loads are the top level's estimates.
+* the switch drives are ideal levels. The drawn blocks carry their own wiring, so the
+* estimated loads of chain.sp are left out.
 
 .include build/netlist/buffer.spice
 .include build/netlist/polyphase.spice
@@ -41,16 +42,6 @@ xbuf vdd_buf tank_p tank_n buf_p buf_n bias_n bias_p 0 buffer
 xpp buf_p buf_n i_p i_n q_p q_n 0 polyphase
 xsel vdd_sel i_p i_n q_p q_n i_straight i_cross q_straight q_cross out_p out_n bias_n bias_p 0 selector
 
-* estimated wire loads
-xwbp buf_p 0 cparasitic c=20f
-xwbn buf_n 0 cparasitic c=20f
-xwip i_p 0 cparasitic c=15f
-xwin i_n 0 cparasitic c=15f
-xwqp q_p 0 cparasitic c=15f
-xwqn q_n 0 cparasitic c=15f
-xwop out_p 0 cparasitic c=50f
-xwon out_n 0 cparasitic c=50f
-
 rlp out_p 0 50
 rln out_n 0 50
 
@@ -82,11 +73,6 @@ let ts = 1/5.8e9/64
 save tank_p tank_n buf_p buf_n i_p i_n q_p q_n out_p out_n vbuf#branch vsel#branch btp#branch
 save xbuf.gp xsel.si_p xsel.ai_p xsel.ui_p xsel.bi_p xsel.vi_p xsel.gi_p xsel.gq_p xsel.dp xsel.dn
 save xsel.aq_p xsel.uq_p xsel.bq_p xsel.vq_p xsel.ci_p xsel.wi_p xsel.cq_p xsel.wq_p
-save @n.xbuf.xm1.nsg13_lv_nmos[vds] @n.xbuf.xm1.nsg13_lv_nmos[vdss]
-save @n.xbuf.xm3.nsg13_lv_nmos[vds] @n.xbuf.xm3.nsg13_lv_nmos[vdss]
-save @n.xbuf.xm5.nsg13_lv_nmos[vds] @n.xbuf.xm5.nsg13_lv_nmos[vdss]
-save @n.xbuf.xm6.nsg13_lv_nmos[vds] @n.xbuf.xm6.nsg13_lv_nmos[vdss]
-save @n.xbuf.xm10.nsg13_lv_pmos[vds] @n.xbuf.xm10.nsg13_lv_pmos[vdss]
 tran $&ts 20.2n 0 4p
 linearize
 
@@ -100,8 +86,6 @@ let phase = vector(4)
 let pout = vector(4)
 let balance = vector(4)
 let cin = vector(4)
-* inside the four windows
-let inside = 0*time
 foreach k 0 1 2 3
   * twelve periods, fundamental by DFT
   let i1 = floor(start[$k]*f0 + 0.5)*64
@@ -122,7 +106,6 @@ foreach k 0 1 2 3
   let x = -i(btp)[i1,i2]
   let cin[$k] = imag((2*mean(x*cw) - j(2*mean(x*sw)))/ztank)/(2*pi*f0)*1e15
 
-  let inside = inside + (time ge tw[0])*(time le tw[length(tw) - 1])
 
   * levels along the chain, code 11
   if $k = 0
@@ -213,17 +196,6 @@ echo idd_buffer_ma = $&idd_buffer_ma
 echo idd_selector_ma = $&idd_selector_ma
 let x = idd_buffer_ma + idd_selector_ma
 echo idd_chain_ma = $&x
-* least Vds - vdss over the four windows, each device
-let x = vecmin(@n.xbuf.xm1.nsg13_lv_nmos[vds] - @n.xbuf.xm1.nsg13_lv_nmos[vdss] + 10*(1 - inside))
-echo sat_xbuf_xm1 = $&x
-let x = vecmin(@n.xbuf.xm3.nsg13_lv_nmos[vds] - @n.xbuf.xm3.nsg13_lv_nmos[vdss] + 10*(1 - inside))
-echo sat_xbuf_xm3 = $&x
-let x = vecmin(@n.xbuf.xm5.nsg13_lv_nmos[vds] - @n.xbuf.xm5.nsg13_lv_nmos[vdss] + 10*(1 - inside))
-echo sat_xbuf_xm5 = $&x
-let x = vecmin(@n.xbuf.xm6.nsg13_lv_nmos[vds] - @n.xbuf.xm6.nsg13_lv_nmos[vdss] + 10*(1 - inside))
-echo sat_xbuf_xm6 = $&x
-let x = vecmin(@n.xbuf.xm10.nsg13_lv_pmos[vds] - @n.xbuf.xm10.nsg13_lv_pmos[vdss] + 10*(1 - inside))
-echo sat_xbuf_xm10 = $&x
 .endc
 
 .end
