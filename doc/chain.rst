@@ -148,7 +148,7 @@ Mm (4)             16 / 0.13 um, 4 fingers           middle stage
 Mtmi, Mtmq         152 / 0.13 um, 38 fingers         middle-stage tails
 Mbw (4)            PMOS 8 / 0.13 um                  middle-stage bleeds
 Cb (4)             cap_cmim 20 um (0.6 pF)           coupling to the driver
-Md (4)             24 / 0.13 um, 6 fingers           driver
+Md (4)             24 / 0.13 um, 8 fingers           driver (3 um fingers, for the layout's units)
 Mt2i, Mt2q         220 / 0.13 um, 55 fingers         driver tails
 Rv (4)             rppd 1 / 3.58 um (1 kohm)         driver loads
 Mbv (4)            PMOS 8 / 0.13 um                  driver bleeds
@@ -224,8 +224,10 @@ At tt the stages gain 1.71, 1.28 and 1.52, and each coupling passes 0.90
 (switch to first gate) and 0.93 to 0.95 (the others). The filter delivers
 0.067 V at tt against 0.09 V, because the switches and the 1 kohm gate bias
 load its 400 ohm outputs. The selector configuration's balance row, run by
-``signoff run signoff/selector.toml -j 2``, gives at most 0.020 dB over the
-four corners, and its planted DC-block fault raises it to 1.4 to 1.9 dB.
+``signoff run signoff/selector.toml -j 2``, gave at most 0.020 dB over the
+four corners on the schematics, and its planted DC-block fault raised it to
+1.4 to 1.9 dB. The row now runs ``chain_drawn.sp`` on the drawn buffer,
+filter and selector (``layout.rst``, Selector layout).
 
 Whole circuit
 -------------
@@ -342,6 +344,14 @@ chain, because the resistor-fed tap sits higher and the phase follows it
 (doc/failures/chain_tap_leg.rst). With enable low the chain draws 4.4 to
 13.6 uA.
 
+The whole circuit's settle bench gives no time at ss_1p14V_105C, but the
+taps are not the main cause there. Rerun from that bench's own deck with the
+taps held at their level, the low Vtune end's code 11 still drifted 0.80 deg
+in its last 5 ns (1.03 deg as built), while with the injector's gate bias
+held it drifted 0.16 deg and came within 5 deg after 8.3 ns. The injector's
+gate bias creeps for over 20 ns after enable
+(doc/failures/chain_bias_settling.rst).
+
 Supply current
 --------------
 
@@ -410,11 +420,23 @@ more gain ahead of the pairs than linear stages of a milliampere give, and a
 pair current of about 5.7 mA at ss_1p14V_105C behind a 31 ohm node, which
 the supply row does not allow at tt.
 
+The drawn selector loses a further 7 dB. ``chain_drawn.sp`` is ``chain.sp``
+without the probes inside the blocks, so that it also runs on extracted
+netlists. Copies of it with chain.sp's estimated loads between the blocks,
+run by ``tclsh benches/blocks/run.tcl`` at tt with the buffer and the filter
+as schematics, give -11.44 dBm with the selector's schematic and -18.54 dBm
+with the project's extracted netlist of the selector. With the extracted wiring
+capacitors left out the same netlist gives -11.50 dBm, so the devices as
+drawn are not the cause. The limiter stages gain 1.36, 1.06 and 1.21
+instead of 1.70, 1.30 and 1.53, because each limiter output carries 19 to
+27 fF of wiring and each coupling's bottom plate loads the next gate. Kept
+alone, the capacitors to the tail nodes cost 1.0 dB, those from signal nets
+to supplies and bias lines 3.9 dB, and those between signal nets 1.9 dB.
+Moving the pairs' drain bars out from the source bar changed nothing
+measurable. The layout is described in ``layout.rst``.
+
 Not run
 -------
 
 The lock bench with mismatch, the sign-off settle, range, startup and noise benches, and chain_enable at
-ff_1p26V_m40C have not been run with this chain. The cap_cmim model carries
-no bottom-plate capacitance, so the 0.3 to 0.94 pF couplings will load the
-limiter outputs more once drawn, and the selector's internal nets have no
-estimated wire loads.
+ff_1p26V_m40C have not been run with this chain.
