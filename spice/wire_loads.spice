@@ -7,9 +7,10 @@ Xtank_n tank_n vss cparasitic C=30f
 Xtap tap vss cparasitic C=20f
 .ends wires_oscillator
 
-* The selector is drawn, and its extracted netlist carries the wiring of out_p and out_n, so its
-* estimate is empty. The subcircuit stays because the top level still instantiates it.
+* outputs run to the pads
 .subckt wires_selector out_p out_n vss
+Xout_p out_p vss cparasitic C=50f
+Xout_n out_n vss cparasitic C=50f
 .ends wires_selector
 
 * bias lines cross the whole core
