@@ -42,8 +42,9 @@ What the crossings show:
 
 - At ff_1p14V_105C the varactor's model first stopped every transient that
   held it ("Timestep too small; initial timepoint: trouble with ...dsubw").
-  The kit overlay did not reach the benches, because the low-voltage corner
-  file was a link and ngspice then read the installed wrappers. With every
+  The kit overlay did not reach these block decks, because with
+  ``run.tcl``'s header the linked low-voltage corner file led ngspice to the
+  installed wrappers. With every
   model file copied into the overlay both decks run there: the oscillator
   alone swings 1.53 V at 6.084 GHz and the varactor's C ratio is 1.69.
 - The oscillator alone at mid-supply runs at 6.20 GHz at ss_1p26V_m40C and

@@ -24,10 +24,10 @@ if {![file isdirectory [file join $installed $kit $models]]} {
 
 # Links every entry of source into target, except the folder on the path that goes to the
 # models, whose files are all copied. ngspice reads a relative .include from the real folder of
-# a linked file, and after one such file it keeps that folder for the next .lib file too, even
-# when that one is a plain copy. With sign-off's header, which reads cornerMOSlv.lib first,
-# a single link among the model files was enough for cornerMOShv.lib to reach the installed
-# varactor wrappers (doc/failures/overlay_include_folder.rst).
+# a linked file, and can carry that folder over to the next .lib file, even when that one is a
+# plain copy. With the block benches' header, which reads the linked cornerMOSlv.lib first and
+# nothing after the corner files, cornerMOShv.lib reached the installed varactor wrappers
+# (doc/failures/overlay_include_folder.rst).
 proc link_level {source target path copies} {
     file mkdir $target
     set next [lindex $path 0]

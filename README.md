@@ -123,9 +123,9 @@ drives the well diode's junction potential through zero at 52.5 C, which
 stopped every transient at ss_1p14V_105C. `make`, `make check` and CI set
 PDK_ROOT to the overlay; `tests/overlay.test` shows that it differs from the
 installed kit in exactly those two lines. Up to run D the overlay linked
-the low-voltage corner file, and through it ngspice still read the installed
-wrappers, so the hot-corner figures of those runs come from the unmended
-model.
+the low-voltage corner file, and through it the block decks of
+`benches/blocks/run.tcl` still read the installed wrappers at 105 C;
+sign-off's own header reached the copies.
 
 ## Tools
 
