@@ -51,7 +51,9 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py $(OVERLAY)/.built
 build/layout/oscillator.gds: layout/svaricap.py
 
 build/layout/oscillator_extracted.spice: build/layout/oscillator.gds layout/extract.tcl build/netlist/oscillator.spice
-	tclsh layout/extract.tcl $< oscillator $@ -ports build/netlist/oscillator.spice svaricap
+	tclsh layout/extract.tcl $< oscillator $@ -merge -ports build/netlist/oscillator.spice svaricap
+	sed -i -E 's/^XMG[0-9]+ (tank_p tank_n pair_source|pair_source tank_n tank_p) /XM1 \1 /; s/^XMG[0-9]+ (tank_n tank_p pair_source|pair_source tank_p tank_n) /XM2 \1 /' $@
+	test $$(grep -c -E '^XM[12] ' $@) -eq 2
 
 build/layout/%_extracted.spice: build/layout/%.gds layout/extract.tcl build/netlist/%.spice
 	tclsh layout/extract.tcl $< $* $@ -merge -ports build/netlist/$*.spice

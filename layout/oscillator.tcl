@@ -2,14 +2,14 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/oscillator.tcl
 
 # Device sizes, as in xschem/oscillator.sch (w per finger, um)
-set pair_w 5.0;       set pair_l 0.13;   set pair_units 4    ;# M1, M2: 4 units of 2 fingers each
+set pair_w 3.75;      set pair_l 0.13;   set pair_units 4    ;# M1, M2: 4 units of 2 fingers each
 set tail_w 9.0;       set tail_l 0.25;   set tail_nf 18      ;# M6
 set tdiode_nf 3                                              ;# M7, fingers as M6
 set source_w 10.0;    set source_l 0.25; set source_nf 2    ;# M3: four parts of 2 fingers
 set diode_w 10.0;     set diode_l 0.25;  set diode_nf 4      ;# M4
 set sink_w 4.0;       set sink_l 0.5                         ;# M5
-set var_w 9.0;        set var_l 0.8;     set var_nx 9; set var_count 3
-set feed_w 16.0;      set feed_l 1.11                        ;# R1, rppd
+set var_w 9.5;        set var_l 0.8;     set var_nx 9; set var_count 3
+set feed_w 16.0;      set feed_l 1.8                         ;# R1, rppd
 set decap_w 20.0;     set decap_l 0.25;  set decap_nf 20     ;# M8
 
 set here [file dirname [file normalize [info script]]]
@@ -421,7 +421,7 @@ centred via3 $sink_d [expr {$tail_y + 1.9}] 0.4 0.4
 rect m4 [expr {min($gate_x + 0.05, $sink_d - 0.3)}] [expr {$tail_y + 1.5}] [expr {max($gate_x + 0.85, $sink_d + 0.3)}] [expr {$tail_y + 2.3}]
 
 # inner nets named for the extraction
-box values -3.6um 0um -3.6um 0um
+box values [lindex $a_x 0]um 0um [lindex $a_x 0]um 0um
 label pair_source c m3
 box values [expr {$gate_x + 0.45}]um [expr {$tail_y + 5.0}]um [expr {$gate_x + 0.45}]um [expr {$tail_y + 5.0}]um
 label source_gate c m4

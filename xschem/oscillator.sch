@@ -12,13 +12,13 @@ C {iopin.sym} -400 -350 0 0 {name=p4 lab=tank_n}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=tap}
 C {ipin.sym} -400 -290 0 0 {name=p6 lab=bias_n}
 C {iopin.sym} -400 -260 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=30u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tank_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_n}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=pair_source}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {gm about 20 mS at 1.5 mA, three times the tank loss} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {30 um, so that less of the tank is fixed capacitance; 8.1 mS a device at ss_1p14V_105C, start-up margin 1.25} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=30u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=tank_n}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=tank_p}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=pair_source}
@@ -55,10 +55,11 @@ C {lab_pin.sym} -420 50 0 0 {name=l26 lab=bias_n}
 C {lab_pin.sym} -380 80 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} -380 50 0 0 {name=l28 lab=vss}
 T {four sink units, 200 uA} -360 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R1 w=16e-6 l=1.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R1 w=16e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -330 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 600 -270 0 0 {name=l30 lab=tap}
-T {about 22 ohm, drops 0.11 V of the 4.7 mA of tank and injector, so the tank peak stays near 1.6 V at ff} 620 -310 0 0 0.2 0.2 {}
+T {about 34 ohm, drops 0.17 V of tank and injector current. The lower tank biases the varactors deeper at the top of Vtune;
+more drop takes the injector's driven device out of saturation at ff} 620 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -250 0 0 {name=M8 l=0.25u w=400u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -280 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 780 -250 0 0 {name=l32 lab=tap}
@@ -67,19 +68,19 @@ C {lab_pin.sym} 820 -250 0 0 {name=l46 lab=vss}
 T {decoupling, about 1.4 pF of gate: returns the injector's and the pair's common-mode current at the tap} 840 -240 0 0 0.2 0.2 {}
 T {The kit symbol's pins netlist in the model's order G1 W G2 bn as left, top, right, bottom,
 so the top pin carries the well (vtune) and the bottom pin the substrate.} 380 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_svaricap.sym} 440 0 0 0 {name=C1 model=sg13_hv_svaricap w=9.0u l=0.8u Nx=9 spiceprefix=X}
+C {sg13g2_pr/sg13_svaricap.sym} 440 0 0 0 {name=C1 model=sg13_hv_svaricap w=9.5u l=0.8u Nx=9 spiceprefix=X}
 C {lab_pin.sym} 400 0 0 0 {name=l33 lab=tank_p}
 C {lab_pin.sym} 440 -30 0 0 {name=l34 lab=vtune}
 C {lab_pin.sym} 480 0 0 0 {name=l35 lab=tank_n}
 C {lab_pin.sym} 440 30 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_svaricap.sym} 440 150 0 0 {name=C2 model=sg13_hv_svaricap w=9.0u l=0.8u Nx=9 spiceprefix=X}
+C {sg13g2_pr/sg13_svaricap.sym} 440 150 0 0 {name=C2 model=sg13_hv_svaricap w=9.5u l=0.8u Nx=9 spiceprefix=X}
 C {lab_pin.sym} 400 150 0 0 {name=l37 lab=tank_p}
 C {lab_pin.sym} 440 120 0 0 {name=l38 lab=vtune}
 C {lab_pin.sym} 480 150 0 0 {name=l39 lab=tank_n}
 C {lab_pin.sym} 440 180 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_svaricap.sym} 440 300 0 0 {name=C3 model=sg13_hv_svaricap w=9.0u l=0.8u Nx=9 spiceprefix=X}
+C {sg13g2_pr/sg13_svaricap.sym} 440 300 0 0 {name=C3 model=sg13_hv_svaricap w=9.5u l=0.8u Nx=9 spiceprefix=X}
 C {lab_pin.sym} 400 300 0 0 {name=l41 lab=tank_p}
 C {lab_pin.sym} 440 270 0 0 {name=l42 lab=vtune}
 C {lab_pin.sym} 480 300 0 0 {name=l43 lab=tank_n}
 C {lab_pin.sym} 440 330 0 0 {name=l44 lab=vss}
-T {three devices; Nx = 9 keeps vcentre out of the flat low end of the C-V curve at the slow corners} 500 340 0 0 0.2 0.2 {}
+T {three devices of 9.5 um; their share of the tank sets how far f0 rises over the top of Vtune} 500 340 0 0 0.2 0.2 {}
