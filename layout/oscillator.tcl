@@ -2,7 +2,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/oscillator.tcl
 
 # Device sizes, as in xschem/oscillator.sch (w per finger, um)
-set pair_w 3.75;      set pair_l 0.13;   set pair_units 4    ;# M1, M2: 4 units of 2 fingers each
+set pair_w 4.4;       set pair_l 0.13;   set pair_units 4    ;# M1, M2: 4 units of 2 fingers each
 set tail_w 9.0;       set tail_l 0.25;   set tail_nf 18      ;# M6
 set tdiode_nf 3                                              ;# M7, fingers as M6
 set source_w 10.0;    set source_l 0.25; set source_nf 2    ;# M3: four parts of 2 fingers

@@ -1,10 +1,7 @@
 * Estimated wire loads of the schematic, before layout
 
-* tank nets run from the coil to the pair, varactors, injector and buffer
+* The oscillator is drawn, and its extracted netlist carries its own wiring, so this load is empty.
 .subckt wires_oscillator tank_p tank_n tap vss
-Xtank_p tank_p vss cparasitic C=30f
-Xtank_n tank_n vss cparasitic C=30f
-Xtap tap vss cparasitic C=20f
 .ends wires_oscillator
 
 * outputs run to the pads

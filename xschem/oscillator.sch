@@ -12,13 +12,14 @@ C {iopin.sym} -400 -350 0 0 {name=p4 lab=tank_n}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=tap}
 C {ipin.sym} -400 -290 0 0 {name=p6 lab=bias_n}
 C {iopin.sym} -400 -260 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=30u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=35.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tank_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_n}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=pair_source}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {30 um, so that less of the tank is fixed capacitance; 8.1 mS a device at ss_1p14V_105C, start-up margin 1.25} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=30u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {35.2 um: narrower takes fixed capacitance off the tank, but 30 um lost the lock fit at ss_1p14V_105C;
+8.8 mS a device there, start-up margin 1.33} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=35.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=tank_n}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=tank_p}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=pair_source}
