@@ -20,17 +20,18 @@ of 0.4 nH (k = 0.5) carry series resistors for Q = 20, and a shunt resistor
 across the ends gives Q = 30, which together make 12. It is not drawn.
 
 The tank is fed from vdd through the centre tap and sits near vdd. The tap
-is fed by R1, a 16 um by 1.11 um rppd of about 22 ohm, which drops 0.1 V of
-the 5.2 mA that the pair and the injector's sinks draw, and M8, 100 um2 of
-NMOS gate (about 1.4 pF), returns the common-mode current at the tap to vss.
-The tank's DC level is 1.08 V at the operating point at tt. The
-cross-coupled NMOS pair (40 um each at 0.13 um) stands on an NMOS tail M6
-(162 um / 0.25 um), mirrored 18:3 from the diode M7, which is fed by the
-PMOS mirror M3 and M4 (2:1), whose diode is pulled by four bias_n units in
-M5. The bias block's units deliver about 18% more than their nominal 50 uA
-at tt, so at the operating point M5 carries 236 uA, M7 487 uA and the tail
-2.80 mA (nominally 200 uA, 400 uA and 2.4 mA). Each mirror leg carries at
-least 200 uA, so the tail is up about a nanosecond after bias_n.
+is fed by R1, a 16 um by 1.8 um rppd of about 34 ohm, which drops about 0.17
+V of the 5.2 mA that the pair and the injector's sinks draw, and M8, 100 um2
+of NMOS gate (about 1.4 pF), returns the common-mode current at the tap to
+vss. With the oscillator running, the tank's DC level is about 1.03 V at tt
+(a free-running map of the whole circuit, run by hand). The cross-coupled
+NMOS pair (35.2 um each at 0.13 um, eight fingers of 4.4 um) stands on an
+NMOS tail M6 (162 um / 0.25 um), mirrored 18:3 from the diode M7, which is
+fed by the PMOS mirror M3 and M4 (2:1), whose diode is pulled by four bias_n
+units in M5. The bias block's units deliver about 18% more than their
+nominal 50 uA at tt, so at the operating point M5 carries 236 uA, M7 487 uA
+and the tail 2.80 mA (nominally 200 uA, 400 uA and 2.4 mA). Each mirror leg
+carries at least 200 uA, so the tail is up about a nanosecond after bias_n.
 
 The tail is set by the lock, not by the swing. With the tail at 22 fingers
 and the injector's sinks at 120 um, the lock at ff_1p26V_m40C settled too
@@ -47,20 +48,51 @@ The tank sits high for the injector. The first cut fed the tank from a PMOS
 source at the tap and lifted the pair's common source by a resistor, which
 put the tank near 0.7 V. Its trough then fell to the injector's source, and
 the driven device ran in triode for part of every cycle
-(``failures/injector_triode.rst``). Near vdd the trough stays at 0.55 V or
-more at every corner, while the tank's peak stays under 1.65 V, so no
-sg13_lv device sees more than 1.5 V from drain to source.
+(``failures/injector_triode.rst``). Near vdd the trough stays at 0.58 V or
+more at every corner in the headroom deck, while the tank's peak stays
+under 1.6 V, so no sg13_lv device sees more than 1.5 V from drain to
+source. The same trough sets how far R1 can lower the tank: at ff_1p26V_m40C
+the driven device keeps 60 mV over its vdss, and a 49 ohm feed took it out
+of saturation (``failures/oscillator_feed_injector.rst``).
 
-Tuning uses three sg13_hv_svaricap (w = 9.0 um, l = 0.8 um, Nx = 9), with
-their gates on the tank and their wells on vtune. Under the tank swing the
-widest device (Nx = 10, w = 9.74 um) gives 393 fF at Vtune = 0 and 233 fF
-at 1.2 V at tt, a ratio of 1.69 (``benches/blocks/varactor_cv.sp``; 1.68 at
-ss_1p14V_m40C and 1.76 at ff_1p26V_m40C). With the tank near vdd, the
-gate-to-well voltage stays positive over most of the Vtune range, so the
-varactors sit in accumulation at low Vtune and f0 moves only about
-20 MHz over the lowest 0.3 V. The varactor size therefore puts vcentre in
-the upper half of the range, where the slope is steeper, so that the low
-Vtune end keeps room at the slow corners (``failures/vcentre_low_end.rst``).
+Tuning uses three sg13_hv_svaricap (w = 9.5 um, l = 0.8 um, Nx = 9), with
+their gates on the tank and their wells on vtune. With the tank near vdd,
+the gate-to-well voltage stays positive over most of the Vtune range, so
+the varactors sit in accumulation at low Vtune and f0 rises mostly over the
+upper half of the range, which is where the lock works. Under a 0.4 V peak
+swing one device gives 338 fF at Vtune = 0.6 V and 277 fF at 1.15 V with
+the tank at 1.034 V, against 325 fF and 271 fF for the earlier 9.0 um
+device with the tank at 1.08 V (copies of ``benches/blocks/varactor_cv.sp``
+with those sizes and levels, tt, run by hand). The three devices now move
+184 fF a side over the upper half, against 162 fF before.
+
+That rise is what the drawn oscillator needs. At vdd/2 the whole circuit
+runs about 470 MHz below the oscillator alone at tt (free-running maps of
+the schematics, run by hand), because the injector and the buffer load the
+tank, while the oscillator alone must stay within 5.481 to 6.119 GHz at
+vdd/2 (the ``oscillator_tuning`` row). The oscillator alone runs highest at
+ss_1p14V_105C and lowest at ff_1p26V_m40C, about 280 MHz apart, mostly from
+the varactor's oxide corner, so ff must climb furthest above vcentre while
+ss_1p14V_105C holds the overall level down. Three changes give the rise: the
+larger varactors, the lower tank from R1, which reaches deeper into the C-V
+transition at the top of the pin range, and the narrower pair, which takes
+fixed capacitance off the tank. The pair is not narrower still, because 20
+um did not start and 30 um spoilt the lock fit at ss_1p14V_105C
+(``failures/oscillator_pair_width.rst``). With these sizes the high end at
+ff_1p26V_m40C sits 18 mV below the top of the pin range and the oscillator
+alone runs 54 MHz below the tuning row's upper limit at ss_1p14V_105C, so
+there is little room either way
+(``failures/drawn_oscillator_high_side.rst``).
+
+We also tried the varactor gates on cap_cmim couplings from the tank, biased
+from tail_gate through 20 kohm of rppd, in a hand-run netlist. That puts the
+C-V transition where we want it, and the oscillator alone moved by only
+about 50 MHz over tt, ss_1p14V_105C and ff_1p26V_m40C. But the coupled gate
+node holds about 7 pF behind its bias resistor, so after enable it would
+settle with a time constant near 140 ns, and the tank's own DC step at
+enable couples straight onto it. A resistor small enough for a 1 ns settle
+would load the tank, so the varactors stay DC coupled.
+
 The kit's symbol for the varactor netlists its pins in a different order
 than its labels suggest, see ``failures/varactor_symbol.rst``, and its model
 aborts transients above 52 C, see ``failures/varactor_hot_model.rst``.

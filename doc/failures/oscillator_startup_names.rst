@@ -1,0 +1,14 @@
+Startup bench finds no pair in the extracted oscillator
+=======================================================
+
+With the drawn oscillator in the whole circuit, the startup bench stopped
+with "no such device or model name n.xdut.xoscillator.xm1.nsg13_lv_nmos"
+(``signoff sim signoff/phase_shifter.toml startup --corner ss_1p14V_105C
+--samples 0 -j 1``, extracted oscillator, sizes not committed). The bench
+reads the pair's gm at the operating point by the schematic's names, M1
+and M2, and the extracted netlist names its merged devices XMG1 and up.
+
+Fix: the Makefile's rule for ``build/layout/oscillator_extracted.spice``
+renames the two merged pair devices XM1 and XM2, by their drain, gate and
+source nets, and fails unless it finds both. The bench then runs as on the
+schematic.
