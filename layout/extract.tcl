@@ -58,8 +58,9 @@ foreach option $options { lappend command -rd $option }
 run $work/deck.log {*}$command
 
 # With -merge, the parallel fingers of each MOS become one device of ng fingers, as LVS merges
-# them, because ngspice's time grows with the device count. The oscillator keeps its fingers
-# apart: merged, its tank ran 106 MHz faster at tt (doc/layout.rst).
+# them and as the schematics give them, because ngspice's time grows with the device count.
+# The kit's model card divides the fringe capacitance by ng, so merged fingers carry less gate
+# capacitance than the same fingers apart (doc/layout.rst).
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
 if {[catch {devices::read [read_lines $work/deck.cir] $merge} found]} {
     puts stderr "$found (in $work/deck.cir)"

@@ -13,7 +13,6 @@ Xpolyphase buf_p buf_n i_p i_n q_p q_n vss polyphase
 Xselector vdd i_p i_n q_p q_n i_straight i_cross q_straight q_cross out_p out_n bias_n bias_p vss selector
 
 * Estimated wire loads, one instance a block, so that a drawn block drops its own line.
-Xwires_oscillator tank_p tank_n tap vss wires_oscillator
 Xwires_selector out_p out_n vss wires_selector
 Xwires_bias bias_n bias_p vss wires_bias
 .ends phase_shifter

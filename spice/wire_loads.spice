@@ -1,9 +1,5 @@
 * Estimated wire loads of the schematic, before layout
 
-* The oscillator is drawn, and its extracted netlist carries its own wiring, so this load is empty.
-.subckt wires_oscillator tank_p tank_n tap vss
-.ends wires_oscillator
-
 * outputs run to the pads
 .subckt wires_selector out_p out_n vss
 Xout_p out_p vss cparasitic C=50f
