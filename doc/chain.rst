@@ -150,7 +150,7 @@ but ties the output phase to the slow taps, so it is not used
 The tails mirror one tail diode (40 / 0.13 um), fed with 0.33 mA from a
 local PMOS mirror whose diode takes 200 uA from four bias_n sink units.
 Each tail is at most 16:1 of the diode. The gate taps are a separate leg:
-about 0.25 mA from vdd through Rtu runs down a rppd divider (vbp, then vbl)
+about 0.35 mA from vdd through Rtu runs down a rppd divider (vbp, then vbl)
 into a replica of the tail diode, so that each tap sits a fixed shift above
 the tails' gate voltage. Mts opens the leg while enable is low, and Rtu then
 parks both taps at vdd. Rtu replaces a PMOS mirror output that ran in
@@ -186,10 +186,10 @@ Cop, Con           cap_cmim 62.2 um (5.8 pF)         DC blocks to out_p and out_
 Mbld, Mbls         PMOS 10 um diode, 4 sink units    bleed reference, 200 uA
 Mrs, Mrd           4 sink units, PMOS 80 / 0.25 um   local reference, 200 uA
 Mrf, Mtd           PMOS 124 / 0.25 um, 40 / 0.13 um  tail diode and its 0.33 mA feed
-Rtu                rppd 1 / 2.5 um (about 750 ohm)   tap leg from vdd, 0.25 mA
-Rta, Rtb, Mtr      rppd 4 / 3.73 and 4 / 26.6 um,    vbp 63 mV above vbl, vbl about 0.45 V
-                   32 / 0.13 um replica              above the replica
-Mts                20 / 0.13 um                      opens the tap leg while disabled
+Rtu                rppd 1.4 / 2.5 um (about 540 ohm) tap leg from vdd, 0.35 mA
+Rta, Rtb, Mtr      rppd 5.6 / 3.73 and 5.6 / 26.6,   vbp 63 mV above vbl, vbl about 0.45 V
+                   44 / 0.13 um replica              above the replica
+Mts                30 / 0.13 um                      opens the tap leg while disabled
 =================  ================================  =========================================
 
 The code table, with the output phase of each code on the lock bench at tt

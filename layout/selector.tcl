@@ -665,9 +665,9 @@ centred via3 [spine_x vss] $vss_y 0.4 0.4
 
 # Tap leg, top down: Rtu (vdd to vbp), Rta (vbp to vbl), Rtb (vbl to ntbr), Mtr, Mts
 set leg_x 7.0
-set rtu [define sg13g2::rppd w 1.0 l 2.5 bar 0 guard 0]
-set rta [define sg13g2::rppd w 4.0 l 3.73 bar 0 guard 0]
-set rtb [define sg13g2::rppd w 4.0 l 26.6 bar 0 guard 0]
+set rtu [define sg13g2::rppd w 1.4 l 2.5 bar 0 guard 0]
+set rta [define sg13g2::rppd w 5.6 l 3.73 bar 0 guard 0]
+set rtb [define sg13g2::rppd w 5.6 l 26.6 bar 0 guard 0]
 set leg {}
 set y [expr {$band_y + 25.5}]
 foreach {device length} [list $rtu 2.5 $rta 3.73 $rtb 26.6] {
@@ -688,13 +688,15 @@ foreach {upper lower name} [list $rtu_bottom $rta_top vbp $rta_bottom $rtb_top v
 rect m3 [spine_x vdd] [expr {$rtu_top - 0.3}] $leg_x [expr {$rtu_top + 0.3}]
 centred via3 [spine_x vdd] $rtu_top 0.4 0.4
 
-set mtr [define sg13g2::sg13_lv_nmos w 4.0 l 0.13 nf 8 conn_gates 1 guard 1]
-set mts [define sg13g2::sg13_lv_nmos w 5.0 l 0.13 nf 4 conn_gates 1 guard 1]
+set mtr_nf 11
+set mts_nf 6
+set mtr [define sg13g2::sg13_lv_nmos w 4.0 l 0.13 nf $mtr_nf conn_gates 1 guard 1]
+set mts [define sg13g2::sg13_lv_nmos w 5.0 l 0.13 nf $mts_nf conn_gates 1 guard 1]
 set mtr_y [expr {$rtb_bottom - 3.8}]
 set mts_y [expr {$mtr_y - 7.5}]
 place $mtr mtr $leg_x $mtr_y
 place $mts mts $leg_x $mts_y
-foreach {y nf} [list $mtr_y 8 $mts_y 4] {
+foreach {y nf} [list $mtr_y $mtr_nf $mts_y $mts_nf] {
     strip_vias $leg_x $nf 0.13 [columns 1 $nf] [expr {$y + 0.9}] 0.4
     strip_vias $leg_x $nf 0.13 [columns 0 $nf] [expr {$y - 0.9}] 0.4
     set half [expr {$nf / 2.0 * 0.51 + 0.1}]

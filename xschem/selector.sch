@@ -538,25 +538,25 @@ C {lab_pin.sym} 300 4420 0 1 {name=l310 lab=ntb}
 C {lab_pin.sym} 340 4450 0 0 {name=l311 lab=vss}
 C {lab_pin.sym} 340 4420 0 0 {name=l312 lab=vss}
 T {tail diode, every tail at most 20:1 of it} 300 4470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 4420 0 0 {name=Rtu w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 4420 0 0 {name=Rtu w=1.4u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 4390 0 0 {name=l313 lab=vdd}
 C {lab_pin.sym} 640 4450 0 0 {name=l315 lab=vbp}
-T {tap leg from vdd, 0.25 mA: a PMOS source had 0.16 V here at 1.14 V and ran in triode} 620 4470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 4420 0 0 {name=Rta w=4u l=3.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {tap leg from vdd, 0.35 mA, so the taps recover within the settle record after the drag of enable; a PMOS source had 0.16 V here at 1.14 V and ran in triode} 620 4470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 4420 0 0 {name=Rta w=5.6u l=3.73u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 4390 0 0 {name=l317 lab=vbp}
 C {lab_pin.sym} 960 4450 0 0 {name=l318 lab=vbl}
 T {vbp above vbl} 940 4470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 4420 0 0 {name=Rtb w=4u l=26.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 4420 0 0 {name=Rtb w=5.6u l=26.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 4390 0 0 {name=l319 lab=vbl}
 C {lab_pin.sym} 1280 4450 0 0 {name=l320 lab=ntbr}
 T {vbl above the replica} 1260 4470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4420 0 0 {name=Mtr l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4420 0 0 {name=Mtr l=0.13u w=44u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 4390 0 0 {name=l321 lab=ntbr}
 C {lab_pin.sym} 1580 4420 0 1 {name=l322 lab=ntbr}
 C {lab_pin.sym} 1620 4450 0 0 {name=l323 lab=ntbs}
 C {lab_pin.sym} 1620 4420 0 0 {name=l324 lab=vss}
 T {replica of the tail diode} 1580 4470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4680 0 0 {name=Mts l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4680 0 0 {name=Mts l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4650 0 0 {name=l325 lab=ntbs}
 C {lab_pin.sym} -20 4680 0 1 {name=l326 lab=bias_n}
 C {lab_pin.sym} 20 4710 0 0 {name=l327 lab=vss}

@@ -28,11 +28,9 @@ xl_oscillator_m5 dln bias_n 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xl_selector_mbls dln bias_n 0 0 sg13_lv_nmos w=4u l=0.5u ng=4
 xl_selector_mrs dln bias_n 0 0 sg13_lv_nmos w=4u l=0.5u ng=4
 
-* the selector's tap switch in triode and its pull-up
+* the selector's tap switch in triode
 vdts dts 0 0.05
-xl_selector_mts dts bias_n 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
-vdtp dtp 0 0.9
-xl_selector_mtp dtp bias_n vddl vddl sg13_lv_pmos w=0.3u l=4u ng=1
+xl_selector_mts dts bias_n 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
 
 * bias_p: the injector's sink source
 vdlp vddl dlp 0.6

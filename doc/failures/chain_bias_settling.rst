@@ -150,3 +150,29 @@ None of these went into the schematic. With the injector's gate bias held,
 the selector as built already settles in 8.3 ns at ss_1p14V_105C, so the
 taps are not what keeps the settling row open. They still miss the 1 ns
 that the architecture asks of a gate bias that recharges after enable.
+
+The tap leg at 1.4 times its current
+------------------------------------
+
+Once the injector's gate bias held its level through enable
+(``injector_gate_bias_settling.rst``), the settle bench at ff_1p26V_m40C
+still gave no time: the high end's code 10 drifted 1.04 deg over the last
+5 ns of its record (``signoff sim signoff/phase_shifter.toml settle --corner
+ff_1p26V_m40C --samples 0 -j 1``, commit 55dbe71, drawn oscillator). A
+trace of that state's record showed the taps 0.16 V below their level
+10 ns after enable and still 3 mV low at 31 ns, while the injector's gate
+bias, the buffer's vbg and the tail lines had settled.
+
+Fix: the tap leg carries 1.4 times its current, about 0.35 mA. Rtu, Rta and
+Rtb are 1.4 times wider at the same length, and the replica Mtr (44 um in
+11 fingers) and the switch Mts (30 um in 6 fingers) grow with them, so the
+taps keep their levels and their resistance falls by 1.4. The same bench
+then settled every state at ff_1p26V_m40C in 13.1 ns, on a first version
+with the resistors shortened instead of widened. That version would have
+moved the drawn leg's devices onto the pbl line, so the drawn leg takes the
+wider resistors. With them the settle bench gives 8.8 ns at tt, 10.8 ns at
+ss_1p14V_m40C, 11.2 ns at ss_1p14V_105C and 14.8 ns at ff_1p26V_m40C, all
+eight states at each (commit 55dbe71 with this change, schematic selector). The lock bench at tt gave 35.51 mW and 8 of 8 states
+(``signoff sim ... lock --corner tt_1p20V_27C --samples 0 -j 1``). The
+taps still take longer than the 1 ns that the architecture asks of a gate
+bias that recharges after enable.
