@@ -235,12 +235,17 @@ failing stay open in ``signoff/pending``.
      - The settle bench takes the final phase only from a state that is
        locked (under 1 deg of drift over the last 5 ns) and gives no time
        otherwise. The bias block lost its boost and settles its lines in
-       about 1.1 ns (``failures/bias_boost_end.rst``).
-     - ``tests/settle.test`` (a record settling at 32 ns reads 32 ns). In
-       run B: 12.4 ns at tt, 15.2 ns at ss_1p14V_m40C, 16.7 ns at
-       ff_1p26V_m40C, no time at ss_1p14V_105C, where the selector's taps
-       (about 27 ns) keep three low-end states drifting 1.08 to 1.12 deg.
-       Open.
+       about 1.1 ns (``failures/bias_boost_end.rst``). The injector's
+       gate-bias replica is fed from vdd and holds its level while enable
+       is low (``failures/injector_gate_bias_settling.rst``), and the
+       selector's tap leg carries 0.35 mA (``failures/chain_bias_settling.rst``).
+     - ``tests/settle.test`` (a record settling at 32 ns reads 32 ns) and
+       ``benches/blocks/injector_enable.sp`` (gate_bias within 5 mV 4.9 to
+       6.3 ns after enable). Single-corner settle runs on the schematic
+       selector and the drawn oscillator (commit e58a59f): 8.8 ns at tt,
+       10.8 ns at ss_1p14V_m40C, 11.2 ns at ss_1p14V_105C, 14.8 ns at
+       ff_1p26V_m40C. The selector's taps still take longer than the 1 ns
+       rule.
    * - 14
      - The chain block bench did not stand for the circuit.
      - false headroom table
@@ -254,8 +259,10 @@ failing stay open in ``signoff/pending``.
        model.
      - no row could be signed at the hot corner
      - Kit overlay under ``build/pdk`` (``failures/varactor_hot_model.rst``).
-     - ``tests/overlay.test``; every bench runs at ss_1p14V_105C. The same
-       model still stops at the ff_1p14V_105C crossing (``crossings.rst``).
+     - ``tests/overlay.test``; every bench runs at ss_1p14V_105C. The block
+       decks at the ff_1p14V_105C crossing stopped until every model file
+       was copied into the overlay (``failures/overlay_include_folder.rst``),
+       and now run there (``crossings.rst``).
    * - 16
      - The span at ff_1p26V_m40C had 1 deg of margin, with a fitted k of
        0.05.
