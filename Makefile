@@ -41,7 +41,7 @@ LAYOUT := $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_extracted.spice
 
 layout: $(LAYOUT)
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py $(OVERLAY)/.built
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py $(OVERLAY)/.built
 	@mkdir -p build/layout
 	rm -f build/layout/$*_magic.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1

@@ -15,60 +15,11 @@ set drop_w 1.0;      set drop_l 5.2                             ;# Rtntb
 set coupling_c 16.0                                             ;# C1, C2
 set tank_c 3.3                                                  ;# C3, C4
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 file mkdir build/layout
 cd build/layout
 drc off
 snap internal
-
-# Drawing helpers (um); corners may come in any order
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    set dx [expr {$width / 2.0}]
-    set dy [expr {$height / 2.0}]
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
-
-proc define {device args} {
-    lappend args doports 0
-    box values 0 0 0 0
-    magic::gencell $device scratch {*}$args
-    set def [lindex [lindex [lindex [what -list] 2] 0] 1]
-    delete
-    return $def
-}
-
-proc place {def name x y} {
-    box values 0 0 0 0
-    getcell $def 0 child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
-}
-
-proc pitch {l} { expr {$l + 0.38} }
-proc column {i nf l} { expr {($i - $nf / 2.0) * [pitch $l]} }
-
-# Vias from the S/D strips of the given columns of a device at x0 onto an m3 bar at y
-proc strip_vias {x0 nf l columns y height} {
-    foreach i $columns {
-        centred via2 [expr {$x0 + [column $i $nf $l]}] $y 0.2 $height
-    }
-}
-
-proc columns {first nf} {
-    set list {}
-    for {set i $first} {$i <= $nf} {incr i 2} { lappend list $i }
-    return $list
-}
 
 # Via stack from metal low to metal high at (x, y), each via one step further along x
 proc stack {x y low high {step 0.8}} {

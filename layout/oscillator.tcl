@@ -13,48 +13,11 @@ set feed_w 16.0;      set feed_l 1.8                         ;# R1, rppd
 set decap_w 20.0;     set decap_l 0.25;  set decap_nf 20     ;# M8
 
 set here [file dirname [file normalize [info script]]]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 file mkdir build/layout/tmp
 cd build/layout
 drc off
 snap internal
-
-# Drawing helpers (um)
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    set dx [expr {$width / 2.0}]
-    set dy [expr {$height / 2.0}]
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
-
-# One cell definition per device, placed by its origin
-proc define {device args} {
-    lappend args doports 0
-    box values 0 0 0 0
-    magic::gencell $device scratch {*}$args
-    set def [lindex [lindex [lindex [what -list] 2] 0] 1]
-    delete
-    return $def
-}
-
-proc place {def name x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $def $orient child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
-}
-
-proc pitch {l} { expr {$l + 0.38} }
-proc column {i nf l} { expr {($i - $nf / 2.0) * [pitch $l]} }
 
 # Via from the S/D strip of column i of a device at x0 onto an m3 bar
 proc strip_via {x0 i nf l y height} {

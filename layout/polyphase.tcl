@@ -8,50 +8,14 @@ set stage_w 4.0;   set stage_l 5.89           ;# R10 to R23
 set first_c 7.1                               ;# C10 to C13
 set second_c 6.2                              ;# C20 to C23
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 file mkdir build/layout
 cd build/layout
 drc off
 snap internal
 
-# Drawing helpers (um); corners may come in any order, so mirrored shapes need no care
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    set dx [expr {$width / 2.0}]
-    set dy [expr {$height / 2.0}]
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-proc pin {name layer x y} {
-    centred $layer $x $y 0.4 0.4
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
-
-proc net {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
-proc define {device args} {
-    lappend args doports 0
-    box values 0 0 0 0
-    magic::gencell $device scratch {*}$args
-    set def [lindex [lindex [lindex [what -list] 2] 0] 1]
-    delete
-    return $def
-}
-
-proc place {def name x y} {
-    box values 0 0 0 0
-    getcell $def 0 child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
-}
+# label pads (um) for pin and net of layout/draw.tcl
+set pin_pad 0.4
 
 # Stacks from a metal 3 point (x, y) up to metal 5, stepping by direction (+1 or -1) in x
 proc up_to_m5 {x y direction} {

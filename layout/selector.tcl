@@ -19,71 +19,18 @@ set out_load_w 12.0; set out_load_l 11.28                     ;# Rlp, Rln
 set out_bleed_nf 33                                           ;# Mblp, Mbln, 4 um fingers
 set block_c {62.2 62.2}                                       ;# Cop, Con
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 file mkdir build/layout
 cd build/layout
 drc off
 snap internal
 
-# Drawing helpers (um); corners may come in any order
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    set dx [expr {$width / 2.0}]
-    set dy [expr {$height / 2.0}]
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-proc pin {name layer x y} {
-    centred $layer $x $y 0.5 0.5
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
-
-proc net {name layer x y} {
-    centred $layer $x $y 0.3 0.3
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
-proc define {device args} {
-    lappend args doports 0
-    box values 0 0 0 0
-    magic::gencell $device scratch {*}$args
-    set def [lindex [lindex [lindex [what -list] 2] 0] 1]
-    delete
-    return $def
-}
-
-proc place {def name x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $def $orient child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
-}
+# label pads (um) for pin and net of layout/draw.tcl
+set pin_pad 0.5; set net_pad 0.3
 
 # Height of a pair's drain bars above and below its source bar, as far out as the gate stubs
 # allow, because the drains' coupling to the tail node costs gain
 proc drain_y {w} { expr {$w / 2.0 - 0.5} }
-
-proc pitch {l} { expr {$l + 0.38} }
-proc column {i nf l} { expr {($i - $nf / 2.0) * [pitch $l]} }
-
-# Vias from the S/D strips of the given columns of a device at x0 onto an m3 bar at y
-proc strip_vias {x0 nf l columns y height} {
-    foreach i $columns {
-        centred via2 [expr {$x0 + [column $i $nf $l]}] $y 0.2 $height
-    }
-}
-
-proc columns {first nf} {
-    set list {}
-    for {set i $first} {$i <= $nf} {incr i 2} { lappend list $i }
-    return $list
-}
 
 # Via stack straight up from metal low to metal high at (x, y)
 proc via_up {x y low high} {
