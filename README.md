@@ -20,8 +20,8 @@ The leaf blocks are xschem schematics in `xschem/` (injector, oscillator,
 buffer, polyphase, selector, bias, control), the coil and the top level
 (`phase_shifter`) are SPICE in `spice/`, and the estimated wire loads sit
 apart in `spice/wire_loads.spice` so that a drawn block can drop its own.
-The oscillator, the buffer and the polyphase filter are also drawn in Magic
-(`layout/`, `doc/layout.rst`). The design is explained in `doc/design.rst`
+The oscillator, the buffer, the polyphase filter and the selector are also
+drawn in Magic (`layout/`, `doc/layout.rst`). The design is explained in `doc/design.rst`
 (tank, injector, benches), `doc/chain.rst` (buffer, polyphase filter,
 selector) and `doc/bias_control.rst`, the review in `doc/design_review.rst`,
 the runs at the crossings outside the sign-off corners in `doc/crossings.rst`,
@@ -136,7 +136,7 @@ command `signoff`. `signoff` is the project's sign-off: it runs the benches
 at every corner and mismatch sample and holds each figure to the
 specification's limits in `signoff/phase_shifter.limits.toml`, and for the
 drawn blocks also DRC and LVS (`signoff/oscillator.toml`, `signoff/buffer.toml`,
-`signoff/polyphase.toml`). Its last line
+`signoff/polyphase.toml`, `signoff/selector.toml`). Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending`, each with its
 reason.
@@ -145,7 +145,7 @@ reason.
 |---|---|
 | `make` | builds the kit overlay, netlists every leaf block from xschem and runs the typical lock demo (phase and output power of each code at both Vtune ends) |
 | `make check` | the tests (`tclsh tests/all.tcl`), the drawn blocks' layouts, and `signoff run` on every configuration in `signoff/` |
-| `make layout`, `make pictures` | every drawn block's layout in `build/layout` (and the oscillator's own extracted netlist), and the committed pictures `doc/images/BLOCK_layout.png` |
+| `make layout`, `make pictures` | every drawn block's layout in `build/layout` and its extracted netlist (`layout/extract.tcl`, fingers merged), and the committed pictures `doc/images/BLOCK_layout.png` |
 | `make results RUN=NAME` | the results table below, from the values that the last `make signoff` left in `build/signoff/*/spec/values.csv`, each figure named by RUN |
 | `make crossings` | each block's shortest bench at ff 1.14 V 105 C, ss 1.26 V -40 C and with passives against transistors, outside CI |
 | `signoff sim signoff/phase_shifter.toml BENCH --corner CORNER` | one bench at one corner, while designing (with PDK_ROOT on `build/pdk`) |
