@@ -329,9 +329,8 @@ ss_1p14V_m40C, 64 mV at ss_1p14V_105C and 147 mV at ff_1p26V_m40C. The
 signal devices are not mirror outputs. Because the taps now follow vdd,
 the driver and the pairs run into triode at the peaks of their swings at tt
 and ff_1p26V_m40C (by up to 139 mV at ff), which limits their gain there
-but is not a headroom row. The buffer is unchanged and keeps its own
-misses (pair M1 about -0.28 V, cascode M3 down to -0.11 V, feed M10 9 mV at
-ss_1p14V_105C). The switches keep at least 0.55 V of overdrive over the
+but is not a headroom row. The buffer's own margins are in its section
+(``failures/buffer_hot_headroom.rst``). The switches keep at least 0.55 V of overdrive over the
 whole swing at ss_1p14V_m40C, and their pole is at 29 to 40 GHz.
 
 Settling from enable

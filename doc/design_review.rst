@@ -228,7 +228,10 @@ failing stay open in ``signoff/pending``.
        ``failures/chain_tap_leg.rst``).
      - headroom deck in run B: every mirror output keeps 55.8 mV or more at
        every corner except in the buffer at ss_1p14V_105C, 34.3 mV (its vbg
-       source M10). Open for that device (``signoff/pending``).
+       source M10, whose twin in the deck was then still the old size;
+       ``failures/buffer_headroom_twin.rst``). With the buffer's 80 um pair
+       and a lower vbg the deck gives at least 55.8 mV at every corner
+       (single-corner runs, ``failures/buffer_hot_headroom.rst``).
    * - 13
      - The settling figure was the bench window's ceiling.
      - settling row of unknown size

@@ -27,17 +27,18 @@ selector) and `doc/bias_control.rst`, the review in `doc/design_review.rst`,
 the runs at the crossings outside the sign-off corners in `doc/crossings.rst`,
 and each design failure met on the way in `doc/failures/`.
 
-This is the third cut of the circuit. The whole-circuit benches simulate
-the schematics, except the buffer and the polyphase filter, whose extracted
-layouts they take. All eight states lock at every corner with spans of 126
-to 148 deg, the locking range, start-up, quadrant steps and supply rows are
-met, and settling is met at three corners. The output power is still 2 to
-12 dB short of the specification, the noise floor misses by 0.2 dB with it,
-one buffer mirror lacks headroom at the hot corner, no settling time is
-given at ss_1p14V_105C, the selector
-is not drawn, and the drawn oscillator does not yet take the schematic's
-place in the whole circuit. Everything open is listed, with its reason, in
-`signoff/pending`.
+This is the fourth cut of the circuit. The whole-circuit benches simulate
+the extracted layouts of the oscillator, the buffer and the polyphase
+filter, and the schematics of the injector, selector, bias and control. All
+eight states lock at every corner, and the span, locking range, settling,
+start-up, quadrant steps, headroom, noise floor and supply rows are met.
+The output power is still 2 to 10 dB short of the specification, and the
+buffer's swing misses its own row. The selector is drawn and signed off on
+its own, but its wiring costs 7 dB of output power, so the whole circuit
+keeps its schematic, and the extracted rows are not yet met on a fully
+drawn core. The model, the control logic in SystemVerilog with its flow,
+and the datasheet are not built. Everything open is listed, with its
+reason, in `signoff/pending`.
 
 ## Pins
 
