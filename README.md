@@ -61,57 +61,56 @@ reason, in `signoff/pending`.
 
 ## Results
 
-Run B is `.ci/run` on a clean clone of commit 41ef6f2 (CI=true, empty HOME,
-shared/ beside it). The final commit changes only documents,
-`signoff/pending` and the results script after it. The table is
-`make results RUN="run B"` on that run. A cell with two figures gives the
+Run E is `.ci/run` on a clean clone of commit 0fcd4c5 (CI=true, empty HOME,
+shared/ beside it). It ended with exit status 0: SIGNOFF PASS for the
+oscillator, polyphase filter and selector, SIGNOFF OPEN for the buffer (its
+swing row) and for the whole circuit (output power and the parts not yet
+built). The commits after it change only documents. The table is
+`make results RUN="run E"` on that run. A cell with two figures gives the
 range over the four fixed-seed mismatch samples that the row asks for.
 "schematic" is what sign-off says of a whole-circuit row: the injector,
-oscillator, selector, bias and control are schematics with estimated wire
-loads, and the buffer and filter are their extracted layouts. "layout" is a
-block's own configuration on its extracted layout. The settling row is
-missing from the values, because the run at ss_1p14V_105C gave no time. Its
-figures are 12.4 ns at tt, 15.2 ns at ss_1p14V_m40C and 16.7 ns at
-ff_1p26V_m40C (at most 20 ns).
+selector, bias and control are schematics with estimated wire loads, and
+the oscillator, buffer and filter are their extracted layouts. "layout" is
+a block's own configuration on its extracted layout. The noise floor is
+-145.02 dBc/Hz, which the table rounds.
 
 | row | limit | tt_1p20V_27C | ss_1p14V_m40C | ss_1p14V_105C | ff_1p26V_m40C | netlist |
 |---|---|---|---|---|---|---|
-| phase_shifter.coverage_typical | at least 0 deg | 44.49 |  |  |  | schematic, run B |
-| phase_shifter.coverage | at least 0 deg | 44.49 | 46.15 | 57.54 | 36.62 | schematic, run B |
-| phase_shifter.vtune_ends_locked | at least 8  | 8 | 8 | 8 | 8 | schematic, run B |
-| phase_shifter.vtune_span | at least 100 deg | 134.5 | 136.5 | 147.7 | 126.3 | schematic, run B |
-| phase_shifter.locking_range | at least 200 MHz | 394 | 444 | 438 | 350 | schematic, run B |
-| phase_shifter.locking_range_low | at most 5800 MHz | 5585 | 5555 | 5579 | 5623 | schematic, run B |
-| phase_shifter.locking_range_high | at least 5800 MHz | 5979 | 5999 | 6017 | 5973 | schematic, run B |
-| phase_shifter.oscillator_startup | at least 4  | 4 | 4 | 4 | 4 | schematic, run B |
-| phase_shifter.output_power | at least -6 dBm | -11.54 to -10.76 | -14.47 to -12.84 | -17.99 to -16.77 | -10.04 to -8.382 | schematic, run B |
-| phase_shifter.output_flatness | at most 1.5 dB | 0.3639 to 0.6305 | 0.4596 to 0.5562 | 0.5983 to 1.017 | 0.2802 to 0.4365 | schematic, run B |
-| phase_shifter.noise_floor | at most -145 dBc/Hz | -144.8 |  |  |  | schematic, run B |
-| phase_shifter.supply_power | at most 36 mW | 35.72 |  |  |  | schematic, run B |
-| phase_shifter.phase_noise_free | at most -100 dBc/Hz | -108.9 |  |  |  | schematic, run B |
-| phase_shifter.quadrant_steps | at most 20 deg | 0.19 | 0.6106 | 0.3647 | 0.1085 | schematic, run B |
-| phase_shifter.headroom | at least 50 mV | 78.22 | 57.3 | 34.27 | 55.8 | schematic, run B |
-| oscillator.oscillator_swing | at least 0.4 V | 1.497 | 1.329 | 1.444 | 1.587 | layout, run B |
-| oscillator.oscillator_tuning | 5.481 to 6.119 GHz | 5.911 | 5.97 | 6.041 | 5.774 | layout, run B |
-| buffer.buffer_swing | at least 0.18 V | 0.1601 | 0.1236 | 0.1228 | 0.1943 | layout, run B |
-| polyphase.polyphase_quadrature | at most 5.0 deg | 0.5989 | 0.2718 | 0.4724 | 0.6631 | layout, run B |
-| selector.output_balance | at most 0.5 dB | 0.006399 | 0.01735 | 0.007901 | 0.0175 | schematic, run B |
+| buffer.buffer_swing | at least 0.18 V | 0.1635 | 0.1256 | 0.1311 | 0.1943 | layout, run E |
+| oscillator.oscillator_swing | at least 0.4 V | 1.43 | 1.25 | 1.374 | 1.528 | layout, run E |
+| oscillator.oscillator_tuning | 5.481 to 6.119 GHz | 5.929 | 5.986 | 6.065 | 5.786 | layout, run E |
+| phase_shifter.coverage_typical | at least 0 deg | 46.83 |  |  |  | schematic, run E |
+| phase_shifter.coverage | at least 0 deg | 46.83 | 32.64 | 38.04 | 31.57 | schematic, run E |
+| phase_shifter.vtune_ends_locked | at least 8  | 8 | 8 | 8 | 8 | schematic, run E |
+| phase_shifter.vtune_span | at least 100 deg | 137 | 123.3 | 128.3 | 121.4 | schematic, run E |
+| phase_shifter.locking_range | at least 200 MHz | 430 | 470 | 484 | 396 | schematic, run E |
+| phase_shifter.locking_range_low | at most 5800 MHz | 5561 | 5537 | 5555 | 5587 | schematic, run E |
+| phase_shifter.locking_range_high | at least 5800 MHz | 5991 | 6007 | 6039 | 5983 | schematic, run E |
+| phase_shifter.settling | at most 20 ns | 8.776 | 10.84 | 11.19 | 14.81 | schematic, run E |
+| phase_shifter.oscillator_startup | at least 4  | 4 | 4 | 4 | 4 | schematic, run E |
+| phase_shifter.output_power | at least -6 dBm | -11.58 to -10.72 | -14.87 to -13.13 | -17.92 to -16.59 | -9.627 to -7.727 | schematic, run E |
+| phase_shifter.output_flatness | at most 1.5 dB | 0.2914 to 0.4677 | 0.3797 to 0.6199 | 0.6355 to 0.9188 | 0.1029 to 0.3143 | schematic, run E |
+| phase_shifter.noise_floor | at most -145 dBc/Hz | -145 |  |  |  | schematic, run E |
+| phase_shifter.supply_power | at most 36 mW | 35.62 |  |  |  | schematic, run E |
+| phase_shifter.phase_noise_free | at most -100 dBc/Hz | -108.3 |  |  |  | schematic, run E |
+| phase_shifter.quadrant_steps | at most 20 deg | 0.2989 | 0.713 | 0.4523 | 0.1677 | schematic, run E |
+| phase_shifter.headroom | at least 50 mV | 81.32 | 67.03 | 64.17 | 55.8 | schematic, run E |
+| polyphase.polyphase_quadrature | at most 5.0 deg | 0.5989 | 0.2718 | 0.4724 | 0.6631 | layout, run E |
+| selector.output_balance | at most 0.5 dB | 0.01266 | 0.03965 | 0.02753 | 0.01561 | layout, run E |
 
-Missed in run B, each in `signoff/pending`: output_power at every corner,
-noise_floor (-144.8 against -145 dBc/Hz), headroom at ss_1p14V_105C,
-settling at ss_1p14V_105C, buffer_swing at three corners, and
-output_balance on a drawn selector, which does not exist yet. There is no
-extracted column for the whole circuit yet, because the drawn oscillator
-does not take the schematic's place (`doc/layout.rst`) and the selector is
-not drawn. The model, logic and flow rows are not built. The stretch row
-phase_noise_free (-108.9 dBc/Hz) gates nothing.
+Missed in run E, each in `signoff/pending`: output_power at every corner
+and buffer_swing at three corners. The extracted rows are not met on a
+fully drawn core, because the whole circuit keeps the selector's schematic
+(`doc/failures/selector_wiring_loss.rst`). The model, logic and flow rows
+are not built. The stretch row phase_noise_free (-108.3 dBc/Hz) gates
+nothing.
 
 The lock bench also prints the harmonics of out_p and the fitted injection
-ratio k. In run B, k is 0.36 at tt, 0.44 at ss_1p14V_m40C, 0.50 at
-ss_1p14V_105C and 0.30 at ff_1p26V_m40C, nominal, and the harmonics are at
-worst -23.3 dBc (second) and -27.6 dBc (third), both at ff_1p26V_m40C. The
+ratio k. In run E, k is 0.41 at tt, 0.43 at ss_1p14V_m40C, 0.40 at
+ss_1p14V_105C and 0.36 at ff_1p26V_m40C, nominal, and the harmonics are at
+worst -23.1 dBc (second) and -27.3 dBc (third), both at ff_1p26V_m40C. The
 start-up bench's small-signal margin (gm over the tank loss at resonance)
-is 1.69 at tt, 1.69 at ss_1p14V_m40C, 1.44 at ss_1p14V_105C and 2.01 at
+is 1.52 at tt, 1.51 at ss_1p14V_m40C, 1.28 at ss_1p14V_105C and 1.81 at
 ff_1p26V_m40C.
 
 The hot corner runs on a kit overlay: `make` builds `build/pdk` from the
@@ -225,3 +224,14 @@ Run D, `.ci/run` on a clean clone of commit bf15625 (the bench scripts'
 shared control head and the sorted extraction, circuits unchanged), ended
 with exit status 0 in 19 min 31 s of wall time and 136 CPU minutes on 8
 cores.
+
+Run E, `.ci/run` on a clean clone of commit 0fcd4c5 (the drawn oscillator
+in the whole circuit, the injector's gate bias fed from vdd, the selector's
+wider tap leg, the buffer's 80 um pair, and the drawn selector signed off on
+its own), ended with exit status 0 in 25 min 3 s of wall time and 181 CPU
+minutes (10778 s user, 63 s system) on 8 cores. The selector's own
+configuration, which simulates the extracted buffer, filter and selector
+(109 devices and 494 wiring capacitors) at every corner and again for its
+planted fault, is new in this run. In run E the lock bench ran at 0.80 to
+1.90 s of ngspice analysis per simulated ns while the other configurations
+shared the cores.
