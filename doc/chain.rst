@@ -368,20 +368,22 @@ chain, because the resistor-fed tap sits higher and the phase follows it
 (doc/failures/chain_tap_leg.rst). With enable low the chain draws 4.4 to
 13.6 uA.
 
-The whole circuit's settle bench gives no time at ss_1p14V_105C, but the
-taps are not the main cause there. Rerun from that bench's own deck with the
-taps held at their level, the low Vtune end's code 11 still drifted 0.80 deg
-in its last 5 ns (1.03 deg as built), while with the injector's gate bias
-held it drifted 0.16 deg and came within 5 deg after 8.3 ns. The injector's
-gate bias creeps for over 20 ns after enable
-(doc/failures/chain_bias_settling.rst).
+The whole circuit's settle bench gave no time at ss_1p14V_105C, but the
+taps were not the main cause there. Rerun from that bench's own deck with
+the taps held at their level, the low Vtune end's code 11 still drifted
+0.80 deg in its last 5 ns (1.03 deg as built), while with the injector's
+gate bias held it drifted 0.16 deg and came within 5 deg after 8.3 ns. The
+injector's gate bias crept for over 20 ns after enable, until its replica
+was fed from vdd (doc/failures/injector_gate_bias_settling.rst). The tap
+leg now carries 0.35 mA, and in run E the whole circuit settles within
+8.8 to 14.8 ns at every corner (doc/failures/chain_bias_settling.rst).
 
 Supply current
 --------------
 
 On the block bench at tt the buffer draws 4.0 mA and the selector 16.9 mA:
 tails of 1.26, 0.99, 1.43 and 4.19 mA in each path, 0.33 mA into the tail
-diode, 0.24 mA in the tap leg, 0.2 mA each in the reference and the bleed
+diode, 0.24 mA in the tap leg (0.35 mA since run E), 0.2 mA each in the reference and the bleed
 reference. With the bias block's units (``chain_enable.sp``) the selector
 draws 17.8 mA, and the whole circuit draws 35.24 mW at tt on the lock bench.
 Against the merged chain, the pair tails fell from 4.87 to 4.19 mA and the
