@@ -32,7 +32,7 @@ the extracted layouts of the oscillator, the buffer and the polyphase
 filter, and the schematics of the injector, selector, bias and control. All
 eight states lock at every corner, and the span, locking range, settling,
 start-up, quadrant steps, headroom, noise floor and supply rows are met.
-The output power is still 2 to 10 dB short of the specification, and the
+The output power is still 2 to 12 dB short of the specification, and the
 buffer's swing misses its own row. The selector is drawn and signed off on
 its own, but its wiring costs 7 dB of output power, so the whole circuit
 keeps its schematic, and the extracted rows are not yet met on a fully
