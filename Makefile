@@ -50,12 +50,8 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py $(OVERLAY)/.
 # the kit's PCell gives the oscillator's varactors, and its netlist is the project's own
 build/layout/oscillator.gds: layout/svaricap.py
 
-# The startup bench reads the pair's gm by the schematic's names, so the merged pair is renamed
-# M1 and M2 by its nets, and the rule fails unless both are found.
 build/layout/oscillator_extracted.spice: build/layout/oscillator.gds layout/extract.tcl build/netlist/oscillator.spice
 	tclsh layout/extract.tcl $< oscillator $@ -merge -ports build/netlist/oscillator.spice svaricap
-	sed -i -E 's/^XMG[0-9]+ (tank_p tank_n pair_source|pair_source tank_n tank_p) /XM1 \1 /; s/^XMG[0-9]+ (tank_n tank_p pair_source|pair_source tank_p tank_n) /XM2 \1 /' $@
-	test $$(grep -c -E '^XM[12] ' $@) -eq 2 || { rm -f $@; exit 1; }
 
 build/layout/%_extracted.spice: build/layout/%.gds layout/extract.tcl build/netlist/%.spice
 	tclsh layout/extract.tcl $< $* $@ -merge -ports build/netlist/$*.spice

@@ -37,11 +37,31 @@ proc devices::finger {nodes model parameters} {
     return [list [list $model $length $gate $bulk [lsort [list $drain $source]]] $length $sums]
 }
 
+# The schematic's MOS devices by the key that their merged fingers will have, from the lines of
+# its subcircuit (continuations joined). Two devices of one key name neither.
+proc devices::schematic_names {lines} {
+    set names {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^XM} [lindex $words 0]] || [llength $words] < 6} continue
+        lassign $words name drain gate source bulk model
+        if {![string match sg13_*_?mos $model]} continue
+        if {![regexp -nocase {\sl=(\S+)} $line -> length]} {
+            error "the schematic's $name has no l"
+        }
+        set key [list $model [value $length] $gate $bulk [lsort [list $drain $source]]]
+        dict set names $key [expr {[dict exists $names $key] ? "" : $name}]
+    }
+    return $names
+}
+
 # Reads the deck's lines (continuations joined) and returns the dictionary {ports devices nets}.
 # With merge set, the fingers of one MOS (same model, length, gate, bulk and pair of diffusions)
-# become one device of ng fingers named XMG1, XMG2 and so on, their areas and perimeters summed
-# on the side each is drawn on.
-proc devices::read {lines merge} {
+# become one device of ng fingers, their areas and perimeters summed on the side each is drawn
+# on. It takes its name from names (devices::schematic_names) where the schematic has exactly
+# one device of its key, so that benches can probe it as in the schematic, and is XMG1, XMG2
+# and so on otherwise.
+proc devices::read {lines merge {names {}}} {
     set devices {}
     set nets {}
     set ports {}
@@ -85,9 +105,22 @@ proc devices::read {lines merge} {
     set merged 0
     foreach key $order {
         lassign [dict get $fingers $key] nodes model length count sums
-        set line "XMG[incr merged] [join $nodes] $model L=[si $length] W=[si [dict get $sums W]] ng=$count"
-        foreach name {AS AD PS PD} { append line " $name=[si [dict get $sums $name]]" }
+        set name XMG[incr merged]
+        if {[dict exists $names $key] && [dict get $names $key] ne ""} {
+            set name [dict get $names $key]
+        }
+        set line "$name [join $nodes] $model L=[si $length] W=[si [dict get $sums W]] ng=$count"
+        foreach parameter {AS AD PS PD} { append line " $parameter=[si [dict get $sums $parameter]]" }
         lappend devices $line
+    }
+
+    set seen {}
+    foreach device $devices {
+        set name [string tolower [lindex $device 0]]
+        if {[dict exists $seen $name]} {
+            error "two devices are named $name"
+        }
+        dict set seen $name 1
     }
     return [dict create ports $ports devices $devices nets $nets]
 }

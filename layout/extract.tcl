@@ -1,7 +1,8 @@
 # Extracted netlist of a drawn block: devices from the kit's LVS deck, wiring capacitance from Magic
 #   tclsh layout/extract.tcl LAYOUT.gds TOP TARGET.spice [-merge] [-ports SCHEMATIC.spice] [DEVICE_CELL ...]
 #
-# -ports puts the pins in the schematic's order, so that the level above can take the block.
+# -ports puts the pins in the schematic's order, so that the level above can take the block, and
+# with -merge names each merged device after the schematic's device of the same terminals.
 # Magic does not know sg13_hv_svaricap, so the devices, varactors included, are taken from the
 # kit's KLayout LVS deck, which reads their terminals, w, l and Nx from the drawn shapes. Magic
 # adds the capacitance of the wires between the labelled nets (no resistance). The cells named
@@ -57,12 +58,34 @@ set command [list klayout -b -r $deck]
 foreach option $options { lappend command -rd $option }
 run $work/deck.log {*}$command
 
+# The schematic's subcircuit: its ports, the words its devices use, and its device lines
+set wanted ""
+set used {}
+set schematic_lines {}
+if {$schematic ne ""} {
+    set inside 0
+    foreach line [read_lines $schematic] {
+        if {[regexp -nocase "^\\.subckt\\s+$top\\s+(.*)$" $line -> wanted]} {
+            set inside 1
+        } elseif {$inside && [string match -nocase .ends* $line]} {
+            break
+        } elseif {$inside && [regexp {^[A-Za-z]} $line]} {
+            lappend schematic_lines $line
+            foreach word [regexp -all -inline {\S+} $line] { dict set used $word 1 }
+        }
+    }
+    if {$wanted eq ""} {
+        puts stderr "$schematic has no .subckt $top"
+        exit 1
+    }
+}
+
 # With -merge, the parallel fingers of each MOS become one device of ng fingers, as LVS merges
 # them and as the schematics give them, because ngspice's time grows with the device count.
 # The kit's model card divides the fringe capacitance by ng, so merged fingers carry less gate
 # capacitance than the same fingers apart (doc/layout.rst).
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
-if {[catch {devices::read [read_lines $work/deck.cir] $merge} found]} {
+if {[catch {devices::read [read_lines $work/deck.cir] $merge [devices::schematic_names $schematic_lines]} found]} {
     puts stderr "$found (in $work/deck.cir)"
     exit 1
 }
@@ -144,22 +167,6 @@ set capacitors [lmap capacitor [lsort -index 1 [lsort -index 0 $capacitors]] {
 # The level above instantiates the block by the schematic's ports, so they come in its order,
 # and labelled inner nets that the deck brought out as pins stay inside.
 if {$schematic ne ""} {
-    set wanted ""
-    set inside 0
-    set used {}
-    foreach line [read_lines $schematic] {
-        if {[regexp -nocase "^\\.subckt\\s+$top\\s+(.*)$" $line -> wanted]} {
-            set inside 1
-        } elseif {$inside && [string match -nocase .ends* $line]} {
-            break
-        } elseif {$inside && [regexp {^[A-Za-z]} $line]} {
-            foreach word [regexp -all -inline {\S+} $line] { dict set used $word 1 }
-        }
-    }
-    if {$wanted eq ""} {
-        puts stderr "$schematic has no .subckt $top"
-        exit 1
-    }
     # a port that no device of the schematic uses (the buffer's bias_p) has no pin to draw
     foreach port $wanted {
         if {$port ni $ports && [dict exists $used $port]} {

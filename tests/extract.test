@@ -40,6 +40,28 @@ test extract-6 {a device line cut short fails} -body {
     devices::read [deck deck_short.cir] 0
 } -returnCodes error -match glob -result {cannot read the device line*}
 
+proc schematic {name} {
+    set lines {}
+    foreach line [deck $name] {
+        if {[regexp {^[A-Za-z]} $line]} { lappend lines $line }
+    }
+    return $lines
+}
+
+test extract-8 {merged devices take the schematic's names; two schematic devices of one key name neither} -body {
+    set names [devices::schematic_names [schematic schematic_pair.spice]]
+    lmap device [dict get [devices::read [deck deck_fingers.cir] 1 $names] devices] { lindex $device 0 }
+} -result {XR6 XM1 XM2 XMG3}
+
+test extract-9 {a schematic MOS without l fails} -body {
+    devices::schematic_names [schematic schematic_no_length.spice]
+} -returnCodes error -result {the schematic's XM1 has no l}
+
+test extract-10 {a merged device that would take a name already used fails} -body {
+    set key [lindex [devices::finger {tail gate_n tail vss} sg13_lv_nmos {L=0.25u W=2u}] 0]
+    devices::read [deck deck_fingers.cir] 1 [dict create $key XR6]
+} -returnCodes error -result {two devices are named xr6}
+
 test extract-7 {values with and without a unit} -body {
     lmap text {2.5u 3 1e-15 40f} { format %.4g [devices::value $text] }
 } -result {2.5e-06 3 1e-15 4e-14}

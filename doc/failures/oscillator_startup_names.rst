@@ -9,6 +9,11 @@ reads the pair's gm at the operating point by the schematic's names, M1
 and M2, and the extracted netlist names its merged devices XMG1 and up.
 
 Fix: the Makefile's rule for ``build/layout/oscillator_extracted.spice``
-renames the two merged pair devices XM1 and XM2, by their drain, gate and
-source nets, and fails unless it finds both. The bench then runs as on the
-schematic.
+first renamed the two merged pair devices XM1 and XM2 with sed, by their
+drain, gate and source nets. That fix moved into ``layout/devices.tcl``:
+with ``-merge -ports``, every merged device takes the name of the
+schematic's device of the same model, length, gate, bulk and pair of
+diffusions, where the schematic has exactly one, and keeps an XMG name
+otherwise (``tests/extract.test``). Every device of the four drawn blocks
+now carries its schematic name, and the netlists are otherwise unchanged.
+The bench then runs as on the schematic.
