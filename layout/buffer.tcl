@@ -309,27 +309,11 @@ centred via3 0 $rail_y 0.4 0.4
 centred via3 0 [expr {$bias_y + 1.0}] 0.4 0.4
 
 # M6: sources to its ring, ring up to the vss rail, gate out to bias_n
-set input_pitch [pitch $input_l]
-foreach side {-1 1} {
-    set strip [expr {$input_x + $side * $input_pitch}]
-    rect m1 $strip [expr {$input_y - 0.2}] [expr {$strip + $side * 0.59}] [expr {$input_y + 0.2}]
-}
 set input_ring [expr {$input_w / 2.0 + 0.59}]
 rect m1 [expr {$input_x - 0.4}] [expr {$input_y + $input_ring - 0.04}] [expr {$input_x + 0.4}] [expr {$rail_top - 0.5}]
-set contact_y [expr {$input_w / 2.0 + 0.22}]
-set contact_x [expr {$input_pitch / 2.0}]
-rect m1 [expr {$input_x - $contact_x - 0.215}] [expr {$input_y - $contact_y - 0.105}] [expr {$input_x + $contact_x + 0.215}] [expr {$input_y - $contact_y + 0.105}]
-foreach side {-1 1} {
-    set x [expr {$input_x + $side * $contact_x}]
-    rect m2 [expr {$x - 0.14}] [expr {$input_y + $contact_y - 0.145}] [expr {$x + 0.14}] [expr {$input_y + $contact_y + 0.5}]
-}
-set gate_x [expr {$input_x + $contact_x}]
-rect m2 [expr {$gate_x - 0.14}] [expr {$input_y - $contact_y + 0.145}] [expr {$gate_x + 0.14}] [expr {$input_y - 1.9}]
-centred m2 $gate_x [expr {$input_y - 1.9}] 0.5 0.5
-centred via2 $gate_x [expr {$input_y - 1.9}] 0.3 0.3
+set gate_x [unit_gates $input_x $input_y $input_w $input_l]
 set pin_y [expr {$bias_y - 7.0}]
 rect m3 [expr {$gate_x - 0.3}] $pin_y [expr {$gate_x + 0.3}] [expr {$input_y - 1.6}]
-rect m2 [expr {$input_x - $contact_x - 0.14}] [expr {$input_y - $contact_y + 0.145}] [expr {$input_x - $contact_x + 0.14}] [expr {$input_y - $contact_y - 0.5}]
 pin bias_n m3 $gate_x [expr {$pin_y + 0.3}]
 
 # bias_p is not used here

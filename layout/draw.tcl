@@ -60,3 +60,28 @@ proc strip_vias {x0 nf l columns y height} {
         centred via2 [expr {$x0 + [column $i $nf $l]}] $y 0.2 $height
     }
 }
+
+# A two-finger unit of width w and length l at (x, y), as the generator draws it without
+# conn_gates: both source strips out to the guard ring in m1, the two lower gate contacts joined
+# in m1, the upper ones given m2 stubs for the minimum area, and the gate led 1.9 um down to a
+# via2 pad. Returns the x of that lead.
+proc unit_gates {x y w l} {
+    set pitch [pitch $l]
+    foreach side {-1 1} {
+        set strip [expr {$x + $side * $pitch}]
+        rect m1 $strip [expr {$y - 0.2}] [expr {$strip + $side * 0.59}] [expr {$y + 0.2}]
+    }
+    set contact_y [expr {$w / 2.0 + 0.22}]
+    set contact_x [expr {$pitch / 2.0}]
+    rect m1 [expr {$x - $contact_x - 0.215}] [expr {$y - $contact_y - 0.105}] [expr {$x + $contact_x + 0.215}] [expr {$y - $contact_y + 0.105}]
+    foreach side {-1 1} {
+        set cx [expr {$x + $side * $contact_x}]
+        rect m2 [expr {$cx - 0.14}] [expr {$y + $contact_y - 0.145}] [expr {$cx + 0.14}] [expr {$y + $contact_y + 0.5}]
+    }
+    set gate_x [expr {$x + $contact_x}]
+    rect m2 [expr {$gate_x - 0.14}] [expr {$y - $contact_y + 0.145}] [expr {$gate_x + 0.14}] [expr {$y - 1.9}]
+    centred m2 $gate_x [expr {$y - 1.9}] 0.5 0.5
+    centred via2 $gate_x [expr {$y - 1.9}] 0.3 0.3
+    rect m2 [expr {$x - $contact_x - 0.14}] [expr {$y - $contact_y + 0.145}] [expr {$x - $contact_x + 0.14}] [expr {$y - $contact_y - 0.5}]
+    return $gate_x
+}

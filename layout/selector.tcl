@@ -553,27 +553,10 @@ centred via3 [spine_x pbl] $pbl_y 0.4 0.4
 
 # Row B: Mrs and Mbls as sink units of 2 fingers, Mtd (ntb diode) left of the spines
 proc sink {def x y} {
-    set pitch [pitch 0.5]
     place $def sink$x $x $y
     strip_vias $x 2 0.5 {1} $y 0.4
     centred m3 $x $y 0.6 0.6
-    foreach side {-1 1} {
-        set strip [expr {$x + $side * $pitch}]
-        rect m1 $strip [expr {$y - 0.2}] [expr {$strip + $side * 0.59}] [expr {$y + 0.2}]
-    }
-    set contact_y 0.72
-    set contact_x [expr {$pitch / 2.0}]
-    rect m1 [expr {$x - $contact_x - 0.215}] [expr {$y - $contact_y - 0.105}] [expr {$x + $contact_x + 0.215}] [expr {$y - $contact_y + 0.105}]
-    foreach side {-1 1} {
-        set cx [expr {$x + $side * $contact_x}]
-        rect m2 [expr {$cx - 0.14}] [expr {$y + $contact_y - 0.145}] [expr {$cx + 0.14}] [expr {$y + $contact_y + 0.5}]
-    }
-    set gate_x [expr {$x + $contact_x}]
-    rect m2 [expr {$gate_x - 0.14}] [expr {$y - $contact_y + 0.145}] [expr {$gate_x + 0.14}] [expr {$y - 1.9}]
-    centred m2 $gate_x [expr {$y - 1.9}] 0.5 0.5
-    centred via2 $gate_x [expr {$y - 1.9}] 0.3 0.3
-    rect m2 [expr {$x - $contact_x - 0.14}] [expr {$y - $contact_y + 0.145}] [expr {$x - $contact_x + 0.14}] [expr {$y - $contact_y - 0.5}]
-    return $gate_x
+    return [unit_gates $x $y 1.0 0.5]
 }
 set unit [define sg13g2::sg13_lv_nmos w 1.0 l 0.5 nf 2 guard 1]
 set vss_y [expr {$row_b - 4.0}]
