@@ -235,3 +235,9 @@ configuration, which simulates the extracted buffer, filter and selector
 planted fault, is new in this run. In run E the lock bench ran at 0.80 to
 1.90 s of ngspice analysis per simulated ns while the other configurations
 shared the cores.
+
+Run F, `.ci/run` on a clean clone of commit 9a69700 (run E's circuits, with
+merged extracted devices named after the schematic's and the layout
+scripts' shared helpers), ended with exit status 0 in 26 min 31 s of wall
+time and 184 CPU minutes (10967 s user, 63 s system) on 8 cores. Its
+results table is identical to run E's, figure for figure.
