@@ -325,3 +325,22 @@ failing stay open in ``signoff/pending``.
      - Short bleeds under shared rppd loads.
      - ``chain.sp`` prints the output node's impedance, about 31 ohm with
        the 50 ohm load.
+
+Findings on the documents
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - What we did
+     - Covered by
+   * - 24
+     - The Pins table gave vtune as 0 to vdd, but the output locks only
+       between the Vtune ends, and a high-impedance source fails settling.
+     - settling, vtune_ends_locked
+     - Pins row states the window and a low-impedance source.
+     - README, Pins.
