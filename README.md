@@ -47,7 +47,7 @@ reason, in `signoff/pending`.
 |---|---|---|---|
 | vdd, vss | supply | 1.2 V +-5% | single supply |
 | rf_in | input | -10 dBm from 50 ohm | 5.8 GHz reference, high-impedance gate input |
-| vtune | input | between the Vtune ends, about 0.75 dfL either side of vcentre, from a low-impedance source (100 ohm in the testbenches) | varactor wells, phase within a quadrant. The output locks only between the Vtune ends, and towards 0 V and towards vdd the oscillator runs free. vcentre is the Vtune at which the oscillator runs free at 5.8 GHz. It and the ends move with process, supply and temperature, so Vtune must be set for the part's own corner and temperature. The lock bench on commit ed06748 put vcentre between 0.861 and 1.103 V and the ends between 0.679 and 1.192 V over the four corners (oscillator, buffer and filter extracted, the rest schematic, no mismatch, see Layouts, section Lock with the drawn oscillator). A high-impedance source, such as 10 kohm, was seen to fail the settling after enable, so vtune must be driven from a low-impedance source. |
+| vtune | input | vcentre -+ 0.75 dfL (the Vtune ends), driven through 100 ohm in the testbenches | varactor wells, phase within a quadrant. The output locks only between the Vtune ends, and towards 0 V and towards vdd the oscillator runs free. vcentre, the Vtune at which the oscillator runs free at 5.8 GHz, and the ends move with process, supply and temperature, so Vtune must be set for the part's own corner and temperature. The lock bench on commit ed06748 put vcentre between 0.861 and 1.103 V and the ends between 0.679 and 1.192 V over the four corners (oscillator, buffer and filter extracted, the rest schematic, no mismatch, see Layouts, section Lock with the drawn oscillator). A high-impedance source, such as 10 kohm, was seen to fail the settling after enable, so vtune must be driven from a low-impedance source. |
 | code_i, code_q | input | CMOS | quadrant select |
 | enable | input | CMOS | high: on; low: every block off |
 | out_p, out_n | output | 50 ohm each, AC coupled | phase-shifted 5.8 GHz |
