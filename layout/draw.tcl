@@ -64,7 +64,7 @@ proc strip_vias {x0 nf l columns y height} {
 # A two-finger unit of width w and length l at (x, y), as the generator draws it without
 # conn_gates: both source strips out to the guard ring in m1, the two lower gate contacts joined
 # in m1, the upper ones given m2 stubs for the minimum area, and the gate led 1.9 um down to a
-# via2 pad. Returns the x of that lead.
+# via2 pad. Returns the x of that gate wire.
 proc unit_gates {x y w l} {
     set pitch [pitch $l]
     foreach side {-1 1} {
