@@ -242,3 +242,11 @@ merged extracted devices named after the schematic's and the layout
 scripts' shared helpers), ended with exit status 0 in 26 min 31 s of wall
 time and 184 CPU minutes (10967 s user, 63 s system) on 8 cores. Its
 results table is identical to run E's, figure for figure.
+
+Run G, `.ci/run` on a clean clone of commit 710fd31 (run F's circuits, with
+the vtune row of the Pins table rewritten), ended with exit status 0 in
+24 min 59 s of wall time and 172 CPU minutes (10240 s user, 58 s system) on
+8 cores. Run H, the same on commit ea2b01f (documents and one layout
+comment changed since run G), ended with exit status 0 in 26 min 1 s and
+182 CPU minutes (10884 s user, 61 s system). The results tables of both
+runs are identical to run E's.
